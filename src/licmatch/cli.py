@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# cli.py                     licmatch command line
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from .record import RecordError, load
+from .tech import Tech, TechError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="licmatch")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="draw records into GDS, SPICE and symbol views")
+    build.add_argument("records", nargs="+")
+    build.add_argument("-o", "--out", default="build")
+    show = commands.add_parser("validate", help="read records and report refusals")
+    show.add_argument("records", nargs="+")
+    args = parser.parse_args(argv)
+
+    try:
+        tech = Tech()
+    except TechError as error:
+        print(f"licmatch: {error}", file=sys.stderr)
+        return 2
+
+    # every record is read before any view is written
+    records = []
+    failed = False
+    for path in args.records:
+        try:
+            records.append(load(path, tech))
+        except RecordError as error:
+            print(f"licmatch: {error}", file=sys.stderr)
+            failed = True
+    if failed:
+        return 1
+    names = [r.name for r in records]
+    for name in sorted(set(names)):
+        if names.count(name) > 1:
+            print(f"licmatch: cell name {name} is used by more than one record", file=sys.stderr)
+            return 1
+
+    if args.command == "validate":
+        for record in records:
+            print(f"{record.path}: {record.name} ok")
+        return 0
+
+    from .build import build as build_views
+    for record in records:
+        paths = build_views(record, tech, args.out)
+        print(f"{record.name}: {paths['gds']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

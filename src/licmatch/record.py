@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# record.py                  parameter record loader and validation
+# ----------------------------------------------------------------------------
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+from .tech import DEVICES, MOS_DEVICES, TechError, default_tech, on_grid
+
+KINDS = ("pair", "mirror", "cap_array", "pseudo_res", "ring")
+BUILT_KINDS = ("pair",)
+RINGS = ("none", "substrate", "nwell", "isolated")
+TERMINALS = ("d", "g", "s")
+
+KEYS = {
+    "name", "kind", "device", "w", "l", "fingers", "stages", "multiplier",
+    "pattern", "dummies", "ring", "nets",
+}
+REQUIRED = ("name", "kind", "device", "w", "l", "multiplier", "pattern")
+
+
+class RecordError(Exception):
+    def __init__(self, path, key, reason):
+        self.path, self.key, self.reason = str(path), key, reason
+        where = f"{self.path}: {key}" if key else self.path
+        super().__init__(f"{where}: {reason}")
+
+
+@dataclass
+class Record:
+    path: str
+    name: str
+    kind: str
+    device: str
+    w: float
+    l: float
+    fingers: int
+    multiplier: dict
+    pattern: list
+    dummies: int
+    ring: str
+    stages: int = 2
+    nets: dict = field(default_factory=dict)
+
+    @property
+    def letters(self):
+        return sorted(self.multiplier)
+
+    @property
+    def polarity(self):
+        return MOS_DEVICES[self.device].polarity
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+    def net(self, letter, terminal):
+        """Pin name of one device terminal, from the nets table or its default."""
+        named = self.nets.get(letter, {})
+        if terminal in named:
+            return named[terminal]
+        if terminal == "s" and "s" in self.nets and isinstance(self.nets["s"], str):
+            return self.nets["s"]
+        return "s" if terminal == "s" else f"{terminal}{letter.lower()}"
+
+    @property
+    def body(self):
+        if "body" in self.nets:
+            return self.nets["body"]
+        return "vss" if self.polarity == "n" else "vdd"
+
+    def pins(self):
+        order = []
+        for letter in self.letters:
+            for terminal in TERMINALS:
+                net = self.net(letter, terminal)
+                if net not in order:
+                    order.append(net)
+        if self.body not in order:
+            order.append(self.body)
+        return order
+
+
+# ---- loading -----------------------------------------------------------------
+
+def load(path, tech=None):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(path, None, "file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RecordError(path, None, f"not valid TOML ({error})") from None
+    return validate(data, path, tech or default_tech())
+
+
+def validate(data, path, tech):
+    def refuse(key, reason):
+        raise RecordError(path, key, reason)
+
+    for key in data:
+        if key not in KEYS:
+            refuse(key, "unknown key")
+    for key in REQUIRED:
+        if key not in data:
+            refuse(key, "missing")
+
+    name = data["name"]
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        refuse("name", f"{name!r} is not a cell name (letters, digits and _)")
+
+    kind = data["kind"]
+    if kind not in KINDS:
+        refuse("kind", f"unknown kind {kind!r}; known kinds are {', '.join(KINDS)}")
+    if kind not in BUILT_KINDS:
+        refuse("kind", f"kind {kind!r} is not built yet")
+
+    device = data["device"]
+    if device not in DEVICES:
+        refuse("device", f"unknown device {device!r}; known devices are {', '.join(DEVICES)}")
+    if device not in MOS_DEVICES:
+        refuse("device", f"device {device!r} does not fit kind {kind!r}")
+
+    fingers = _count(data.get("fingers", 1), "fingers", refuse, minimum=1)
+    dummies = _count(data.get("dummies", 0), "dummies", refuse, minimum=0)
+    stages = _count(data.get("stages", 2), "stages", refuse, minimum=1)
+
+    try:
+        min_w, min_l = tech.min_w(device), tech.min_l(device)
+    except TechError as error:
+        refuse("device", str(error))
+    w = _length(data["w"], "w", refuse)
+    l = _length(data["l"], "l", refuse)
+    if w < min_w - 1e-9:
+        refuse("w", f"{w} um is under the kit minimum of {min_w} um for {device}")
+    if l < min_l - 1e-9:
+        refuse("l", f"{l} um is under the kit minimum of {min_l} um for {device}")
+    finger_w = Fraction(str(w)) / fingers
+    if finger_w < Fraction(str(min_w)):
+        refuse("w", f"{w} um over {fingers} fingers gives {float(finger_w)} um a finger, "
+                    f"under the kit minimum of {min_w} um")
+    if not on_grid(float(finger_w)) or finger_w * 200 != int(finger_w * 200):
+        refuse("w", f"{w} um over {fingers} fingers is off the 5 nm grid")
+
+    ring = data.get("ring", "none")
+    if ring not in RINGS:
+        refuse("ring", f"unknown ring {ring!r}; known rings are {', '.join(RINGS)}")
+    polarity = MOS_DEVICES[device].polarity
+    if ring == "substrate" and polarity == "p":
+        refuse("ring", "a PMOS row sits in an n-well and takes an nwell ring")
+    if ring == "nwell" and polarity == "n":
+        refuse("ring", "an NMOS row takes a substrate or isolated ring")
+    if ring == "isolated":
+        refuse("ring", "the isolated ring is not built yet")
+
+    multiplier = data["multiplier"]
+    if not isinstance(multiplier, dict) or not multiplier:
+        refuse("multiplier", "must be a table of device letters and unit counts")
+    for letter, count in multiplier.items():
+        if not re.fullmatch(r"[A-Z]", letter):
+            refuse("multiplier", f"{letter!r} is not a single capital letter")
+        _count(count, f"multiplier.{letter}", refuse, minimum=1)
+
+    rows = data["pattern"]
+    if isinstance(rows, str):
+        rows = [rows]
+    if not isinstance(rows, list) or not rows or not all(isinstance(r, str) and r for r in rows):
+        refuse("pattern", "must be a string or a list of strings")
+    if len(rows) > 1:
+        refuse("pattern", "2-D maps are not built yet")
+    for row in rows:
+        for letter in row:
+            if letter not in multiplier:
+                refuse("pattern", f"letter {letter!r} has no multiplier")
+    for letter, count in multiplier.items():
+        placed = sum(row.count(letter) for row in rows)
+        if placed != count:
+            refuse("pattern", f"letter {letter!r} is placed {placed} times, "
+                              f"its multiplier is {count}")
+    _check_centroid(rows, refuse)
+
+    nets = data.get("nets", {})
+    if not isinstance(nets, dict):
+        refuse("nets", "must be a table")
+    for key, value in nets.items():
+        if key in multiplier:
+            if not isinstance(value, dict):
+                refuse(f"nets.{key}", "must be a table of terminals")
+            for terminal, net in value.items():
+                if terminal not in TERMINALS:
+                    refuse(f"nets.{key}.{terminal}", "unknown terminal (d, g or s)")
+                _net_name(net, f"nets.{key}.{terminal}", refuse)
+        elif key in ("s", "body"):
+            _net_name(value, f"nets.{key}", refuse)
+        else:
+            refuse(f"nets.{key}", "neither a device letter nor s or body")
+
+    record = Record(str(path), name, kind, device, w, l, fingers,
+                    dict(multiplier), rows, dummies, ring, stages, nets)
+
+    sources = {record.net(letter, "s") for letter in record.letters}
+    if len(sources) > 1:
+        refuse("nets", "the units share source diffusions, so every letter needs one "
+                       f"source net (found {', '.join(sorted(sources))})")
+    if record.body in {record.net(x, t) for x in record.letters for t in ("d", "g")}:
+        refuse("nets.body", "the body net is also a drain or gate net")
+    if fingers % 2 == 1:
+        from .placement import PlacementError, chain_units
+        try:
+            chain_units(rows[0], fingers)
+        except PlacementError as error:
+            refuse("pattern", str(error))
+    return record
+
+
+def _count(value, key, refuse, minimum):
+    if isinstance(value, bool) or not isinstance(value, int):
+        refuse(key, f"{value!r} is not a whole number")
+    if value < minimum:
+        refuse(key, f"{value} is under {minimum}")
+    return value
+
+
+def _length(value, key, refuse):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        refuse(key, f"{value!r} is not a length in um")
+    if value <= 0:
+        refuse(key, f"{value} is not a positive length")
+    if not on_grid(value):
+        refuse(key, f"{value} um is off the 5 nm grid")
+    return float(value)
+
+
+def _net_name(value, key, refuse):
+    if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value):
+        refuse(key, f"{value!r} is not a net name")
+
+
+def _check_centroid(rows, refuse):
+    # unit positions by letter; x is the unit index, y the row index
+    positions = {}
+    for y, row in enumerate(rows):
+        for x, letter in enumerate(row):
+            positions.setdefault(letter, []).append((Fraction(x), Fraction(y)))
+    every = [p for places in positions.values() for p in places]
+    centre = (sum(p[0] for p in every) / len(every), sum(p[1] for p in every) / len(every))
+    for letter, places in sorted(positions.items()):
+        own = (sum(p[0] for p in places) / len(places), sum(p[1] for p in places) / len(places))
+        if own != centre:
+            refuse("pattern", f"letter {letter!r} has its centroid at unit "
+                              f"({float(own[0])}, {float(own[1])}), off the common centre "
+                              f"({float(centre[0])}, {float(centre[1])})")

@@ -1,0 +1,11 @@
+name       = "pair_p_abba"
+kind       = "pair"
+device     = "sg13_lv_pmos"
+w          = 2.0
+l          = 0.5
+fingers    = 2
+multiplier = {A = 2, B = 2}
+pattern    = "ABBA"
+dummies    = 1
+ring       = "nwell"
+nets       = {A = {d = "outn", g = "inp"}, B = {d = "outp", g = "inn"}, s = "tail", body = "vdd"}

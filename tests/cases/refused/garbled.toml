@@ -1,0 +1,3 @@
+name = "garbled"
+kind = "pair
+device = sg13_lv_nmos

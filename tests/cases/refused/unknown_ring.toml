@@ -1,0 +1,10 @@
+name       = "bad_ring"
+kind       = "pair"
+device     = "sg13_lv_nmos"
+w          = 1.0
+l          = 0.13
+fingers    = 2
+multiplier = {A = 2, B = 2}
+pattern    = "ABBA"
+dummies    = 1
+ring       = "moat"

@@ -1,0 +1,10 @@
+name       = "narrow_w"
+kind       = "pair"
+device     = "sg13_lv_nmos"
+w          = 0.145
+l          = 0.13
+fingers    = 1
+multiplier = {A = 2, B = 2}
+pattern    = "ABBA"
+dummies    = 1
+ring       = "substrate"
