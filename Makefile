@@ -7,10 +7,14 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 RECORDS     := $(wildcard tests/cases/*.toml)
 CONFIGS     := signoff/primitives.toml
+LICMATCH    := $(PYTHON) -m licmatch
 
-.PHONY: all install views symbols signoff test clean
+# a copy of the project (sign-off plants its faults in one) runs its own sources
+export PYTHONPATH := $(CURDIR)/src
 
-all: views signoff
+.PHONY: all install views symbols check signoff test clean
+
+all: views check signoff
 
 # ---- environment -------------------------------------------------------------
 
@@ -25,7 +29,14 @@ install: $(VENV)/.installed
 # ---- views -------------------------------------------------------------------
 
 views: install
-	$(VENV)/bin/licmatch build $(RECORDS) -o build
+	$(LICMATCH) build $(RECORDS) -o build
+
+# checks read the built cells as they are, so a damaged GDS is not rebuilt here
+check: install
+	@status=0; for record in $(RECORDS); do \
+	    name=$$(basename $$record .toml); \
+	    $(LICMATCH) check $$record build/gds/$$name.gds || status=1; \
+	done; exit $$status
 
 # the committed symbols are copies of the built ones, compared by [[rebuilt]]
 symbols: views

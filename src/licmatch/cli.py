@@ -17,6 +17,9 @@ def main(argv=None):
     build.add_argument("-o", "--out", default="build")
     show = commands.add_parser("validate", help="read records and report refusals")
     show.add_argument("records", nargs="+")
+    check = commands.add_parser("check", help="geometry checks of a built cell")
+    check.add_argument("record")
+    check.add_argument("gds")
     args = parser.parse_args(argv)
 
     try:
@@ -24,6 +27,9 @@ def main(argv=None):
     except TechError as error:
         print(f"licmatch: {error}", file=sys.stderr)
         return 2
+
+    if args.command == "check":
+        return run_checks(args.record, args.gds, tech)
 
     # every record is read before any view is written
     records = []
@@ -52,6 +58,22 @@ def main(argv=None):
         paths = build_views(record, tech, args.out)
         print(f"{record.name}: {paths['gds']}")
     return 0
+
+
+def run_checks(record_path, gds, tech):
+    from .checks import CheckError, run
+    try:
+        record = load(record_path, tech)
+        verdicts = run(record, gds, tech)
+    except (RecordError, CheckError, TechError) as error:
+        print(f"licmatch: {error}", file=sys.stderr)
+        return 1
+    except RuntimeError as error:
+        print(f"licmatch: {gds}: {error}", file=sys.stderr)
+        return 1
+    for verdict in verdicts:
+        print(verdict.line(record.name))
+    return 0 if all(v.passed for v in verdicts) else 1
 
 
 if __name__ == "__main__":

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# matching.py                centroid and neighbour checks of matched sets
+# ----------------------------------------------------------------------------
+
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+GRID_NM = 5
+
+
+@dataclass
+class Verdict:
+    check: str
+    subject: str
+    passed: bool
+    detail: str
+    figures: dict = field(default_factory=dict)
+
+    def line(self, cell):
+        word = "PASS" if self.passed else "FAIL"
+        return f"{self.check} {cell} {self.subject}: {word} {self.detail}"
+
+
+def matched_set(record, fingers):
+    """Active fingers by letter; a count that differs from the record is a failure."""
+    by_letter = defaultdict(list)
+    for finger in fingers:
+        if finger.unit and finger.unit != "dummy":
+            by_letter[finger.unit].append(finger)
+    problems = []
+    for letter in record.letters:
+        expected = record.multiplier[letter] * record.fingers
+        found = len(by_letter.get(letter, []))
+        if found != expected:
+            problems.append(f"{letter} has {found} fingers, the record gives {expected}")
+    stray = [f for f in fingers if not f.unit]
+    if stray:
+        first = stray[0]
+        problems.append(f"{len(stray)} fingers match no device of the record, the first at "
+                        f"({first.x / 1000:.3f}, {first.y / 1000:.3f}) um with gate {first.gate}, "
+                        f"diffusions {first.left} and {first.right}")
+    return by_letter, problems
+
+
+def weighted_centre(fingers):
+    total = sum(f.width for f in fingers)
+    return (sum(f.x * f.width for f in fingers) / total,
+            sum(f.y * f.width for f in fingers) / total)
+
+
+def centroid(record, fingers, limit_nm=GRID_NM):
+    subject = ",".join(record.letters)
+    by_letter, problems = matched_set(record, fingers)
+    if problems:
+        return Verdict("centroid", subject, False, "; ".join(problems))
+    every = [f for letter in record.letters for f in by_letter[letter]]
+    cx, cy = weighted_centre(every)
+    worst = None
+    for letter in record.letters:
+        x, y = weighted_centre(by_letter[letter])
+        offset = max(abs(x - cx), abs(y - cy))
+        if worst is None or offset > worst[1]:
+            worst = (letter, offset, x - cx, y - cy)
+    letter, offset, dx, dy = worst
+    detail = (f"centre ({cx / 1000:.4f}, {cy / 1000:.4f}) um, worst {letter} "
+              f"dx {dx / 1000:+.4f} dy {dy / 1000:+.4f} um, limit {limit_nm / 1000:.3f} um")
+    figures = {"centre": (cx, cy), "worst": letter, "offset": (dx, dy)}
+    return Verdict("centroid", subject, offset <= limit_nm, detail, figures)
+
+
+def neighbour_kinds(fingers):
+    """Kind of neighbour on the left and right of every finger along its diffusion."""
+    rows = defaultdict(list)
+    for finger in fingers:
+        rows[(finger.diffusion, finger.box.bottom, finger.box.top)].append(finger)
+    pitch_of = {}
+    for row in rows.values():
+        row.sort(key=lambda f: f.x)
+        steps = [round(b.x - a.x) for a, b in zip(row, row[1:])]
+        # the unit pitch is the step that occurs most often in the row
+        pitch = max(set(steps), key=lambda s: (steps.count(s), -s)) if steps else None
+        for k, finger in enumerate(row):
+            sides = []
+            for other in (row[k - 1] if k else None, row[k + 1] if k + 1 < len(row) else None):
+                if other is None:
+                    sides.append("end")
+                elif round(abs(other.x - finger.x)) == pitch:
+                    sides.append("gate")
+                else:
+                    sides.append("gate at another pitch")
+            pitch_of[id(finger)] = tuple(sides)
+    return pitch_of
+
+
+def neighbours(record, fingers):
+    subject = ",".join(record.letters)
+    by_letter, problems = matched_set(record, fingers)
+    if problems:
+        return Verdict("neighbours", subject, False, "; ".join(problems))
+    kinds = neighbour_kinds(fingers)
+    bad = []
+    for letter in record.letters:
+        for finger in by_letter[letter]:
+            left, right = kinds[id(finger)]
+            if left != right:
+                bad.append(f"{letter} at x {finger.x / 1000:.3f} um has {left} on the left "
+                           f"and {right} on the right")
+    if bad:
+        return Verdict("neighbours", subject, False, f"{len(bad)} fingers differ: {bad[0]}")
+    count = sum(len(v) for v in by_letter.values())
+    return Verdict("neighbours", subject, True, f"{count} fingers alike on both sides")
