@@ -130,6 +130,35 @@ def test_finger_at_another_pitch_fails_neighbours():
     assert not neighbours(record, fingers).passed
 
 
+def test_map_without_dummy_rows_fails_neighbours(tech, tmp_path):
+    path = CASES / "checks" / "quad_no_dummies.toml"
+    _, gds = built(path, tech, tmp_path)
+    found = verdicts(path, gds, tech)
+    assert found["centroid"].passed
+    assert not found["neighbours"].passed
+
+
+def test_map_row_without_a_row_below_fails_neighbours():
+    # two rows of dummy, A, B, dummy over dummy, B, A, dummy: alike along each row only
+    record = Record("quad", "quad", "pair", "sg13_lv_nmos", 1.0, 0.1, 1,
+                    {"A": 2, "B": 2}, ["AB", "BA"], 1, "none")
+    fingers = []
+    for y, letters in ((0, "xABx"), (3000, "xBAx")):
+        for k, letter in enumerate(letters):
+            box = kdb.Box(1000 * k - 50, y, 1000 * k + 50, y + 1000)
+            unit = "dummy" if letter == "x" else letter
+            fingers.append(Finger(box, unit, "d", "s", y, unit))
+    verdict = neighbours(record, fingers)
+    assert not verdict.passed
+    assert "end below and gate above" in verdict.detail
+
+
+def test_map_with_dummy_rows_passes_neighbours(tech, tmp_path):
+    path = CASES / "quad_n_cross.toml"
+    _, gds = built(path, tech, tmp_path)
+    assert verdicts(path, gds, tech)["neighbours"].passed
+
+
 # ---- rings ---------------------------------------------------------------------
 
 def test_ring_with_one_side_deleted_fails(tech, tmp_path):

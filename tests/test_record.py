@@ -22,6 +22,11 @@ REFUSALS = [
     ("not_common_centroid.toml", "pattern", "off the common centre"),
     ("unknown_ring.toml", "ring", "unknown ring 'moat'"),
     ("odd_fingers_shared_drain.toml", "pattern", "odd finger count"),
+    ("hv_w_under_min.toml", "w", "under the kit minimum of 0.3 um"),
+    ("hv_l_under_min.toml", "l", "under the kit minimum of 0.4 um"),
+    ("ragged_map.toml", "pattern", "every row of a 2-D map must hold as many units"),
+    ("map_not_common_centroid.toml", "pattern", "off the common centre"),
+    ("mirror_split_gates.toml", "nets", "share one gate net"),
     ("garbled.toml", None, "not valid TOML"),
     ("missing.toml", None, "file not found"),
 ]
@@ -82,3 +87,10 @@ def test_off_grid_finger_width_is_refused(tech, tmp_path):
     path.write_text(text.replace("fingers    = 1", "fingers    = 2"))
     with pytest.raises(RecordError, match="off the 5 nm grid"):
         load(path, tech)
+
+
+def test_mirror_reference_is_diode_connected(tech):
+    record = load(CASES / "mirror_n_1to4.toml", tech)
+    assert record.net("A", "d") == record.net("A", "g") == record.net("B", "g") == "ref"
+    assert record.net("B", "d") == "db"
+    assert record.pins() == ["ref", "vss", "db"]

@@ -97,3 +97,17 @@ def build_row(record, pattern=None):
         ]
         fingers = dummies_left + fingers + dummies_right
     return Row(diffusions, fingers)
+
+
+def build_map(record):
+    """Rows of the record's map, bottom to top, with dummy rows above and below a 2-D map."""
+    rows = [build_row(record, pattern) for pattern in record.pattern]
+    if len(rows) == 1 or not record.dummies:
+        return rows
+    width = len(rows[0].fingers)
+    body = record.body
+    def dummy_row():
+        return Row([body] * (width + 1),
+                   [Finger(DUMMY, k // record.fingers, body, k, k + 1) for k in range(width)])
+    extra = [dummy_row() for _ in range(record.dummies)]
+    return extra + rows + [dummy_row() for _ in range(record.dummies)]

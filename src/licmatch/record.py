@@ -11,7 +11,7 @@ from pathlib import Path
 from .tech import DEVICES, MOS_DEVICES, TechError, default_tech, on_grid
 
 KINDS = ("pair", "mirror", "cap_array", "pseudo_res", "ring")
-BUILT_KINDS = ("pair",)
+BUILT_KINDS = ("pair", "mirror")
 RINGS = ("none", "substrate", "nwell", "isolated")
 TERMINALS = ("d", "g", "s")
 
@@ -58,13 +58,24 @@ class Record:
         return self.w / self.fingers
 
     def net(self, letter, terminal):
-        """Pin name of one device terminal, from the nets table or its default."""
+        """Pin name of one device terminal, from the nets table or its default.
+
+        A mirror's gates default to one net, ref, which is also the drain of its
+        first letter, so the reference device is diode-connected.
+        """
         named = self.nets.get(letter, {})
         if terminal in named:
             return named[terminal]
         if terminal == "s" and "s" in self.nets and isinstance(self.nets["s"], str):
             return self.nets["s"]
-        return "s" if terminal == "s" else f"{terminal}{letter.lower()}"
+        if terminal == "s":
+            return "s"
+        if self.kind == "mirror":
+            if terminal == "g":
+                return self.nets.get("g", "ref")
+            if letter == self.letters[0]:
+                return self.net(letter, "g")
+        return f"{terminal}{letter.lower()}"
 
     @property
     def body(self):
@@ -169,8 +180,8 @@ def validate(data, path, tech):
         rows = [rows]
     if not isinstance(rows, list) or not rows or not all(isinstance(r, str) and r for r in rows):
         refuse("pattern", "must be a string or a list of strings")
-    if len(rows) > 1:
-        refuse("pattern", "2-D maps are not built yet")
+    if len({len(row) for row in rows}) > 1:
+        refuse("pattern", "every row of a 2-D map must hold as many units")
     for row in rows:
         for letter in row:
             if letter not in multiplier:
@@ -193,10 +204,10 @@ def validate(data, path, tech):
                 if terminal not in TERMINALS:
                     refuse(f"nets.{key}.{terminal}", "unknown terminal (d, g or s)")
                 _net_name(net, f"nets.{key}.{terminal}", refuse)
-        elif key in ("s", "body"):
+        elif key in ("s", "body") or (key == "g" and kind == "mirror"):
             _net_name(value, f"nets.{key}", refuse)
         else:
-            refuse(f"nets.{key}", "neither a device letter nor s or body")
+            refuse(f"nets.{key}", "neither a device letter nor s, g (mirrors) or body")
 
     record = Record(str(path), name, kind, device, w, l, fingers,
                     dict(multiplier), rows, dummies, ring, stages, nets)
@@ -207,12 +218,15 @@ def validate(data, path, tech):
                        f"source net (found {', '.join(sorted(sources))})")
     if record.body in {record.net(x, t) for x in record.letters for t in ("d", "g")}:
         refuse("nets.body", "the body net is also a drain or gate net")
+    if kind == "mirror" and len({record.net(x, "g") for x in record.letters}) > 1:
+        refuse("nets", "the devices of a mirror share one gate net")
     if fingers % 2 == 1:
         from .placement import PlacementError, chain_units
-        try:
-            chain_units(rows[0], fingers)
-        except PlacementError as error:
-            refuse("pattern", str(error))
+        for row in rows:
+            try:
+                chain_units(row, fingers)
+            except PlacementError as error:
+                refuse("pattern", str(error))
     return record
 
 

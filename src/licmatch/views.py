@@ -12,8 +12,8 @@ def _um(value):
     return f"{text}u"
 
 
-def device_lines(record, row):
-    """Kit device lines of a MOS row: one per letter, then the dummies as drawn."""
+def device_lines(record, rows):
+    """Kit device lines of MOS rows: one per letter, then the dummies as drawn."""
     size = f"l={_um(record.l)}"
     lines = []
     for letter in record.letters:
@@ -24,24 +24,25 @@ def device_lines(record, row):
     # each dummy finger on the nets it is drawn on; shared diffusion as drain
     body = record.body
     groups = Counter()
-    for finger in row.fingers:
-        if finger.unit != DUMMY:
-            continue
-        left, right = row.diffusions[finger.left], row.diffusions[finger.right]
-        drain, source = (left, right) if left != body else (right, left)
-        groups[(drain, finger.gate, source)] += 1
+    for row in rows:
+        for finger in row.fingers:
+            if finger.unit != DUMMY:
+                continue
+            left, right = row.diffusions[finger.left], row.diffusions[finger.right]
+            drain, source = (left, right) if left != body else (right, left)
+            groups[(drain, finger.gate, source)] += 1
     for k, ((drain, gate, source), count) in enumerate(sorted(groups.items())):
         lines.append(f"XDUMMY{k} {drain} {gate} {source} {body} {record.device} "
                      f"w={_um(record.finger_w)} {size} ng=1 m={count}")
     return lines
 
 
-def spice(record, row):
+def spice(record, rows):
     pins = record.pins()
     text = [
         f"* {record.name}: written by licmatch from {record.path}",
         f".subckt {record.name} {' '.join(pins)}",
-        *device_lines(record, row),
+        *device_lines(record, rows),
         f".ends {record.name}",
         "",
     ]

@@ -1,4 +1,4 @@
-# Deliberate test bug: this build step cuts the right-hand side out of the
+# Deliberate test bug: this build step cuts the top side out of the
 # guard ring of one built cell, on every layer the ring is drawn on. The ring
 # check must fail on the damaged cell. It is run only on a copy of the project.
 # ----------------------------------------------------------------------------
@@ -22,7 +22,7 @@ def main(gds):
     if len(rings) != 1:
         sys.exit(f"{gds}: expected one ring, found {len(rings)}")
     outer = rings[0].bbox()
-    cut = kdb.Region(kdb.Box(outer.right - BAND, outer.bottom + BAND, outer.right, outer.top - BAND))
+    cut = kdb.Region(kdb.Box(outer.left + BAND, outer.top - BAND, outer.right - BAND, outer.top))
     for layer, datatype in RING_LAYERS:
         index = layout.find_layer(layer, datatype)
         shapes = kdb.Region(cell.shapes(index))

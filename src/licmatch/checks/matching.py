@@ -92,19 +92,48 @@ def neighbour_kinds(fingers):
     return pitch_of
 
 
+def vertical_kinds(fingers):
+    """Kind of neighbour above and below every finger, from the fingers at the same x."""
+    bands = sorted({(f.box.bottom, f.box.top) for f in fingers})
+    steps = [b[0] - a[0] for a, b in zip(bands, bands[1:])]
+    pitch = max(set(steps), key=lambda s: (steps.count(s), -s)) if steps else None
+    columns = defaultdict(list)
+    for finger in fingers:
+        columns[round(finger.x)].append(finger)
+    kinds = {}
+    for column in columns.values():
+        column.sort(key=lambda f: f.y)
+        for k, finger in enumerate(column):
+            sides = []
+            for other in (column[k - 1] if k else None, column[k + 1] if k + 1 < len(column) else None):
+                if other is None:
+                    sides.append("end")
+                elif abs(other.box.bottom - finger.box.bottom) == pitch:
+                    sides.append("gate")
+                else:
+                    sides.append("gate at another pitch")
+            kinds[id(finger)] = tuple(sides)
+    return kinds
+
+
 def neighbours(record, fingers):
     subject = ",".join(record.letters)
     by_letter, problems = matched_set(record, fingers)
     if problems:
         return Verdict("neighbours", subject, False, "; ".join(problems))
     kinds = neighbour_kinds(fingers)
+    stacked = vertical_kinds(fingers) if len(record.pattern) > 1 else {}
     bad = []
     for letter in record.letters:
         for finger in by_letter[letter]:
             left, right = kinds[id(finger)]
+            where = f"{letter} at ({finger.x / 1000:.3f}, {finger.y / 1000:.3f}) um"
             if left != right:
-                bad.append(f"{letter} at x {finger.x / 1000:.3f} um has {left} on the left "
-                           f"and {right} on the right")
+                bad.append(f"{where} has {left} on the left and {right} on the right")
+            if id(finger) in stacked:
+                below, above = stacked[id(finger)]
+                if below != above:
+                    bad.append(f"{where} has {below} below and {above} above")
     if bad:
         return Verdict("neighbours", subject, False, f"{len(bad)} fingers differ: {bad[0]}")
     count = sum(len(v) for v in by_letter.values())

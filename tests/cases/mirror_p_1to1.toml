@@ -1,0 +1,11 @@
+name       = "mirror_p_1to1"
+kind       = "mirror"
+device     = "sg13_lv_pmos"
+w          = 2.0
+l          = 1.0
+fingers    = 2
+multiplier = {A = 2, B = 2}
+pattern    = "ABBA"
+dummies    = 1
+ring       = "nwell"
+nets       = {s = "vdd"}
