@@ -89,3 +89,19 @@ def test_xschem_netlists_the_symbol_in_pin_order(built, tmp_path):
     words = instance[0].split()
     assert words[-1] == name
     assert words[1:-1] == nets
+
+
+def test_mirror_bench_instances_follow_the_subcircuit_pins(built):
+    # node names in the deck start with the pin they are wired to; 0 is vss
+    deck = (ROOT / "benches" / "primitives" / "mirror.sp").read_text()
+    instances = [line.split() for line in deck.splitlines() if re.match(r"X\d+\s", line)]
+    assert instances
+    mirrors = sorted(p.stem for p in RECORDS if p.stem.startswith("mirror_"))
+    assert sorted(words[-1] for words in instances) == mirrors
+    for words in instances:
+        name, nodes = words[-1], words[1:-1]
+        pins = views.spice_pins(built[name]["spice"].read_text(), name)
+        assert len(nodes) == len(pins)
+        for node, pin in zip(nodes, pins):
+            expected = {"vss": "0", "vdd": "vdd"}.get(pin, pin[0])
+            assert node == expected or node.startswith(expected) and node != "vdd", (name, node, pin)
