@@ -50,7 +50,7 @@ def test_ring_is_one_polygon_with_one_hole(cells, path):
     for layer in ("Activ", "Metal1"):
         merged = canvas.shapes(layer).merged()
         rings = [p for p in merged.each() if p.holes() == 1]
-        assert len(rings) == 1
+        assert len(rings) == (2 if record.ring == "isolated" else 1)
         hole = kdb.Region(rings[0].bbox()) - kdb.Region(rings[0])
         devices = canvas.shapes("GatPoly").bbox()
         assert rings[0].bbox().contains(devices.p1) and rings[0].bbox().contains(devices.p2)

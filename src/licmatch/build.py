@@ -8,7 +8,7 @@ from . import views
 from .draw import Canvas, snap
 from .mos import ROW_GAP, TRACK_WIDTH, MosRow, draw_spines, spine_positions
 from .placement import build_map
-from .rings import tap_ring
+from .rings import isolation_ring, tap_ring
 
 RING_MARGIN = {"n": 500, "p": 700}
 THICK_MARGIN = 300
@@ -49,7 +49,7 @@ def draw_mos(record, tech, placement=build_map):
     if with_ring:
         margin = RING_MARGIN[record.polarity] + (THICK_MARGIN if units[0].thick else 0)
         inner = content.enlarged(margin, margin)
-        frame = tap_ring(canvas, inner, record.ring)
+        frame = tap_ring(canvas, inner, "substrate" if record.ring == "isolated" else record.ring)
         for unit in units:
             for side, y1, y2, x in unit.geometry.ties:
                 if side == "left":
@@ -64,8 +64,14 @@ def draw_mos(record, tech, placement=build_map):
         area = frame if with_ring else canvas.bbox(["Activ"])
         canvas.box("NWell", area.left - well, area.bottom - well, area.right + well, area.top + well)
 
-    bottom_edge = frame.bottom - TRACK_WIDTH - 200
-    top_edge = frame.top + TRACK_WIDTH + 200
+    outline = frame
+    if record.ring == "isolated":
+        outline, tap = isolation_ring(canvas, frame)
+        canvas.box("Metal1.pin", tap.left, tap.bottom, tap.left + 300, tap.bottom + 300)
+        canvas.label("Metal1.text", record.iso, tap.left + 150, tap.bottom + 150)
+
+    bottom_edge = outline.bottom - TRACK_WIDTH - 200
+    top_edge = outline.top + TRACK_WIDTH + 200
     pins = draw_spines(canvas, units, spines, bottom_edge, top_edge)
     for net, (x1, y1, x2, y2) in pins.items():
         canvas.box("Metal3.pin", x1, y1, x2, y2)

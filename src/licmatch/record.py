@@ -83,6 +83,13 @@ class Record:
             return self.nets["body"]
         return "vss" if self.polarity == "n" else "vdd"
 
+    @property
+    def iso(self):
+        """Net of the NWell ring and nBuLay of an isolated ring, or None."""
+        if self.ring != "isolated":
+            return None
+        return self.nets.get("iso", "iso")
+
     def pins(self):
         order = []
         for letter in self.letters:
@@ -92,6 +99,8 @@ class Record:
                     order.append(net)
         if self.body not in order:
             order.append(self.body)
+        if self.iso is not None:
+            order.append(self.iso)
         return order
 
 
@@ -164,8 +173,8 @@ def validate(data, path, tech):
         refuse("ring", "a PMOS row sits in an n-well and takes an nwell ring")
     if ring == "nwell" and polarity == "n":
         refuse("ring", "an NMOS row takes a substrate or isolated ring")
-    if ring == "isolated":
-        refuse("ring", "the isolated ring is not built yet")
+    if ring == "isolated" and polarity == "p":
+        refuse("ring", "a PMOS row already sits in an n-well and takes an nwell ring")
 
     multiplier = data["multiplier"]
     if not isinstance(multiplier, dict) or not multiplier:
@@ -206,8 +215,12 @@ def validate(data, path, tech):
                 _net_name(net, f"nets.{key}.{terminal}", refuse)
         elif key in ("s", "body") or (key == "g" and kind == "mirror"):
             _net_name(value, f"nets.{key}", refuse)
+        elif key == "iso":
+            if ring != "isolated":
+                refuse("nets.iso", "only an isolated ring has an iso net")
+            _net_name(value, "nets.iso", refuse)
         else:
-            refuse(f"nets.{key}", "neither a device letter nor s, g (mirrors) or body")
+            refuse(f"nets.{key}", "neither a device letter nor s, g (mirrors), body or iso")
 
     record = Record(str(path), name, kind, device, w, l, fingers,
                     dict(multiplier), rows, dummies, ring, stages, nets)
@@ -218,6 +231,10 @@ def validate(data, path, tech):
                        f"source net (found {', '.join(sorted(sources))})")
     if record.body in {record.net(x, t) for x in record.letters for t in ("d", "g")}:
         refuse("nets.body", "the body net is also a drain or gate net")
+    terminals = {record.net(x, t) for x in record.letters for t in TERMINALS}
+    if record.iso is not None and record.iso in terminals | {record.body}:
+        # the NWell ring is a separate tap, so a shared name would join two unconnected pins
+        refuse("nets.iso", f"the iso net {record.iso} is also a device or body net")
     if kind == "mirror" and len({record.net(x, "g") for x in record.letters}) > 1:
         refuse("nets", "the devices of a mirror share one gate net")
     if fingers % 2 == 1:

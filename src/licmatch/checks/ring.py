@@ -46,36 +46,73 @@ def ring(record, extraction, max_gap_nm=MAX_GAP_NM):
     if devices.empty():
         return Verdict("ring", subject, False, "no gate in the cell")
 
+    # an isolated ring is a p+ ring inside an NWell ring, so two concentric rings
+    expected = 2 if subject == "isolated" else 1
     found = {}
     for name, region in (("Activ", activ), ("Metal1", metal)):
         polygons = _ring_polygon(region, devices)
-        if len(polygons) != 1:
+        if len(polygons) != expected:
             return Verdict("ring", subject, False,
-                           f"{len(polygons)} closed {name} rings around the devices, expected 1")
-        polygon = polygons[0]
-        if polygon.holes() != 1:
-            return Verdict("ring", subject, False, f"the {name} ring has {polygon.holes()} holes")
-        found[name] = polygon
+                           f"{len(polygons)} closed {name} rings around the devices, "
+                           f"expected {expected}")
+        polygons.sort(key=lambda polygon: polygon.bbox().area())
+        for polygon in polygons:
+            if polygon.holes() != 1:
+                return Verdict("ring", subject, False,
+                               f"the {name} ring has {polygon.holes()} holes")
+        found[name] = polygons
 
-    ring_activ = kdb.Region(found["Activ"])
-    hole = kdb.Region(found["Activ"].bbox()) - ring_activ
-    outside = (activ - ring_activ) - hole
+    rings_activ = kdb.Region()
+    for polygon in found["Activ"]:
+        rings_activ.insert(polygon)
+    innermost = found["Activ"][0]
+    hole = kdb.Region(innermost.bbox()) - kdb.Region(innermost)
+    outside = (activ - rings_activ) - hole
     if not outside.is_empty():
         return Verdict("ring", subject, False, "device diffusion outside the ring's hole")
 
-    contacts = extraction.regions["Cont"] & ring_activ & kdb.Region(found["Metal1"])
-    boxes = [p.bbox() for p in contacts.merged().each()]
-    if not boxes:
-        return Verdict("ring", subject, False, "no contact joins the ring's Activ and Metal1")
-    gaps = _side_gaps(boxes, found["Activ"].bbox(), hole.bbox())
-    worst = max(gaps, key=lambda side: (gaps[side], side))
+    if expected == 2:
+        # without the buried layer the p-well is the substrate, which LVS alone does not show
+        layer, datatype = extraction.tech.layer("nBuLay")
+        index = extraction.layout.find_layer(layer, datatype)
+        buried = kdb.Region() if index is None else kdb.Region(
+            extraction.cell.begin_shapes_rec(index)).merged()
+        well = kdb.Region(kdb.Polygon(innermost.bbox()))
+        if not (well - buried).is_empty():
+            return Verdict("ring", subject, False, "nBuLay does not cover the isolated p-well")
 
-    net = extraction.net_name("Metal1", boxes[0].center())
-    detail = (f"one polygon with one hole on Activ and Metal1, widest contact gap "
-              f"{gaps[worst] / 1000:.3f} um on the {worst} side (limit {max_gap_nm / 1000:.3f} um), "
-              f"net {net}")
-    if gaps[worst] > max_gap_nm:
+    parts, nets, worst_gap = [], [], 0
+    for activ_ring, metal_ring in zip(found["Activ"], found["Metal1"]):
+        ring_activ = kdb.Region(activ_ring)
+        ring_hole = kdb.Region(activ_ring.bbox()) - ring_activ
+        contacts = extraction.regions["Cont"] & ring_activ & kdb.Region(metal_ring)
+        boxes = [p.bbox() for p in contacts.merged().each()]
+        if not boxes:
+            return Verdict("ring", subject, False, "no contact joins the ring's Activ and Metal1")
+        gaps = _side_gaps(boxes, activ_ring.bbox(), ring_hole.bbox())
+        worst = max(gaps, key=lambda side: (gaps[side], side))
+        worst_gap = max(worst_gap, gaps[worst])
+        net = extraction.net_name("Metal1", boxes[0].center())
+        nets.append(net)
+        parts.append((gaps[worst], worst, net))
+
+    limit = f"(limit {max_gap_nm / 1000:.3f} um)"
+    if expected == 1:
+        gap, side, net = parts[0]
+        detail = (f"one polygon with one hole on Activ and Metal1, widest contact gap "
+                  f"{gap / 1000:.3f} um on the {side} side {limit}, net {net}")
+    else:
+        gaps = " and ".join(f"{gap / 1000:.3f} um on the {side} side of the {place} ring"
+                            for place, (gap, side, _) in zip(("inner", "outer"), parts))
+        detail = (f"two rings, each one polygon with one hole on Activ and Metal1, widest "
+                  f"contact gap {gaps} {limit}, nets {' and '.join(map(str, nets))}")
+    if worst_gap > max_gap_nm:
         return Verdict("ring", subject, False, detail)
-    if net not in record.pins():
+    stray = [net for net in nets if net not in record.pins()]
+    if stray and expected == 1:
         return Verdict("ring", subject, False, detail + ", which is no labelled pin")
+    if stray:
+        return Verdict("ring", subject, False, detail + f", and {stray[0]} is no labelled pin")
+    if len(set(nets)) < len(nets):
+        return Verdict("ring", subject, False, detail + ", so the rings are shorted")
     return Verdict("ring", subject, True, detail)
