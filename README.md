@@ -1,0 +1,95 @@
+# licmatch
+
+licmatch draws matched analog devices for the IHP SG13G2 process once, in one place, for the analog platform group and the implant programmes it supports. A primitive (a differential pair, a mirror, a MIM array, a pseudo-resistor pair or a guard ring) is described by one parameter record. licmatch reads the record and draws the cell with klayout.db from its own device primitives, with dummies and a guard ring, and writes a SPICE subcircuit and an xschem symbol with identical pins. The neural recording front end (an AC-coupled amplifier, a gm-C spike-band shaper and the blocks of the next release) is built from these primitives.
+
+Pairs and mirrors of thin- and thick-oxide MOS devices are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. What is not built yet is listed in `signoff/pending`, which CI prints.
+
+## 1. Set-up and use
+
+Two commands do all the set-up. They create a Python 3.11 environment in `build/venv` and install the package into it.
+
+| command | what it does |
+|---|---|
+| `make` | installs the package, builds every record in `tests/cases/` into `build/` and runs `signoff run` on each configuration |
+| `make test` | installs the package and runs the tests with pytest |
+
+`make symbols` copies the built xschem symbols into `symbols/`, where they are committed and compared with the built ones by sign-off. One record is built with `build/venv/bin/licmatch build RECORD -o build`.
+
+## 2. Tools
+
+The tools below must be on the machine. None of them is installed by the project.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| IHP SG13G2 0.3.0 under `$PDK_ROOT` | layer table, rule values, device models |
+| KLayout 0.30, Magic, Netgen, ngspice 45 | called by `signoff` |
+| xschem | netlists block schematics; the tests netlist a symbol |
+| Python 3.11 | the package imports klayout.db and numpy and is tested with pytest |
+
+Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
+
+## 3. Parameter records
+
+A record is one TOML file named after its cell. The example below is a pair of NMOS devices in an ABBA row, two fingers a unit, with one dummy unit at each end and a substrate ring.
+
+```toml
+name       = "pair_n_abba_tail"
+kind       = "pair"
+device     = "sg13_lv_nmos"
+w          = 2.0
+l          = 0.5
+fingers    = 2
+multiplier = {A = 2, B = 2}
+pattern    = "ABBA"
+dummies    = 1
+ring       = "substrate"
+nets       = {A = {d = "outn", g = "inp"}, B = {d = "outp", g = "inn"}, s = "tail"}
+```
+
+The keys are listed below. Lengths are in micrometres on the 5 nm grid.
+
+| key | meaning |
+|---|---|
+| `name` | cell name, unique across the library |
+| `kind` | `pair` or `mirror` (MIM arrays, pseudo-resistors and rings are not built yet) |
+| `device` | `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` or `sg13_hv_pmos` |
+| `w`, `l` | width and length of one unit, as the kit's `w` and `l` |
+| `fingers` | gate fingers of one unit (the kit's `ng`) |
+| `multiplier` | units of each device letter |
+| `pattern` | one row of letters, or a list of rows bottom to top, which must be common-centroid |
+| `dummies` | dummy units at each end of every row, and dummy rows above and below a 2-D map, default 0 |
+| `ring` | `substrate` (NMOS), `nwell` (PMOS), `isolated` (NMOS in a p-well over nBuLay, inside an NWell ring) or `none`, default `none` |
+| `nets` | pin names: `A.d`, `A.g`, `s` (the shared source), `g` (a mirror's gate), `body` and `iso` (the NWell ring of an isolated row) |
+
+A mirror's gates share one net, `ref` by default, which is also the drain of its first letter, so the reference is diode-connected.
+
+A record is refused before any view is written when a value is outside the kit's limits or the pattern cannot be drawn as asked. The message names the file, the key and the reason. A pattern whose letters do not share one centroid (`AABB`, and `ABAB` on its own) is refused. With an odd finger count neighbouring units share a drain, so only letters in pairs such as `ABBA` can be placed.
+
+Units share their source diffusions. A dummy's diffusion next to the row keeps the net of the active terminal beside it, and its gate and other diffusions go to the body net. Without a ring the body is tied by a tap column at each end of the row, so every cell is clean in DRC and LVS on its own. Straps run on Metal2, one per net and row, and a Metal3 spine near the row centre joins the rows of a net and takes it to its pin at the cell edge. The rows of a 2-D map share one row pitch, so every unit sees the same rows above and below. With a ring, the dummies are tied by Metal1 stubs to the ring's sides, and the body pin is on the ring's Metal1.
+
+## 4. Sign-off and CI
+
+`signoff/primitives.toml` lists every record in `tests/cases/` as a cell and includes the locked `signoff/primitives.limits.toml`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
+
+The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, on the 8-core machine and again under `taskset -c 0,1`. Both runs ended in SIGNOFF OPEN with only the `primitives:spec` row open.
+
+| step | 8 cores | 2 cores (`taskset -c 0,1`) | budget on 2 cores |
+|---|---|---|---|
+| `make test`, environment set-up included | 15 s | 13 s | 8 min |
+| build of every view | 1 s | 0 s | 4 min |
+| `signoff run signoff/primitives.toml` (14 cells) | 6 s | 15 s | 10 min |
+| whole `.ci/run` | 22 s | 28 s | 60 min |
+
+## 5. Layout of the repository
+
+The folders are listed below.
+
+| path | contents |
+|---|---|
+| `src/licmatch/` | record loader, kit data, placement, MOS row, rings, views, command line |
+| `tests/cases/` | parameter records written by the project, and `refused/` for the refusal tests |
+| `symbols/` | xschem symbols, written by `make symbols` |
+| `signoff/` | configurations, locked limits copies, `pending` |
+| `blocks/lna/`, `blocks/shaper/` | block descriptions and studies |
+| `doc/` | design review table |
