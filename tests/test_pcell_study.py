@@ -27,7 +27,7 @@ needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None,
 
 # ---- sweep -------------------------------------------------------------------
 
-def test_sweep_covers_the_plan():
+def test_sweep_covers_polarities_fingers_and_sizes():
     devices = {p.device for p in SWEEP}
     assert devices == {"sg13_lv_nmos", "sg13_lv_pmos"}
     assert {1, 2, 4} <= {p.fingers for p in SWEEP}

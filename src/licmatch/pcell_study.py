@@ -158,18 +158,24 @@ def _um(value):
 
 
 def kit_cell(point, folder, root=None):
-    root = kit_root(root)
+    library = kit_root(root) / KLAYOUT_PATH
+    if not (library / "python" / "sg13g2_pycell_lib").is_dir():
+        raise StudyError(f"{library}: kit PCell library not found")
     klayout = shutil.which("klayout")
     if klayout is None:
         raise StudyError("klayout is not on PATH")
-    library = root / KLAYOUT_PATH
-    if not (library / "python" / "sg13g2_pycell_lib").is_dir():
-        raise StudyError(f"{library}: kit PCell library not found")
     script = folder / "kit_cell.py"
     script.write_text(KIT_SCRIPT)
     out = folder / "kit.gds"
+
+    # The kit's PCell library writes its preprocessed modules to fixed names in
+    # the temp folder and deletes them again, so runs side by side break each
+    # other. Every run gets a temp folder of its own.
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
     env = dict(os.environ)
     env.update({
+        "TMPDIR": str(scratch),
         "KLAYOUT_PATH": str(library),
         "STUDY_LIBRARY": KIT_LIBRARY,
         "STUDY_CELL": KIT_CELLS[point.device],
