@@ -145,3 +145,70 @@ difference fails, a 0.5 % difference passes and a missing parameter fails).
 The whole test file (25 tests) took 59 s and 69 s in two runs of
 ``taskset -c 0,1 build/venv/bin/python -m pytest -q tests/test_pcell_study.py``
 on the shared 8-core machine, limited to two cores.
+
+2. Mirror ratio
+===============
+
+Every mirror record is measured by the bench ``benches/primitives/mirror.sp``
+on its extracted netlist at the three corners of the primitives
+configuration. The diode-connected letter A takes a reference of 0.5 uA for
+every square (w/l) of an A unit, and the output B is held at the reference's
+gate voltage by a controlled source, so both letters see one drain-source
+voltage. The figure is the ratio error ``100 (Iout / (N Iref) - 1)`` in per
+cent, with N the ratio of the multipliers.
+
+2.1 Limit
+---------
+
+A systematic error caused by the drawn cell must stay well below the random
+error that mismatch already gives. The random 1-sigma ratio error of every
+mirror was taken from 40 mismatch samples of the kit's models at tt on the
+schematic (``signoff sim signoff/primitives.toml mirror --schematic --corner
+tt --samples 40``). The smallest is 2.11 % (``mirror_p_1to1``), so each
+mirror's row holds the systematic error within +-0.2 %, one tenth of it. The
+planted fault ``mirror_ratio_doubled`` makes the 1:4 mirror 1:8 after record
+validation, and its row fails at about +100 %.
+
+The random errors are listed below.
+
+=====================  =========  ==========
+mirror                 unit w/l   1-sigma, %
+=====================  =========  ==========
+mirror_n_1to1          2 / 1      4.48
+mirror_n_1to2          2 / 1      6.03
+mirror_n_1to4          1 / 2      8.00
+mirror_n_1to8          1 / 2      5.46
+mirror_n_1to4_map      1 / 1      6.29
+mirror_hvn_1to2        2 / 2      5.24
+mirror_p_1to1          2 / 1      2.11
+mirror_p_1to4          1 / 2      2.89
+mirror_p_1to8_map      1 / 1      2.20
+mirror_hvp_1to8        2 / 2      2.40
+=====================  =========  ==========
+
+2.2 Results
+-----------
+
+The systematic errors of the extracted cells are listed below, in per cent,
+from ``signoff sim signoff/primitives.toml mirror``. Every one is under
+0.003 %, which is the reference current lost to the thin-oxide gates.
+
+=====================  ==========  ==========  ============
+mirror                 tt          ss_hot_low  ff_cold_high
+=====================  ==========  ==========  ============
+mirror_n_1to1          -0.00006    -0.00003    -0.00013
+mirror_n_1to2          -0.00009    -0.00004    -0.00020
+mirror_n_1to4          -0.00063    -0.00027    -0.00129
+mirror_n_1to8          -0.00113    -0.00049    -0.00233
+mirror_n_1to4_map      -0.00020    -0.00009    -0.00040
+mirror_hvn_1to2        -0.0000000  0.0000000   0.0000000
+mirror_p_1to1          -0.00022    -0.00010    -0.00042
+mirror_p_1to4          -0.00162    -0.00082    -0.00270
+mirror_p_1to8_map      -0.00087    -0.00043    -0.00162
+mirror_hvp_1to8        -0.0000000  0.0000000   0.0000000
+=====================  ==========  ==========  ============
+
+The thick-oxide mirrors show errors under 1e-8 %, because the kit models no
+gate current for these devices. The bench holds the drain voltages equal, so
+these figures say nothing of the output resistance, which the block benches
+cover.
