@@ -210,5 +210,5 @@ mirror_hvp_1to8        -0.0000000  0.0000000   0.0000000
 
 The thick-oxide mirrors show errors under 1e-8 %, because the kit models no
 gate current for these devices. The bench holds the drain voltages equal, so
-these figures say nothing of the output resistance, which the block benches
-cover.
+these figures say nothing of the output resistance, which it does not
+measure.
