@@ -8,13 +8,13 @@ import klayout.db as kdb
 import pytest
 
 from conftest import RECORDS, ROOT
-from licmatch.build import draw_mos
+from licmatch.build import draw
 from licmatch.record import load
 
 
 @pytest.fixture(scope="module")
 def cells(tech):
-    return {path.stem: (load(path, tech), draw_mos(load(path, tech), tech)[0]) for path in RECORDS}
+    return {path.stem: (load(path, tech), draw(load(path, tech), tech)[0]) for path in RECORDS}
 
 
 @pytest.mark.parametrize("path", RECORDS, ids=lambda p: p.stem)

@@ -94,10 +94,32 @@ def draw_mos(record, tech, placement=build_map):
 draw_pair = draw_mos
 
 
+def kind_module(record):
+    """The drawing module of a record's kind, or None for MOS rows."""
+    if record.device == "cap_cmim":
+        from . import caps
+        return caps
+    if record.device == "rppd":
+        from . import resistors
+        return resistors
+    if record.kind == "pseudo_res":
+        from . import pseudo
+        return pseudo
+    return None
+
+
+def draw(record, tech, placement=build_map):
+    """The drawn cell and what its netlist writer needs to know of it."""
+    module = kind_module(record)
+    if module is None:
+        return draw_mos(record, tech, placement)
+    return module.draw(record, tech)
+
+
 def build(record, tech, out, placement=build_map):
     """Write NAME.gds, NAME.spice and NAME.sym under out/gds, out/spice, out/sym."""
     out = Path(out)
-    canvas, rows = draw_mos(record, tech, placement)
+    canvas, drawn = draw(record, tech, placement)
     paths = {
         "gds": out / "gds" / f"{record.name}.gds",
         "spice": out / "spice" / f"{record.name}.spice",
@@ -106,6 +128,6 @@ def build(record, tech, out, placement=build_map):
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(paths["gds"])
-    paths["spice"].write_text(views.spice(record, rows))
+    paths["spice"].write_text(views.spice(record, drawn))
     paths["sym"].write_text(views.symbol(record))
     return paths

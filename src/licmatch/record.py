@@ -11,9 +11,19 @@ from pathlib import Path
 from .tech import DEVICES, MOS_DEVICES, TechError, default_tech, on_grid
 
 KINDS = ("pair", "mirror", "cap_array", "pseudo_res", "ring")
-BUILT_KINDS = ("pair", "mirror")
+BUILT_KINDS = ("pair", "mirror", "cap_array")
 RINGS = ("none", "substrate", "nwell", "isolated")
 TERMINALS = ("d", "g", "s")
+EMPTY = "."
+
+# devices each kind may hold, and the terminals of one device letter
+FITS = {
+    "pair": tuple(MOS_DEVICES) + ("rppd",),
+    "mirror": tuple(MOS_DEVICES),
+    "cap_array": ("cap_cmim",),
+    "pseudo_res": ("sg13_lv_pmos", "sg13_hv_pmos"),
+    "ring": tuple(MOS_DEVICES),
+}
 
 KEYS = {
     "name", "kind", "device", "w", "l", "fingers", "stages", "multiplier",
@@ -50,8 +60,22 @@ class Record:
         return sorted(self.multiplier)
 
     @property
+    def is_mos(self):
+        return self.device in MOS_DEVICES
+
+    @property
+    def terminals(self):
+        if self.device == "cap_cmim":
+            return ("t", "b")
+        if self.device == "rppd":
+            return ("a", "b")
+        if self.kind == "pseudo_res":
+            return ("a", "b", "g", "w")
+        return TERMINALS
+
+    @property
     def polarity(self):
-        return MOS_DEVICES[self.device].polarity
+        return MOS_DEVICES[self.device].polarity if self.is_mos else None
 
     @property
     def finger_w(self):
@@ -66,6 +90,11 @@ class Record:
         named = self.nets.get(letter, {})
         if terminal in named:
             return named[terminal]
+        if self.device == "cap_cmim" and terminal == "t":
+            # every unit of a ratio array shares its top plate
+            return self.nets.get("t", "top")
+        if self.kind == "pseudo_res" and terminal == "w":
+            return self.net(letter, "b")
         if terminal == "s" and "s" in self.nets and isinstance(self.nets["s"], str):
             return self.nets["s"]
         if terminal == "s":
@@ -81,7 +110,7 @@ class Record:
     def body(self):
         if "body" in self.nets:
             return self.nets["body"]
-        return "vss" if self.polarity == "n" else "vdd"
+        return "vdd" if self.polarity == "p" else "vss"
 
     @property
     def iso(self):
@@ -93,7 +122,7 @@ class Record:
     def pins(self):
         order = []
         for letter in self.letters:
-            for terminal in TERMINALS:
+            for terminal in self.terminals:
                 net = self.net(letter, terminal)
                 if net not in order:
                     order.append(net)
@@ -141,8 +170,9 @@ def validate(data, path, tech):
     device = data["device"]
     if device not in DEVICES:
         refuse("device", f"unknown device {device!r}; known devices are {', '.join(DEVICES)}")
-    if device not in MOS_DEVICES:
+    if device not in FITS[kind]:
         refuse("device", f"device {device!r} does not fit kind {kind!r}")
+    mos = device in MOS_DEVICES
 
     fingers = _count(data.get("fingers", 1), "fingers", refuse, minimum=1)
     dummies = _count(data.get("dummies", 0), "dummies", refuse, minimum=0)
@@ -158,17 +188,25 @@ def validate(data, path, tech):
         refuse("w", f"{w} um is under the kit minimum of {min_w} um for {device}")
     if l < min_l - 1e-9:
         refuse("l", f"{l} um is under the kit minimum of {min_l} um for {device}")
-    finger_w = Fraction(str(w)) / fingers
-    if finger_w < Fraction(str(min_w)):
-        refuse("w", f"{w} um over {fingers} fingers gives {float(finger_w)} um a finger, "
+    split, across = (w, "w") if mos else (l, "l")
+    segment = Fraction(str(split)) / fingers
+    if mos and segment < Fraction(str(min_w)):
+        refuse("w", f"{w} um over {fingers} fingers gives {float(segment)} um a finger, "
                     f"under the kit minimum of {min_w} um")
-    if not on_grid(float(finger_w)) or finger_w * 200 != int(finger_w * 200):
-        refuse("w", f"{w} um over {fingers} fingers is off the 5 nm grid")
+    if not mos and segment < Fraction(str(min_l)):
+        refuse("l", f"{l} um over {fingers} segments gives {float(segment)} um a segment, "
+                    f"under the kit minimum of {min_l} um")
+    if segment * 200 != int(segment * 200):
+        refuse(across, f"{split} um over {fingers} fingers is off the 5 nm grid")
+    if device == "cap_cmim" and fingers != 1:
+        refuse("fingers", "a MIM unit is one plate")
 
     ring = data.get("ring", "none")
     if ring not in RINGS:
         refuse("ring", f"unknown ring {ring!r}; known rings are {', '.join(RINGS)}")
-    polarity = MOS_DEVICES[device].polarity
+    if not mos and ring not in ("none", "substrate"):
+        refuse("ring", f"a {device} array takes a substrate ring or none")
+    polarity = MOS_DEVICES[device].polarity if mos else "n"
     if ring == "substrate" and polarity == "p":
         refuse("ring", "a PMOS row sits in an n-well and takes an nwell ring")
     if ring == "nwell" and polarity == "n":
@@ -193,6 +231,8 @@ def validate(data, path, tech):
         refuse("pattern", "every row of a 2-D map must hold as many units")
     for row in rows:
         for letter in row:
+            if letter == EMPTY and kind == "cap_array":
+                continue
             if letter not in multiplier:
                 refuse("pattern", f"letter {letter!r} has no multiplier")
     for letter, count in multiplier.items():
@@ -205,25 +245,34 @@ def validate(data, path, tech):
     nets = data.get("nets", {})
     if not isinstance(nets, dict):
         refuse("nets", "must be a table")
+    terminals = Record(str(path), name, kind, device, w, l, fingers, {}, [], 0, ring).terminals
     for key, value in nets.items():
         if key in multiplier:
             if not isinstance(value, dict):
                 refuse(f"nets.{key}", "must be a table of terminals")
             for terminal, net in value.items():
-                if terminal not in TERMINALS:
-                    refuse(f"nets.{key}.{terminal}", "unknown terminal (d, g or s)")
+                if terminal not in terminals:
+                    refuse(f"nets.{key}.{terminal}",
+                           f"unknown terminal (a {device} has {', '.join(terminals)})")
                 _net_name(net, f"nets.{key}.{terminal}", refuse)
-        elif key in ("s", "body") or (key == "g" and kind == "mirror"):
+        elif key == "body" or (key == "s" and mos) or (key == "g" and kind == "mirror") or (
+                key == "t" and device == "cap_cmim"):
             _net_name(value, f"nets.{key}", refuse)
         elif key == "iso":
             if ring != "isolated":
                 refuse("nets.iso", "only an isolated ring has an iso net")
             _net_name(value, "nets.iso", refuse)
         else:
-            refuse(f"nets.{key}", "neither a device letter nor s, g (mirrors), body or iso")
+            refuse(f"nets.{key}", "neither a device letter nor s, g (mirrors), t (MIM arrays), "
+                                  "body or iso")
 
     record = Record(str(path), name, kind, device, w, l, fingers,
                     dict(multiplier), rows, dummies, ring, stages, nets)
+    every = {record.net(x, t) for x in record.letters for t in record.terminals}
+    if not mos:
+        if record.body in every:
+            refuse("nets.body", "the dummy net is also a device net")
+        return record
 
     sources = {record.net(letter, "s") for letter in record.letters}
     if len(sources) > 1:
@@ -231,8 +280,7 @@ def validate(data, path, tech):
                        f"source net (found {', '.join(sorted(sources))})")
     if record.body in {record.net(x, t) for x in record.letters for t in ("d", "g")}:
         refuse("nets.body", "the body net is also a drain or gate net")
-    terminals = {record.net(x, t) for x in record.letters for t in TERMINALS}
-    if record.iso is not None and record.iso in terminals | {record.body}:
+    if record.iso is not None and record.iso in every | {record.body}:
         # the NWell ring is a separate tap, so a shared name would join two unconnected pins
         refuse("nets.iso", f"the iso net {record.iso} is also a device or body net")
     if kind == "mirror" and len({record.net(x, "g") for x in record.letters}) > 1:
@@ -275,7 +323,8 @@ def _check_centroid(rows, refuse):
     positions = {}
     for y, row in enumerate(rows):
         for x, letter in enumerate(row):
-            positions.setdefault(letter, []).append((Fraction(x), Fraction(y)))
+            if letter != EMPTY:
+                positions.setdefault(letter, []).append((Fraction(x), Fraction(y)))
     every = [p for places in positions.values() for p in places]
     centre = (sum(p[0] for p in every) / len(every), sum(p[1] for p in every) / len(every))
     for letter, places in sorted(positions.items()):

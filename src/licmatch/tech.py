@@ -33,6 +33,7 @@ MOS_DEVICES = {
     "sg13_hv_pmos": DeviceKind("sg13_hv_pmos", "p", True, "pmosHV_minW", "pmosHV_minL"),
 }
 PASSIVE_DEVICES = ("cap_cmim", "rppd")
+PASSIVE_MINIMA = {"cap_cmim": ("cmim_minLW", "cmim_minLW"), "rppd": ("Rppd_a", "rppd_minL")}
 DEVICES = tuple(MOS_DEVICES) + PASSIVE_DEVICES
 
 
@@ -115,10 +116,14 @@ class Tech:
         return to_dbu(self.rule("grid"))
 
     def min_w(self, device):
-        return self.rule(MOS_DEVICES[device].min_w_key)
+        if device in MOS_DEVICES:
+            return self.rule(MOS_DEVICES[device].min_w_key)
+        return self.rule(PASSIVE_MINIMA[device][0])
 
     def min_l(self, device):
-        return self.rule(MOS_DEVICES[device].min_l_key)
+        if device in MOS_DEVICES:
+            return self.rule(MOS_DEVICES[device].min_l_key)
+        return self.rule(PASSIVE_MINIMA[device][1])
 
 
 def to_dbu(um):

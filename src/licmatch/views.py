@@ -37,12 +37,16 @@ def device_lines(record, rows):
     return lines
 
 
-def spice(record, rows):
+def spice(record, drawn):
+    """The subcircuit, from the record and the placement it was drawn from."""
+    from .build import kind_module
+    module = kind_module(record)
+    lines = device_lines(record, drawn) if module is None else module.device_lines(record, drawn)
     pins = record.pins()
     text = [
         f"* {record.name}: written by licmatch from {record.path}",
         f".subckt {record.name} {' '.join(pins)}",
-        *device_lines(record, rows),
+        *lines,
         f".ends {record.name}",
         "",
     ]

@@ -9,6 +9,10 @@ from .ring import ring
 
 def run(record, gds, tech):
     """Verdicts of every check that applies to the record's cell."""
+    from ..build import kind_module
+    module = kind_module(record)
+    if module is not None:
+        return module.check(record, gds, tech)
     extraction = Extraction(gds, tech, record.name)
     fingers = classify(extraction.fingers(), record)
     verdicts = [centroid(record, fingers), neighbours(record, fingers)]
