@@ -32,7 +32,7 @@ def test_every_vertex_is_on_the_grid(cells, path):
 def test_every_pin_is_labelled_on_its_metal(cells, tech, path):
     record, canvas = cells[path.stem]
     labels = {}
-    for metal in ("Metal1", "Metal3"):
+    for metal in ("Metal1", "Metal3", "TopMetal2"):
         pins = canvas.shapes(f"{metal}.pin")
         for shape in canvas.cell.shapes(canvas.index(f"{metal}.text")).each():
             point = kdb.Point(shape.text.x, shape.text.y)

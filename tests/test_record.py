@@ -27,6 +27,9 @@ REFUSALS = [
     ("ragged_map.toml", "pattern", "every row of a 2-D map must hold as many units"),
     ("map_not_common_centroid.toml", "pattern", "off the common centre"),
     ("mirror_split_gates.toml", "nets", "share one gate net"),
+    ("cap_under_min.toml", "w", "under the kit minimum of 1.14 um"),
+    ("cap_fingers.toml", "fingers", "a MIM unit is one plate"),
+    ("mos_empty_slot.toml", "pattern", "letter '.' has no multiplier"),
     ("garbled.toml", None, "not valid TOML"),
     ("missing.toml", None, "file not found"),
 ]

@@ -1,0 +1,509 @@
+=============================
+licmatch design review record
+=============================
+
+1. Design
+=========
+
+licmatch draws matched analog primitives for IHP SG13G2 from one parameter
+record each and builds a neural recording front end from them. The first
+block is a fully differential, AC-coupled recording amplifier (``lna``) at
+1.2 V with a capacitive gain of 100, thick-oxide current-reuse input pairs and
+pseudo-resistors of series sg13_lv_pmos devices across the feedback
+capacitors. The second block is a gm-C spike-band shaper (``shaper``) from
+300 Hz to 6 kHz with gain steps of 12 dB and 24 dB. Both are described in the
+plan, sections 7 and 8, and their limits are the locked ``lna`` and ``shaper``
+specifications.
+
+This record holds the findings against the plan and the test or run that
+covers each one. A finding stays open until its covering test or run has
+landed and passes.
+
+2. First review
+===============
+
+The first review (Design review of the plan, section 2) was made on the plan
+and the locked limits before any design work, with short ngspice runs on the
+kit's models. Its findings were taken into the plan without easing any limit.
+No covering test or run has landed in the project yet, so every finding in
+the table below is still open.
+
+.. list-table:: First review findings
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - R1
+     - Thin-oxide input gates leak 1 to 180 pA, and a teraohm DC path
+       carries about 0.1 pA, so the gates are pulled far off bias.
+     - high
+     - Thick-oxide sg13_hv input pairs, with the DC levels re-planned
+       (section 7.1).
+     - Not landed. Will be covered by ``gate_shift_mv`` of the ``op`` bench
+       held at 20 mV at every corner and crossing, and a sizing test of gate
+       current times DC path resistance.
+   * - R2
+     - A dummy tied to a rail shorts the pair's tail, and a PMOS dummy tied to
+       vdd injects 0.18 nA to 2 nA into a floating pseudo-resistor well.
+     - high
+     - A dummy's shared diffusion takes the adjacent active net, and its gate
+       and outer diffusion go to the body net of its row (section 3.2).
+     - Not landed. Will be covered by an ABBA pair record with dummies and a
+       named tail through the primitives LVS, and a pseudo-resistor record
+       whose well voltage the ``op`` bench prints.
+   * - R3
+     - Series pseudo-resistor devices cannot be one line with ``m``, which
+       puts them in parallel and makes the resistance four times low.
+     - medium
+     - A ``stages`` key, one device line for each stage with named inner
+       nodes (section 2).
+     - Not landed. Will be covered by a pseudo-resistor record through the
+       primitives LVS and a DC test that two stages give twice the
+       resistance of one within 10 %.
+   * - R4
+     - The current-reuse study compared noise densities as if they were
+       powers.
+     - medium
+     - Densities squared at 100 kHz or above and compared with
+       gm_n / (gm_n + gm_p) within 10 % (section 7.2).
+     - Not landed. Will be covered by the study's test and a planted copy with
+       half the PMOS transconductance, which must fail it.
+   * - R5
+     - The placement fault was refused by record validation, so no GDS was
+       written and the fault could not be caught.
+     - high
+     - The fault moves one input-pair finger by one pitch after validation,
+       and mirror and capacitor patches change multiplier and pattern
+       together (section 6).
+     - Not landed. Will be covered by the ``[[fault]]`` entries and a pytest
+       that builds each patched copy and expects the named check to fail.
+   * - R6
+     - The pseudo-resistance falls about fourfold at the extreme corners and
+       74 to 150 times at ff 85 C, so the high-pass row fails.
+     - high
+     - 1.93 TOhm or more at ss 85 C with cap wcs, 0.2 Hz or less at tt, and
+       replica-biased gates unless a plain stack is shown to hold
+       (section 7.1).
+     - Not landed. Will be covered by the pseudo-resistor study at tt 27 C,
+       ss 85 C and ff 85 C against a hand value, and the ``ac`` bench at every
+       corner and crossing.
+   * - R7
+     - A 10 kHz low-pass corner at tt becomes 7.8 kHz at ss_hot_low.
+     - medium
+     - Low-pass corner of 12 kHz or more at tt (section 7.2).
+     - Not landed. Will be covered by the ``ac`` bench at ss_hot_low on the
+       schematic and a corner-ratio check in the sizing code.
+   * - R8
+     - The CI budget was written for 8 cores and takes about three hours on
+       the 2-core machine.
+     - high
+     - Budget for 2 cores replaced by measured times, ``.ac`` and ``.op``
+       mismatch benches, MIM unit count in the sizing decision (section 11).
+     - Not landed. Will be covered by ``.ci/run`` timed on 2 CPUs before the
+       amplifier layout lands.
+   * - R9
+     - Input devices of 150 um2 leave too little noise budget, and NEF 3 is
+       out of reach with the planned current.
+     - medium
+     - Input area chosen from flicker noise at ss_hot_low, PMOS input of
+       400 um2 or more, NEF row kept as unmet stretch (section 7.2).
+     - Not landed. Will be covered by the sizing study's single-device noise
+       at tt and ss 85 C and the ``noise`` bench at ss_hot_low.
+   * - R10
+     - The geometry checks exited 0 when they found no matched set, as on a
+       MIM array or with a wrong layer map.
+     - medium
+     - Expected sets and unit counts come from the record, and any difference
+       fails (section 5).
+     - Not landed. Will be covered by a MIM array with one unit moved, an
+       empty cell and a record with a wrong layer map, each of which must
+       fail.
+
+3. Second review
+================
+
+Issue 8 lists five cases found by reading the plan and the specification.
+Each case was checked against the plan with the shortest run that shows it,
+or by hand where no block exists yet. The decks are in
+``blocks/lna/studies/issue8`` and are run one at a time by ``run_decks.py``
+on the kit's ngspice models, one thread each. All five cases hold for the
+plan. Because neither block is built, each rule has gone into the block's
+description and each case needs a row on the pending list.
+
+The cases are summarised in the table below.
+
+.. list-table:: Second review cases
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Run
+     - Result
+   * - 1
+     - A plain pseudo-resistor stack passes at both extreme corners but misses
+       the high-pass row at ff 85 C, and the ``op`` bench at the crossings
+       cannot show it.
+     - high
+     - ``pr_element.sp``, one element at five corners, three lengths.
+       ``pr_gate.sp`` for gates lifted by a replica.
+     - Holds. The resistance falls 142 to 155 times from tt 27 C to ff 85 C,
+       so 0.2 Hz at tt becomes 28 to 31 Hz.
+   * - 2
+     - The shaper has no input range, so the LFP the amplifier must pass can
+       switch its input pair and remove the spikes.
+     - high
+     - Hand calculation on a weak-inversion pair.
+     - Holds. A pair linear within 1 dB to 100 mV keeps 0.19 of its gm at the
+       250 mV LFP peak.
+   * - 3
+     - Pseudo-resistor well leakage is in neither the gate-shift budget nor
+       the simulation.
+     - high
+     - Kit model files read. ``well_leak.sp`` on the kit's well diode at
+       0.7 V.
+     - Holds. The lv PMOS has no well junction, and the kit's well diode
+       leaks 3.3 pA for 100 um2 at 85 C.
+   * - 4
+     - An untuned gm-C shaper cannot hold its corners within 15 %.
+     - medium
+     - ``gm_spread.sp``, gm/ID, rppd and MIM at five corners.
+     - Holds. gm/C spreads 1.60 to 1 over the corners against a window of
+       1.35 to 1.
+   * - 5
+     - NEF divides noise integrated to 10 kHz by a bandwidth that can be
+       much wider.
+     - medium
+     - Hand calculation.
+     - Holds. A 30 kHz bandwidth shows NEF 2.7 where the whole band gives
+       3.2.
+
+3.1 Case 1, pseudo-resistor at the fast and hot crossing
+--------------------------------------------------------
+
+The plan accepts a plain series stack if it holds the high-pass row at the two
+extreme corners (the plan, section 7.1) and closes the crossings with the
+shortest bench (the plan, section 7.3), which is ``op`` and prints only
+``idd_ua`` and ``gate_shift_mv``. The plan's pseudo-resistor study does sweep
+ff 85 C, but no rule acts on what it prints there.
+
+Deck ``pr_element.sp`` holds one element of two sg13_lv_pmos devices
+(w = 0.15 um), each with its gate on its own source and both bodies on the
+low-impedance end. The resistance is read at zero bias with a 1 uHz AC source
+and compared with a hand value of 2 U\ :sub:`T` / I\ :sub:`sat` from one
+saturated device at zero gate-source voltage. The hand value agrees within
+8 % at 1 um and 5 um and within 20 % at 20 um, except at ss 0 C. The
+resistance is the same at 0.3 V and 0.72 V common mode. The results are listed
+below, with the high-pass corner for the element as drawn and the fall
+relative to tt 27 C.
+
+.. list-table:: Pseudo-resistor element at zero bias (pr_element.sp)
+   :header-rows: 1
+
+   * - Length
+     - Corner
+     - Resistance (TOhm)
+     - Fall from tt
+     - f\ :sub:`HP` at 75 fF (Hz)
+     - f\ :sub:`HP` at 150 fF (Hz)
+   * - 1 um
+     - tt 27 C
+     - 0.170
+     - 1.00
+     - 12.5
+     - 6.2
+   * - 1 um
+     - ss 85 C
+     - 0.065
+     - 2.63
+     - 32.7
+     - 16.4
+   * - 1 um
+     - ff 0 C
+     - 0.045
+     - 3.81
+     - 47.5
+     - 23.7
+   * - 1 um
+     - ff 85 C
+     - 0.0012
+     - 142
+     - 1770
+     - 883
+   * - 5 um
+     - tt 27 C
+     - 0.870
+     - 1.00
+     - 2.44
+     - 1.22
+   * - 5 um
+     - ss 85 C
+     - 0.232
+     - 3.74
+     - 9.14
+     - 4.57
+   * - 5 um
+     - ff 0 C
+     - 0.228
+     - 3.81
+     - 9.29
+     - 4.65
+   * - 5 um
+     - ff 85 C
+     - 0.0056
+     - 155
+     - 378
+     - 189
+   * - 20 um
+     - tt 27 C
+     - 3.18
+     - 1.00
+     - 0.667
+     - 0.333
+   * - 20 um
+     - ss 85 C
+     - 0.494
+     - 6.45
+     - 4.30
+     - 2.15
+   * - 20 um
+     - ff 0 C
+     - 0.850
+     - 3.74
+     - 2.50
+     - 1.25
+   * - 20 um
+     - ff 85 C
+     - 0.021
+     - 150
+     - 100
+     - 50
+
+A stack scaled to give 0.2 Hz at tt needs 10.6 TOhm with 75 fF or 5.3 TOhm
+with 150 fF. The fall is a ratio, so the same stack gives 28 to 31 Hz at
+ff 85 C with either capacitor, and 32 to 34 Hz with cap bcs. The high-pass row
+allows 1 Hz. With a first-order corner at 28 to 31 Hz, the gain at 10 Hz is
+about 30 dB against the 39 dB minimum of the LFP rows. The same stack gives
+0.48 to 0.68 Hz at ss_hot_low and 0.85 Hz at ff_cold_high for 1 um and 5 um
+devices, so it passes the plan's acceptance test at both extreme corners.
+The 20 um stack falls 6.45 times at ss 85 C and misses at ss_hot_low as well
+(1.17 Hz with cap wcs). At ss 0 C the resistance rises 32 to 55 times, which
+slows settling but does not affect the high-pass row.
+
+The pseudo-resistor noise referred to the input is bounded by
+sqrt(kT C\ :sub:`f`) / C\ :sub:`in` for each element, 2.6 uVrms at 85 C with
+C\ :sub:`f` = 75 fF and C\ :sub:`in` = 7.5 pF (hand calculation). The share
+of it inside 1 Hz to 10 kHz grows from 0.8 uVrms with a 0.2 Hz corner at tt
+to 2.5 uVrms with a 30 Hz corner at ff 85 C, so the ``noise`` bench must also be run at the
+crossings.
+
+Deck ``pr_gate.sp`` lifts both gates of a 5 um element above the channel, as a
+replica-current loop would, and reads the resistance and the DC shift of a
+floating gate-side node. The results are listed below.
+
+.. list-table:: Element with lifted gates, 5 um (pr_gate.sp)
+   :header-rows: 1
+
+   * - Corner
+     - Lift (V)
+     - Resistance (TOhm)
+     - Current into gate node (fA)
+     - Gate-node shift (mV)
+   * - tt 27 C
+     - 0
+     - 0.90
+     - 0
+     - 0
+   * - tt 27 C
+     - 0.1
+     - 23.8
+     - 9.2
+     - 45
+   * - ss 85 C
+     - 0.4
+     - 1.02
+     - 6.2
+     - 6.0
+   * - ff 85 C
+     - 0
+     - 0.0056
+     - 0
+     - 0
+   * - ff 85 C
+     - 0.2
+     - 0.38
+     - 84
+     - 24
+   * - ff 85 C
+     - 0.4
+     - 0.84
+     - 97
+     - 52
+
+A lifted gate raises the resistance at ff 85 C by up to 150 times, but it
+levels off near 1 TOhm at 85 C. The thin-oxide gate current then flows into
+the amplifier's gate node and shifts it by 24 to 52 mV at ff 85 C for lifts of
+0.2 V to 0.4 V, and by 45 mV at tt for a 0.1 V lift, against the 20 mV budget. At ff 0 C with 0.2 V
+and 0.3 V lifts the small-signal resistance turns negative, because the gate
+current and not the channel sets the current at that node. A replica-biased
+gate made of lv devices therefore does not cure case 1 by itself. A
+thick-oxide element was not simulated.
+
+3.2 Case 2, shaper input range
+------------------------------
+
+The amplifier must carry a 5 mVpp LFP at 10 Hz with a gain of 100, so the
+shaper receives 500 mVpp differential (250 mV peak) around the 0.72 V output
+common mode, with a 5 mVpp spike on top. No row of the shaper sets a signal
+level (the plan, section 8). The hand calculation uses a weak-inversion pair
+with n = 1.3 at 27 C and a source resistor R\ :sub:`s` in each side, with the
+degeneration drop I\ :sub:`tail` R\ :sub:`s`. The bare pair keeps 0.23 % of
+its small-signal gm at 250 mV. A pair degenerated to stay within 1 dB up to
+100 mV (a drop of 0.12 V) keeps 0.19 of its gm at 250 mV, and the 1 kHz tone
+falls outside the 1 dB gain window for 74 % of the 10 Hz cycle. Holding 1 dB
+at 250 mV needs a drop of 0.31 V, and at the full 300 mV differential swing of
+the plan 0.37 V. The pair then keeps only 0.18 and 0.15 of the bare pair's gm
+at the same current. A first-order low corner at 300 Hz passes the 10 Hz tone
+attenuated 30 times, so at the 24 dB step about 260 mVpp of LFP also reaches
+the output.
+
+3.3 Case 3, well leakage of the pseudo-resistors
+------------------------------------------------
+
+The kit's sg13_lv_pmos is a subcircuit with the four pins d, g, s and b around
+one PSP instance. It has no well-to-substrate junction, and the element
+resistance of ``pr_element.sp`` is the same at 0.3 V and 0.72 V common mode,
+because no terminal refers to the substrate. An extracted netlist therefore
+shows no well current in ``gate_shift_mv``, whatever node the well is on.
+
+The kit's diode library has no plain NWell-to-substrate diode. It holds
+``dantenna`` (n+ to substrate), ``dpantenna`` (p+ to NWell) and the isolation
+box with ``dpwdnw`` and ``ddnwpsub``, the NWell over nBuLay to substrate
+junction. The diode corner sections change only the Schottky diode, so these
+models have no process corners. Deck ``well_leak.sp`` biases square
+junctions of 10 um and 100 um at 0.7 V reverse. The results are listed below.
+
+.. list-table:: Junction leakage at 0.7 V reverse (well_leak.sp)
+   :header-rows: 1
+
+   * - Junction
+     - Temperature
+     - 100 um2 square
+     - Area term
+     - Perimeter term
+     - Through 1.93 TOhm
+   * - ddnwpsub
+     - 27 C
+     - 2.2 fA
+     - 3.2 aA/um2
+     - 46 aA/um
+     - 4 mV
+   * - ddnwpsub
+     - 85 C
+     - 3.3 pA
+     - 9.9 fA/um2
+     - 58 fA/um
+     - 6.4 V
+   * - dantenna
+     - 27 C
+     - 61 pA
+     - not separable
+     - not separable
+     - not applicable
+   * - dantenna
+     - 85 C
+     - 256 pA
+     - not separable
+     - not separable
+     - not applicable
+
+The ``dantenna`` current at 0.7 V is the same for both sizes because its
+fixed corner term, fitted to antenna breakdown, dominates, so it is not used
+as an estimate. The ``ddnwpsub`` figures are the nearest model of a well
+junction in the kit. At 85 C its area term alone is about 100 times the
+0.1 fA/um2 assumed in issue 8. Even a well of 1 um2 on the gate node would
+leak about 0.24 pA with its perimeter, against the 10 fA that the 20 mV budget
+allows through 1.93 TOhm. A
+pseudo-resistor well can therefore never sit on a gate node or an inner node,
+and its leakage must be supplied by a low-impedance node.
+
+3.4 Case 4, untuned gm-C shaper
+-------------------------------
+
+Deck ``gm_spread.sp`` reads the gm/ID of a 5/2 um sg13_lv_nmos biased from a
+diode-connected copy at 100 nA, with its drain at 0.6 V, a 10-square rppd resistor and a 10 x 10 um MIM
+unit at the three corners of the specification and at the two crossings of
+passives against transistors. The results are listed below, normalised to tt.
+
+.. list-table:: Transconductor and passive spread (gm_spread.sp)
+   :header-rows: 1
+
+   * - Corner
+     - gm/ID (1/V)
+     - gm
+     - rppd
+     - MIM
+     - gm/C
+     - 1/RC
+   * - tt
+     - 30.1
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ss_hot_low
+     - 25.2
+     - 0.837
+     - 1.108
+     - 1.099
+     - 0.762
+     - 0.821
+   * - ff_cold_high
+     - 33.0
+     - 1.098
+     - 0.900
+     - 0.901
+     - 1.219
+     - 1.234
+   * - ss 0 C, res and cap bcs
+     - 33.1
+     - 1.102
+     - 0.900
+     - 0.901
+     - 1.223
+     - 1.234
+   * - ff 85 C, res and cap wcs
+     - 24.9
+     - 0.827
+     - 1.108
+     - 1.099
+     - 0.752
+     - 0.821
+
+With a fixed bias current, gm/C spreads 1.60 to 1 over the corners and 1.63
+to 1 with the crossings, against the 345/255 window of 1.35 to 1. A fixed
+sizing gives 229 Hz and 366 Hz for the 300 Hz corner and 4.6 kHz and 7.3 kHz
+for the 6 kHz corner, so no nominal sizing fits. Resistor-set corners (1/RC)
+spread 1.50 to 1, which does not fit either. Bringing every simulated corner
+and crossing back to nominal needs 0.82 to 1.33 times nominal gm/C.
+
+3.5 Case 5, NEF bandwidth
+-------------------------
+
+The plan computes NEF and PEF from the total input-referred noise and the
+-3 dB bandwidth of the same run (the plan, section 7.2), following the
+definitions in High-density neural recording system design, section "Figure
+of merit for neural recording", equations 5 and 6. The ``noise`` bench
+integrates only from 1 Hz to 10 kHz (the plan, section 7.3), and the bandwidth
+has no upper limit. By hand at ss_hot_low (358 K), 6 uVrms and 5.7 uA give
+NEF 4.63 with a 10 kHz bandwidth. With the bandwidth widened to 30 kHz and the
+same 6 uVrms, the deck would print 2.67 and pass the stretch row of 3. The
+white noise of 20 nV/sqrt(Hz) from 10 kHz to the 47 kHz noise bandwidth of a
+first-order 30 kHz roll-off raises the total to 7.13 uVrms and NEF to 3.17,
+which misses. PEF at 1.08 V reads 7.7 instead of 10.9 in the same way.

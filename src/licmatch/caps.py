@@ -1,0 +1,413 @@
+# ----------------------------------------------------------------------------
+# caps.py                    common-centroid MIM capacitor arrays
+# ----------------------------------------------------------------------------
+
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from .checks.extract import CheckError
+from .checks.matching import Verdict, weighted_centre
+from .draw import Canvas, DrawError, snap
+from .record import EMPTY
+from .rings import tap_ring
+from .tech import to_dbu
+
+DUMMY = "dummy"
+PLATE_GAP = 800          # between the Metal5 plates of neighbouring units
+STRAP = 300              # Metal4 straps of the bottom plates
+STRAP_PITCH = 600
+TOP_STRAP = 2000         # TopMetal2 straps of the top plates
+TOP_OFFSET = 2000        # their distance from the row centre when a row has two
+SPINE_PITCH = 800
+EDGE = 1500              # from the array to the first spine
+RING_MARGIN = 1000
+
+
+@dataclass
+class Unit:
+    letter: str          # device letter, or DUMMY
+    column: int
+    row: int
+    top: str
+    bottom: str
+
+
+@dataclass
+class ArrayMap:
+    units: list
+    columns: int
+    rows: int
+    bottom_nets: list = field(default_factory=list)
+    top_nets: list = field(default_factory=list)
+
+
+# ---- placement ----------------------------------------------------------------
+
+def array_map(record):
+    """Units of the map with dummy rings around it; '.' slots become dummies."""
+    ring = record.dummies
+    body = record.body
+    width = len(record.pattern[0]) + 2 * ring
+    height = len(record.pattern) + 2 * ring
+    units = []
+    for row in range(height):
+        for column in range(width):
+            inner_row, inner_column = row - ring, column - ring
+            letter = DUMMY
+            if 0 <= inner_row < len(record.pattern) and 0 <= inner_column < len(record.pattern[0]):
+                letter = record.pattern[inner_row][inner_column]
+                letter = DUMMY if letter == EMPTY else letter
+            if letter == DUMMY:
+                units.append(Unit(DUMMY, column, row, body, body))
+            else:
+                units.append(Unit(letter, column, row, record.net(letter, "t"),
+                                  record.net(letter, "b")))
+    drawn = ArrayMap(units, width, height)
+    for unit in units:
+        if unit.bottom not in drawn.bottom_nets:
+            drawn.bottom_nets.append(unit.bottom)
+        if unit.top not in drawn.top_nets:
+            drawn.top_nets.append(unit.top)
+    return drawn
+
+
+# ---- drawing ------------------------------------------------------------------
+
+class CapArray:
+    def __init__(self, canvas, record, drawn):
+        self.canvas = canvas
+        self.tech = canvas.tech
+        self.record = record
+        self.drawn = drawn
+        t = self.tech
+        self.width = to_dbu(record.w)
+        self.length = to_dbu(record.l)
+        self.plate = t.nm("Mim_c")
+        self.vmim = t.nm("TV1_a")
+        self.vmim_edge = t.nm("Mim_d")
+        self.vmim_space = 840                  # the kit's own MIM via pitch less the via
+        self.tv1_pad = t.nm("TV1_d")
+        self.tv2 = t.nm("TV2_a")
+        self.tv2_pad = max(t.nm("TV2_c"), t.nm("TV2_d"))
+        self.via = t.nm("Vn_a")
+        self.pitch_x = self.width + 2 * self.plate + PLATE_GAP
+        self.pitch_y = self.length + 2 * self.plate + PLATE_GAP
+
+    def origin(self, unit):
+        return unit.column * self.pitch_x, unit.row * self.pitch_y
+
+    def draw_units(self):
+        c = self.canvas
+        for unit in self.drawn.units:
+            x, y = self.origin(unit)
+            c.box("MIM", x, y, x + self.width, y + self.length)
+            c.box("Metal5", x - self.plate, y - self.plate,
+                  x + self.width + self.plate, y + self.length + self.plate)
+            xs = self._spread(self.width)
+            ys = self._spread(self.length)
+            for vx in xs:
+                for vy in ys:
+                    c.box("Vmim", x + vx, y + vy, x + vx + self.vmim, y + vy + self.vmim)
+            self.pad = (xs[0] - self.tv1_pad, ys[0] - self.tv1_pad,
+                        xs[-1] + self.vmim + self.tv1_pad, ys[-1] + self.vmim + self.tv1_pad)
+            x1, y1, x2, y2 = self.pad
+            c.box("TopMetal1", x + x1, y + y1, x + x2, y + y2)
+
+    def _spread(self, size):
+        pitch = self.vmim + self.vmim_space
+        count = (size - 2 * self.vmim_edge + self.vmim_space) // pitch
+        if count < 1:
+            raise DrawError(f"a {size / 1000} um MIM plate holds no via")
+        used = count * self.vmim + (count - 1) * self.vmim_space
+        first = self.vmim_edge + snap((size - 2 * self.vmim_edge - used) / 2)
+        return [first + k * pitch for k in range(count)]
+
+    # ---- straps ----------------------------------------------------------------
+
+    def rows(self):
+        by_row = defaultdict(list)
+        for unit in self.drawn.units:
+            by_row[unit.row].append(unit)
+        return by_row
+
+    def route(self):
+        c = self.canvas
+        record = self.record
+        body = record.body
+        half = self.via // 2
+        left = -self.plate - EDGE
+        right = (self.drawn.columns - 1) * self.pitch_x + self.width + self.plate + EDGE
+
+        # bottom nets on Metal3 spines left of the array, top nets on TopMetal2 spines;
+        # the dummy net runs between two letters' straps to shield them from each other
+        bottoms = [n for n in self.drawn.bottom_nets if n != body]
+        bottoms.insert(1 if len(bottoms) > 1 else len(bottoms), body)
+        self.bottom_straps = defaultdict(list)
+        self.top_straps = defaultdict(list)
+        self.bottom_spines = {net: left - k * SPINE_PITCH for k, net in enumerate(bottoms)}
+        tops = [n for n in self.drawn.top_nets if n != body]
+        self.top_spines = {net: right + k * (TOP_STRAP + 2000) for k, net in enumerate(tops)}
+        if body in self.drawn.top_nets:
+            self.top_spines[body] = left - len(bottoms) * SPINE_PITCH - TOP_STRAP
+
+        pad_x1, pad_y1, pad_x2, pad_y2 = self.pad
+        for row, units in sorted(self.rows().items()):
+            y0 = row * self.pitch_y
+            centre = y0 + self.length // 2
+
+            # bottom plates: Via4 to one Metal4 strap per net under the row
+            nets = [n for n in bottoms if any(u.bottom == n for u in units)]
+            first = centre - (len(nets) - 1) * STRAP_PITCH // 2
+            for k, net in enumerate(nets):
+                y = first + k * STRAP_PITCH
+                xs = [self.origin(u)[0] + self.width // 2 for u in units if u.bottom == net]
+                spine = self.bottom_spines[net]
+                c.box("Metal4", spine - STRAP // 2, y - STRAP // 2, max(xs) + STRAP // 2,
+                      y + STRAP // 2)
+                for x in xs:
+                    c.box("Via4", x - half, y - half, x + half, y + half)
+                c.box("Via3", spine - half, y - half, spine + half, y + half)
+                self.bottom_straps[net].append(y)
+
+            # top plates: TopVia2 to one TopMetal2 strap per net over the row
+            nets = [n for n in self.drawn.top_nets if any(u.top == n for u in units)]
+            offsets = [0] if len(nets) == 1 else [TOP_OFFSET, -TOP_OFFSET]
+            for net, offset in zip(sorted(nets, key=lambda n: n == body), offsets):
+                y = centre + offset
+                if y - self.tv2 // 2 - self.tv2_pad < y0 + pad_y1 or \
+                        y + self.tv2 // 2 + self.tv2_pad > y0 + pad_y2:
+                    raise DrawError(f"a {record.l} um MIM plate is too short for two "
+                                    "TopMetal2 straps")
+                xs = [self.origin(u)[0] + self.width // 2 for u in units if u.top == net]
+                spine = self.top_spines[net]
+                x1, x2 = min(xs + [spine]), max(xs + [spine])
+                c.box("TopMetal2", x1 - TOP_STRAP // 2, y - TOP_STRAP // 2,
+                      x2 + TOP_STRAP // 2, y + TOP_STRAP // 2)
+                v = self.tv2 // 2
+                for x in xs:
+                    c.box("TopVia2", x - v, y - v, x + v, y + v)
+                self.top_straps[net].append(y)
+
+    def spines(self, bottom_edge, top_edge):
+        """Spines to the cell edge; returns (layer, net, box) of every pin."""
+        c = self.canvas
+        record = self.record
+        pins = []
+        for net, x in self.bottom_spines.items():
+            # an array without dummies still carries its dummy net's pin
+            ys = self.bottom_straps[net] or [bottom_edge + 2 * STRAP]
+            c.box("Metal3", x - STRAP // 2, bottom_edge, x + STRAP // 2, max(ys) + STRAP // 2)
+            pins.append(("Metal3", net, (x - STRAP // 2, bottom_edge, x + STRAP // 2,
+                                         bottom_edge + STRAP)))
+        for net, x in self.top_spines.items():
+            ys = self.top_straps[net]
+            half = TOP_STRAP // 2
+            if net == record.body:
+                # join the dummy top plates to the dummy bottom plates below the array
+                join = bottom_edge + 2 * TOP_STRAP
+                c.box("TopMetal2", x - half, join - half, x + half, max(ys) + half)
+                self._stack(x, join, self.bottom_spines[net])
+                continue
+            c.box("TopMetal2", x - half, min(ys) - half, x + half, top_edge)
+            pins.append(("TopMetal2", net, (x - half, top_edge - TOP_STRAP, x + half, top_edge)))
+        return pins
+
+    def _stack(self, x, y, spine):
+        """TopMetal2 down to a Metal3 spine through every via layer."""
+        c = self.canvas
+        v = self.via // 2
+        c.box("TopVia2", x - self.tv2 // 2, y - self.tv2 // 2, x + self.tv2 // 2, y + self.tv2 // 2)
+        c.box("TopMetal1", x - 1000, y - 1000, x + 1000, y + 1000)
+        c.box("TopVia1", x - 210, y - 210, x + 210, y + 210)
+        c.box("Metal5", x - 600, y - 600, spine + 600, y + 600)
+        c.box("Via4", spine - v, y - v, spine + v, y + v)
+        c.box("Metal4", spine - 300, y - 300, spine + 300, y + 300)
+        c.box("Via3", spine - v, y - v, spine + v, y + v)
+
+
+def draw(record, tech, placement=array_map):
+    drawn = placement(record)
+    canvas = Canvas(tech, record.name)
+    array = CapArray(canvas, record, drawn)
+    array.draw_units()
+    array.route()
+    content = canvas.bbox(["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"])
+    frame = content
+    if record.ring == "substrate":
+        inner = content.enlarged(RING_MARGIN, RING_MARGIN)
+        frame = tap_ring(canvas, inner, "substrate")
+    bottom_edge = frame.bottom - 3 * TOP_STRAP
+    top_edge = frame.top + TOP_STRAP
+    for layer, net, (x1, y1, x2, y2) in array.spines(bottom_edge, top_edge):
+        canvas.box(f"{layer}.pin", x1, y1, x2, y2)
+        canvas.label(f"{layer}.text", net, (x1 + x2) // 2, (y1 + y2) // 2)
+    if record.ring == "substrate":
+        # the ring shares the dummies' net, joined where the dummy spine crosses it
+        x = array.bottom_spines[record.body]
+        y = frame.bottom + 150
+        canvas.box("Via1", x - 95, y - 95, x + 95, y + 95)
+        canvas.box("Metal2", x - 300, y - 150, x + 300, y + 150)
+        canvas.box("Via2", x - 95, y - 95, x + 95, y + 95)
+    return canvas, drawn
+
+
+# ---- netlist ------------------------------------------------------------------
+
+def _um(nm):
+    return f"{nm / 1000:g}u"
+
+
+def device_lines(record, drawn):
+    size = f"w={record.w:g}u l={record.l:g}u"
+    lines = []
+    for letter in record.letters:
+        lines.append(f"XC{letter} {record.net(letter, 't')} {record.net(letter, 'b')} cap_cmim "
+                     f"{size} m={record.multiplier[letter]}")
+    dummies = sum(1 for unit in drawn.units if unit.letter == DUMMY)
+    if dummies:
+        lines.append(f"XCDUMMY {record.body} {record.body} cap_cmim {size} m={dummies}")
+    return lines
+
+
+# ---- checks -------------------------------------------------------------------
+
+LAYERS = ["MIM", "Vmim", "TopMetal1", "TopVia2", "TopMetal2", "TopVia1", "Metal5", "Via4",
+          "Metal4", "Via3", "Metal3"]
+LABELS = {"TopMetal2": "TopMetal2.text", "Metal3": "Metal3.text"}
+
+
+@dataclass
+class Plate:
+    box: kdb.Box
+    top: str
+    bottom: str
+    unit: str = ""
+
+    @property
+    def x(self):
+        return (self.box.left + self.box.right) / 2
+
+    @property
+    def y(self):
+        return (self.box.bottom + self.box.top) / 2
+
+    @property
+    def width(self):
+        return self.box.area()
+
+
+def read_plates(record, gds, tech):
+    """Every MIM plate with the nets of its top and bottom plate."""
+    from pathlib import Path
+    path = Path(gds)
+    if not path.is_file():
+        raise CheckError(f"{path}: GDS not found")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: cannot read the GDS ({error})") from None
+    cell = layout.cell(record.name)
+    if cell is None:
+        raise CheckError(f"{path}: no cell {record.name}")
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    regions = {}
+    for name in LAYERS:
+        layer, datatype = tech.layer(name)
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            index = layout.layer(layer, datatype)
+        regions[name] = l2n.make_layer(index, name)
+    for name in ("MIM", "Vmim"):
+        if regions[name].is_empty():
+            raise CheckError(f"{path}: layer {name} {tech.layer(name)} has no shapes")
+    for name in ("MIM", "TopMetal1", "TopMetal2", "Metal5", "Metal4", "Metal3"):
+        l2n.connect(regions[name])
+    chain = [("MIM", "Vmim"), ("Vmim", "TopMetal1"), ("TopMetal1", "TopVia2"),
+             ("TopVia2", "TopMetal2"), ("TopMetal1", "TopVia1"), ("TopVia1", "Metal5"),
+             ("Metal5", "Via4"), ("Via4", "Metal4"), ("Metal4", "Via3"), ("Via3", "Metal3")]
+    for a, b in chain:
+        l2n.connect(regions[a], regions[b])
+    for metal, label in LABELS.items():
+        layer, datatype = tech.layer(label)
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            index = layout.layer(layer, datatype)
+        texts = l2n.make_text_layer(index, label)
+        l2n.connect(regions[metal], texts)
+    l2n.extract_netlist()
+
+    def name(layer, point):
+        net = l2n.probe_net(regions[layer], point)
+        return None if net is None else (net.name or net.expanded_name())
+
+    plates = []
+    for polygon in regions["MIM"].merged().each():
+        box = polygon.bbox()
+        centre = box.center()
+        plates.append(Plate(box, name("MIM", centre), name("Metal5", centre)))
+    return plates
+
+
+def classify(record, plates):
+    for plate in plates:
+        if plate.top == record.body and plate.bottom == record.body:
+            plate.unit = DUMMY
+            continue
+        for letter in record.letters:
+            if (plate.top, plate.bottom) == (record.net(letter, "t"), record.net(letter, "b")):
+                plate.unit = letter
+    return plates
+
+
+def check(record, gds, tech):
+    from .checks.matching import centroid
+    plates = classify(record, read_plates(record, gds, tech))
+    return [centroid(record, _as_fingers(record, plates)), neighbours(record, plates)]
+
+
+def _as_fingers(record, plates):
+    # the centroid check counts fingers, one plate a unit here
+    from .checks.extract import Finger
+    result = []
+    for plate in plates:
+        result.append(Finger(plate.box, plate.top, plate.bottom, plate.bottom, 0, plate.unit))
+    return result
+
+
+def neighbours(record, plates):
+    """Every active plate has the same kind of neighbour left and right, above and below."""
+    subject = ",".join(record.letters)
+    counts = Counter(p.unit for p in plates)
+    problems = [f"{x} has {counts.get(x, 0)} plates, the record gives {record.multiplier[x]}"
+                for x in record.letters if counts.get(x, 0) != record.multiplier[x]]
+    if any(not p.unit for p in plates):
+        problems.append("a plate matches no device of the record")
+    if problems:
+        return Verdict("neighbours", subject, False, "; ".join(problems))
+    xs = sorted({round(p.x) for p in plates})
+    ys = sorted({round(p.y) for p in plates})
+    place = {(round(p.x), round(p.y)) for p in plates}
+    steps_x = Counter(b - a for a, b in zip(xs, xs[1:]))
+    steps_y = Counter(b - a for a, b in zip(ys, ys[1:]))
+    pitch_x = steps_x.most_common(1)[0][0] if steps_x else 0
+    pitch_y = steps_y.most_common(1)[0][0] if steps_y else 0
+    bad = []
+    for plate in plates:
+        if plate.unit == DUMMY:
+            continue
+        x, y = round(plate.x), round(plate.y)
+        left, right = (x - pitch_x, y) in place, (x + pitch_x, y) in place
+        below, above = (x, y - pitch_y) in place, (x, y + pitch_y) in place
+        if left != right or below != above:
+            bad.append(f"{plate.unit} at ({x / 1000:.2f}, {y / 1000:.2f}) um")
+    if bad:
+        return Verdict("neighbours", subject, False,
+                       f"{len(bad)} plates see an end on one side only, the first {bad[0]}")
+    active = sum(1 for p in plates if p.unit != DUMMY)
+    return Verdict("neighbours", subject, True, f"{active} plates alike on every side")
+
+
+__all__ = ["check", "device_lines", "draw", "weighted_centre"]

@@ -1,0 +1,36 @@
+# lna, neural recording amplifier
+
+## 1. Design
+
+The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A pseudo-resistor of series sg13_lv_pmos devices forms the DC path across each feedback capacitor. The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a class-A Miller-compensated second stage and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gates sit near 0.72 V and the PMOS gates near 0.3 V, and the output common mode follows a replica of the NMOS gate level.
+
+The block is not built yet. Its limits are the locked `lna` specification, and the OTA is also drawn as its own cell `lna_ota` for the offset bench.
+
+## 2. Pins
+
+The pins are listed below.
+
+| pin | direction | function |
+|---|---|---|
+| `inp`, `inn` | input | electrode inputs, AC-coupled |
+| `outp`, `outn` | output | differential output, common mode near 0.72 V |
+| `ibias` | input | reference current, 100 nA sunk from the block |
+| `vdd`, `vss` | supply | 1.2 V +-10 % and ground |
+
+## 3. Pseudo-resistors
+
+A pseudo-resistor is accepted only when the amplifier holds the high-pass row at every corner and at every crossing of the specified ranges, ff 85 C included, and this must be shown on the schematic before layout starts. Holding it at the two extreme corners is not enough. A plain stack falls 142 to 155 times from tt 27 C to ff 85 C in simulation (deck `studies/issue8/pr_element.sp`), so a stack giving 0.2 Hz at tt gives 28 to 31 Hz there.
+
+The crossings run the `ac`, `noise` and `lfp` benches as well as `op`. The `op` bench prints only supply current and gate shift and cannot show a high-pass miss. At a 30 Hz corner the 10 Hz gain is about 30 dB, and the in-band pseudo-resistor noise rises about three times.
+
+A gate lifted above the channel by a replica-current loop raises the resistance, but with lv devices it levels off near 1 TOhm at 85 C. The thin-oxide gate current then flows into the amplifier's gate node. It shifts a floating gate-side node by 24 to 52 mV at ff 85 C and by 45 mV at tt in simulation (deck `studies/issue8/pr_gate.sp`). Any lifted-gate scheme must therefore carry the pseudo-resistor gate current in the gate-shift budget.
+
+## 4. Wells and gate shift
+
+Every pseudo-resistor well is tied to the element's low-impedance end, the amplifier output or a replica node. A well is never tied to a gate node or to an inner node between stages. The kit's sg13_lv_pmos has no well-to-substrate junction, so the extracted netlist shows no well current whatever the well is tied to.
+
+The nearest well junction in the kit, the isolation box's NWell-to-substrate diode `ddnwpsub`, leaks 3.3 pA for a 100 um2 square at 85 C and 0.7 V reverse (area 9.9 fA/um2, perimeter 58 fA/um, deck `studies/issue8/well_leak.sp`). The gate-shift budget allows 10 fA through 1.93 TOhm. The budget therefore carries an estimated well leakage for each pseudo-resistor from these figures and the drawn well, and the `op` bench adds a `ddnwpsub` diode of the drawn size from each pseudo-resistor well net to `vss` so that `gate_shift_mv` sees it.
+
+## 5. Noise figures
+
+`irn_uvrms` stays integrated from 1 Hz to 10 kHz. NEF and PEF are computed from the output noise integrated over the whole band of the amplifier, up to the top of the AC sweep, divided by the midband gain, and from the -3 dB bandwidth of that same response. The input-referred spectrum is not integrated for them, because it rises outside the band. A 30 kHz bandwidth with 6 uVrms up to 10 kHz would otherwise print NEF 2.7 where the whole band gives 3.2.
