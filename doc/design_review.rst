@@ -25,8 +25,8 @@ landed and passes.
 The first review (Design review of the plan, section 2) was made on the plan
 and the locked limits before any design work, with short ngspice runs on the
 kit's models. Its findings were taken into the plan without easing any limit.
-No covering test or run has landed in the project yet, so every finding in
-the table below is still open.
+The findings and the state of their covering tests are listed in the table
+below.
 
 .. list-table:: First review findings
    :header-rows: 1
@@ -52,9 +52,11 @@ the table below is still open.
      - high
      - A dummy's shared diffusion takes the adjacent active net, and its gate
        and outer diffusion go to the body net of its row (section 3.2).
-     - Not landed. Will be covered by an ABBA pair record with dummies and a
-       named tail through the primitives LVS, and a pseudo-resistor record
-       whose well voltage the ``op`` bench prints.
+     - Partly landed. The record ``pair_n_abba_tail`` (ABBA, two fingers a
+       unit, one dummy at each end, tail net named) passes the primitives
+       LVS, and ``test_dummy_ties_of_the_tail_case`` checks the dummy nets.
+       The pseudo-resistor record whose well voltage the ``op`` bench prints
+       has not landed.
    * - R3
      - Series pseudo-resistor devices cannot be one line with ``m``, which
        puts them in parallel and makes the resistance four times low.
@@ -79,8 +81,14 @@ the table below is still open.
      - The fault moves one input-pair finger by one pitch after validation,
        and mirror and capacitor patches change multiplier and pattern
        together (section 6).
-     - Not landed. Will be covered by the ``[[fault]]`` entries and a pytest
-       that builds each patched copy and expects the named check to fail.
+     - Partly landed. The primitives configuration plants
+       ``finger_off_centroid`` (a placement patch after validation, caught by
+       the centroid check), ``ring_side_deleted`` (caught by the ring check)
+       and ``mirror_ratio_doubled`` (multiplier and pattern changed together,
+       caught by the mirror ratio row). ``test_placement_fault_builds_and_
+       fails_only_the_centroid`` builds the patched copy and expects only the
+       centroid check to fail. The two circuit faults of the amplifier have
+       not landed.
    * - R6
      - The pseudo-resistance falls about fourfold at the extreme corners and
        74 to 150 times at ff 85 C, so the high-pass row fails.
@@ -103,8 +111,9 @@ the table below is still open.
      - high
      - Budget for 2 cores replaced by measured times, ``.ac`` and ``.op``
        mismatch benches, MIM unit count in the sizing decision (section 11).
-     - Not landed. Will be covered by ``.ci/run`` timed on 2 CPUs before the
-       amplifier layout lands.
+     - Partly landed. ``.ci/run`` is timed on 8 cores and under
+       ``taskset -c 0,1``, and the times are in the README. The amplifier's
+       extraction and fault runs have not landed.
    * - R9
      - Input devices of 150 um2 leave too little noise budget, and NEF 3 is
        out of reach with the planned current.
@@ -119,17 +128,19 @@ the table below is still open.
      - medium
      - Expected sets and unit counts come from the record, and any difference
        fails (section 5).
-     - Not landed. Will be covered by a MIM array with one unit moved, an
-       empty cell and a record with a wrong layer map, each of which must
-       fail.
+     - Landed. ``tests/test_caps.py`` moves one unit of the 1:100 array,
+       reads an empty cell and swaps two metal layers in the layer map, and
+       each fails. ``tests/test_checks.py`` does the same for MOS rows, and
+       the checks take the expected letters and unit counts from the
+       record.
 
 3. Second review
 ================
 
-Issue 8 lists five cases found by reading the plan and the specification.
+The second review lists five cases found by reading the plan and the specification.
 Each case was checked against the plan with the shortest run that shows it,
 or by hand where no block exists yet. The decks are in
-``blocks/lna/studies/issue8`` and are run one at a time by ``run_decks.py``
+``blocks/lna/studies/second_review`` and are run one at a time by ``run_decks.py``
 on the kit's ngspice models, one thread each. All five cases hold for the
 plan. Because neither block is built, each rule has gone into the block's
 description and each case needs a row on the pending list.
@@ -426,7 +437,7 @@ The ``dantenna`` current at 0.7 V is the same for both sizes because its
 fixed corner term, fitted to antenna breakdown, dominates, so it is not used
 as an estimate. The ``ddnwpsub`` figures are the nearest model of a well
 junction in the kit. At 85 C its area term alone is about 100 times the
-0.1 fA/um2 assumed in issue 8. Even a well of 1 um2 on the gate node would
+0.1 fA/um2 assumed by the second review. Even a well of 1 um2 on the gate node would
 leak about 0.24 pA with its perimeter, against the 10 fA that the 20 mV budget
 allows through 1.93 TOhm. A
 pseudo-resistor well can therefore never sit on a gate node or an inner node,

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-RUNS = Path(os.environ.get("ISSUE8_RUNS", "/tmp/issue8_runs"))
+RUNS = Path(os.environ.get("ISSUE8_RUNS", "/tmp/second_review_runs"))
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 BOLTZMANN_OVER_Q = 8.617333e-5
 

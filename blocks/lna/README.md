@@ -19,17 +19,17 @@ The pins are listed below.
 
 ## 3. Pseudo-resistors
 
-A pseudo-resistor is accepted only when the amplifier holds the high-pass row at every corner and at every crossing of the specified ranges, ff 85 C included, and this must be shown on the schematic before layout starts. Holding it at the two extreme corners is not enough. A plain stack falls 142 to 155 times from tt 27 C to ff 85 C in simulation (deck `studies/issue8/pr_element.sp`), so a stack giving 0.2 Hz at tt gives 28 to 31 Hz there.
+A pseudo-resistor is accepted only when the amplifier holds the high-pass row at every corner and at every crossing of the specified ranges, ff 85 C included, and this must be shown on the schematic before layout starts. Holding it at the two extreme corners is not enough. A plain stack falls 142 to 155 times from tt 27 C to ff 85 C in simulation (deck `studies/second_review/pr_element.sp`), so a stack giving 0.2 Hz at tt gives 28 to 31 Hz there.
 
 The crossings run the `ac`, `noise` and `lfp` benches as well as `op`. The `op` bench prints only supply current and gate shift and cannot show a high-pass miss. At a 30 Hz corner the 10 Hz gain is about 30 dB, and the in-band pseudo-resistor noise rises about three times.
 
-A gate lifted above the channel by a replica-current loop raises the resistance, but with lv devices it levels off near 1 TOhm at 85 C. The thin-oxide gate current then flows into the amplifier's gate node. It shifts a floating gate-side node by 24 to 52 mV at ff 85 C and by 45 mV at tt in simulation (deck `studies/issue8/pr_gate.sp`). Any lifted-gate scheme must therefore carry the pseudo-resistor gate current in the gate-shift budget.
+A gate lifted above the channel by a replica-current loop raises the resistance, but with lv devices it levels off near 1 TOhm at 85 C. The thin-oxide gate current then flows into the amplifier's gate node. It shifts a floating gate-side node by 24 to 52 mV at ff 85 C and by 45 mV at tt in simulation (deck `studies/second_review/pr_gate.sp`). Any lifted-gate scheme must therefore carry the pseudo-resistor gate current in the gate-shift budget.
 
 ## 4. Wells and gate shift
 
 Every pseudo-resistor well is tied to the element's low-impedance end, the amplifier output or a replica node. A well is never tied to a gate node or to an inner node between stages. The kit's sg13_lv_pmos has no well-to-substrate junction, so the extracted netlist shows no well current whatever the well is tied to.
 
-The nearest well junction in the kit, the isolation box's NWell-to-substrate diode `ddnwpsub`, leaks 3.3 pA for a 100 um2 square at 85 C and 0.7 V reverse (area 9.9 fA/um2, perimeter 58 fA/um, deck `studies/issue8/well_leak.sp`). The gate-shift budget allows 10 fA through 1.93 TOhm. The budget therefore carries an estimated well leakage for each pseudo-resistor from these figures and the drawn well, and the `op` bench adds a `ddnwpsub` diode of the drawn size from each pseudo-resistor well net to `vss` so that `gate_shift_mv` sees it.
+The nearest well junction in the kit, the isolation box's NWell-to-substrate diode `ddnwpsub`, leaks 3.3 pA for a 100 um2 square at 85 C and 0.7 V reverse (area 9.9 fA/um2, perimeter 58 fA/um, deck `studies/second_review/well_leak.sp`). The gate-shift budget allows 10 fA through 1.93 TOhm. The budget therefore carries an estimated well leakage for each pseudo-resistor from these figures and the drawn well, and the `op` bench adds a `ddnwpsub` diode of the drawn size from each pseudo-resistor well net to `vss` so that `gate_shift_mv` sees it.
 
 ## 5. Noise figures
 

@@ -29,6 +29,6 @@ An `lfp` bench drives 500 mVpp differential at 10 Hz plus a 1 kHz tone of 5 mVpp
 
 ## 4. Frequency tuning
 
-A fixed gm-C sizing cannot hold the corners within 15 %. At a fixed bias current, gm/C moves from 0.76 to 1.22 times nominal over the specification's corners and from 0.75 to 1.22 with the crossings of passives against transistors (deck `blocks/lna/studies/issue8/gm_spread.sp`). That spread of 1.6 to 1 exceeds the 1.35 to 1 window. Corners set by rppd and MIM spread 1.50 to 1 and do not fit either.
+A fixed gm-C sizing cannot hold the corners within 15 %. At a fixed bias current, gm/C moves from 0.76 to 1.22 times nominal over the specification's corners and from 0.75 to 1.22 with the crossings of passives against transistors (deck `blocks/lna/studies/second_review/gm_spread.sp`). That spread of 1.6 to 1 exceeds the 1.35 to 1 window. Corners set by rppd and MIM spread 1.50 to 1 and do not fit either.
 
 Tuning is therefore part of the design from the start. It covers at least 0.75 to 1.35 times nominal gm/C, which brings every simulated corner and crossing back to nominal (0.82 to 1.33 needed). The trim code or the locked loop sets gm/C at every corner and temperature, and the `ac` bench runs with the tuning as it is set in operation at that corner.
