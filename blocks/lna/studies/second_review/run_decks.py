@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# run_decks.py         runs the issue 8 decks over corners
+# run_decks.py         runs the second review decks over corners
 # ----------------------------------------------------------------------------
 
 import math
