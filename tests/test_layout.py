@@ -47,6 +47,8 @@ def test_ring_is_one_polygon_with_one_hole(cells, path):
     record, canvas = cells[path.stem]
     if record.ring == "none":
         pytest.skip("no ring drawn")
+    if record.kind == "pseudo_res":
+        pytest.skip("one ring for each element, tested in test_pseudo.py")
     for layer in ("Activ", "Metal1"):
         merged = canvas.shapes(layer).merged()
         rings = [p for p in merged.each() if p.holes() == 1]

@@ -11,7 +11,7 @@ from pathlib import Path
 from .tech import DEVICES, MOS_DEVICES, TechError, default_tech, on_grid
 
 KINDS = ("pair", "mirror", "cap_array", "pseudo_res", "ring")
-BUILT_KINDS = ("pair", "mirror", "cap_array")
+BUILT_KINDS = ("pair", "mirror", "cap_array", "pseudo_res")
 RINGS = ("none", "substrate", "nwell", "isolated")
 TERMINALS = ("d", "g", "s")
 EMPTY = "."
@@ -112,6 +112,12 @@ class Record:
             return self.nets["body"]
         return "vdd" if self.polarity == "p" else "vss"
 
+    def inner_node(self, letter, number, stage):
+        """Net between stage and stage + 1 of a pseudo-resistor element, numbered from 1."""
+        if self.multiplier[letter] == 1:
+            return f"n{letter.lower()}{stage}"
+        return f"n{letter.lower()}{number}_{stage}"
+
     @property
     def iso(self):
         """Net of the NWell ring and nBuLay of an isolated ring, or None."""
@@ -126,7 +132,8 @@ class Record:
                 net = self.net(letter, terminal)
                 if net not in order:
                     order.append(net)
-        if self.body not in order:
+        # a pseudo-resistor's wells are its own nets, so it has no body pin
+        if self.body not in order and self.kind != "pseudo_res":
             order.append(self.body)
         if self.iso is not None:
             order.append(self.iso)
@@ -240,7 +247,11 @@ def validate(data, path, tech):
         if placed != count:
             refuse("pattern", f"letter {letter!r} is placed {placed} times, "
                               f"its multiplier is {count}")
-    _check_centroid(rows, refuse)
+    if kind == "pseudo_res" and len(rows) > 1:
+        refuse("pattern", "the elements of a pseudo-resistor stand in one row")
+    # one element a letter cannot share a centroid, and each element has its own well
+    if kind != "pseudo_res" or any(count > 1 for count in multiplier.values()):
+        _check_centroid(rows, refuse)
 
     nets = data.get("nets", {})
     if not isinstance(nets, dict):
@@ -255,6 +266,8 @@ def validate(data, path, tech):
                     refuse(f"nets.{key}.{terminal}",
                            f"unknown terminal (a {device} has {', '.join(terminals)})")
                 _net_name(net, f"nets.{key}.{terminal}", refuse)
+        elif kind == "pseudo_res":
+            refuse(f"nets.{key}", "a pseudo-resistor names its nets under its device letters")
         elif key == "body" or (key == "s" and mos) or (key == "g" and kind == "mirror") or (
                 key == "t" and device == "cap_cmim"):
             _net_name(value, f"nets.{key}", refuse)
@@ -269,6 +282,9 @@ def validate(data, path, tech):
     record = Record(str(path), name, kind, device, w, l, fingers,
                     dict(multiplier), rows, dummies, ring, stages, nets)
     every = {record.net(x, t) for x in record.letters for t in record.terminals}
+    if kind == "pseudo_res":
+        _check_pseudo(record, every, refuse)
+        return record
     if not mos:
         if record.body in every:
             refuse("nets.body", "the dummy net is also a device net")
@@ -293,6 +309,37 @@ def validate(data, path, tech):
             except PlacementError as error:
                 refuse("pattern", str(error))
     return record
+
+
+def _check_pseudo(record, every, refuse):
+    if record.ring != "nwell":
+        refuse("ring", "every pseudo-resistor element sits in its own n-well inside an nwell ring")
+    if record.fingers % 2 == 0:
+        refuse("fingers", f"a stage of {record.fingers} fingers starts and ends on the same node, "
+                          "so series stages cannot share one diffusion; use an odd count")
+    joins = {}
+    for letter in record.letters:
+        a, b, g, w = (record.net(letter, t) for t in ("a", "b", "g", "w"))
+        if a == b:
+            refuse(f"nets.{letter}", f"both ends are {a}, so the element is shorted")
+        if w == a:
+            # the well's junction to the substrate would leak into the node the element biases
+            refuse(f"nets.{letter}.w", f"the well is on {a}, the element's high-impedance end; "
+                                       "tie it to the b end or a net of its own")
+        if w == g:
+            refuse(f"nets.{letter}.w", f"the well is on the gate net {g}, which sits below the "
+                                       "ends and would forward-bias the p+ junctions")
+        key = (frozenset((a, b)), g)
+        if key in joins:
+            refuse("nets", f"letters {joins[key]} and {letter} join the same ends and gate, "
+                           "so they are one element in parallel; give one letter a multiplier")
+        joins[key] = letter
+    for letter in record.letters:
+        for number in range(1, record.multiplier[letter] + 1):
+            for stage in range(1, record.stages):
+                node = record.inner_node(letter, number, stage)
+                if node in every:
+                    refuse("nets", f"{node} names an inner node of element {letter}")
 
 
 def _count(value, key, refuse, minimum):

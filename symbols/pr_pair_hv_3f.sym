@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -50 60 -50 60 50 -60 50 -60 -50 {}
+L 7 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=aa dir=inout}
+T {aa} -55 -36 0 0 0.2 0.2 {}
+L 7 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=ba dir=inout}
+T {ba} -55 -16 0 0 0.2 0.2 {}
+L 7 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=ga dir=inout}
+T {ga} -55 4 0 0 0.2 0.2 {}
+L 7 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=wella dir=inout}
+T {wella} -55 24 0 0 0.2 0.2 {}
+L 7 60 -30 80 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=ab dir=inout}
+T {ab} 55 -36 0 1 0.2 0.2 {}
+L 7 60 -10 80 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=bb dir=inout}
+T {bb} 55 -16 0 1 0.2 0.2 {}
+L 7 60 10 80 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=gb dir=inout}
+T {gb} 55 4 0 1 0.2 0.2 {}
+L 7 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=wellb dir=inout}
+T {wellb} 55 24 0 1 0.2 0.2 {}
+T {@symname} 0 -70 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 55 0 0 0.25 0.25 {hcenter=true}

@@ -1,0 +1,10 @@
+name       = "pr_map"
+kind       = "pseudo_res"
+device     = "sg13_lv_pmos"
+w          = 0.15
+l          = 1.0
+stages     = 2
+multiplier = {A = 2, B = 2}
+pattern    = ["AB", "BA"]
+dummies    = 1
+ring       = "nwell"

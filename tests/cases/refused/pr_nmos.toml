@@ -1,0 +1,10 @@
+name       = "pr_nmos"
+kind       = "pseudo_res"
+device     = "sg13_lv_nmos"
+w          = 0.15
+l          = 1.0
+stages     = 2
+multiplier = {A = 1, B = 1}
+pattern    = "AB"
+dummies    = 1
+ring       = "substrate"
