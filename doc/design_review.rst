@@ -518,3 +518,35 @@ same 6 uVrms, the deck would print 2.67 and pass the stretch row of 3. The
 white noise of 20 nV/sqrt(Hz) from 10 kHz to the 47 kHz noise bandwidth of a
 first-order 30 kHz roll-off raises the total to 7.13 uVrms and NEF to 3.17,
 which misses. PEF at 1.08 V reads 7.7 instead of 10.9 in the same way.
+
+4. Findings during design
+=========================
+
+The findings below came up while the primitives were drawn. Each changed the
+design at its cause, and no limit was eased.
+
+4.1 D1, dummies of a pseudo-resistor element
+--------------------------------------------
+
+The plan ties a dummy's gate and outer diffusion to the body net of its row,
+which in a pseudo-resistor is the element's well (the plan, section 3.2, and
+finding R2). The well is on the element's low-impedance end b, and the
+dummy at the other end shares its diffusion with the end a. That dummy is
+therefore a PMOS from a to b with its gate on b, in parallel with the
+element. Deck ``blocks/lna/studies/dummy_tie/dummy_tie.sp`` measures a
+two-stage element of 0.15/1 um sg13_lv_pmos devices at tt, with its gates
+on b, at 0.6 V and +-10 mV across it. The results are listed below.
+
+=================================  =========  =========
+tie of the a-end dummy             27 C       85 C
+=================================  =========  =========
+no dummy                           165 GOhm   10.7 GOhm
+gate and outer diffusion on well   55 GOhm    3.6 GOhm
+every terminal on a                164 GOhm   10.4 GOhm
+=================================  =========  =========
+
+The well tie takes two thirds of the resistance away. A pseudo-resistor's
+dummies therefore sit on the net of the end they stand at with every
+terminal, so no dummy channel joins the two ends. The well still carries no
+current from a dummy, which was the aim of R2. ``tests/test_pseudo.py``
+checks the ties from the drawn cell and from the subcircuit.
