@@ -2,7 +2,7 @@
 
 licmatch draws matched analog devices for the IHP SG13G2 process once, in one place, for the analog platform group and the implant programmes it supports. A primitive (a differential pair, a mirror, a MIM array, a pseudo-resistor pair or a guard ring) is described by one parameter record. licmatch reads the record and draws the cell with klayout.db from its own device primitives, with dummies and a guard ring, and writes a SPICE subcircuit and an xschem symbol with identical pins. The neural recording front end (an AC-coupled amplifier, a gm-C spike-band shaper and the blocks of the next release) is built from these primitives.
 
-Pairs and mirrors of thin- and thick-oxide MOS devices are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. What is not built yet is listed in `signoff/pending`, which CI prints.
+Pairs and mirrors of thin- and thick-oxide MOS devices, rppd resistor pairs, MIM capacitor ratio arrays and pseudo-resistor pairs are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. The `ring` kind (a guard ring on its own) and the blocks are not built yet. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 1. Set-up and use
 
@@ -52,15 +52,16 @@ The keys are listed below. Lengths are in micrometres on the 5 nm grid.
 | key | meaning |
 |---|---|
 | `name` | cell name, unique across the library |
-| `kind` | `pair` or `mirror` (MIM arrays, pseudo-resistors and rings are not built yet) |
-| `device` | `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` or `sg13_hv_pmos` |
-| `w`, `l` | width and length of one unit, as the kit's `w` and `l` |
-| `fingers` | gate fingers of one unit (the kit's `ng`) |
+| `kind` | `pair`, `mirror`, `cap_array` or `pseudo_res` (`ring` is not built yet) |
+| `device` | `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` (pairs) or `cap_cmim` (arrays) |
+| `w`, `l` | width and length of one MOS unit (the kit's `w` and `l`), of one rppd unit, or of one MIM plate |
+| `fingers` | gate fingers of one MOS unit (the kit's `ng`), or series segments of one rppd unit |
+| `stages` | series devices in one pseudo-resistor element, default 2 |
 | `multiplier` | units of each device letter |
-| `pattern` | one row of letters, or a list of rows bottom to top, which must be common-centroid |
+| `pattern` | one row of letters, or a list of rows bottom to top, which must be common-centroid; `.` marks a dummy slot in a MIM array |
 | `dummies` | dummy units at each end of every row, and dummy rows above and below a 2-D map, default 0 |
 | `ring` | `substrate` (NMOS), `nwell` (PMOS), `isolated` (NMOS in a p-well over nBuLay, inside an NWell ring) or `none`, default `none` |
-| `nets` | pin names: `A.d`, `A.g`, `s` (the shared source), `g` (a mirror's gate), `body` and `iso` (the NWell ring of an isolated row) |
+| `nets` | pin names of each letter's terminals (`d`, `g`, `s` for MOS, `a`, `b` for rppd, `t`, `b` for MIM, `a`, `b`, `g`, `w` for a pseudo-resistor), and `s` (the shared source), `g` (a mirror's gate), `t` (a MIM array's shared top plate), `body` and `iso` (the NWell ring of an isolated row) |
 
 A mirror's gates share one net, `ref` by default, which is also the drain of its first letter, so the reference is diode-connected.
 
