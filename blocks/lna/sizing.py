@@ -1,0 +1,631 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# sizing.py            amplifier devices and budgets from kit tables
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE))
+
+import tables  # noqa: E402
+from figures import BOLTZMANN, CHARGE, nef  # noqa: E402
+
+KIT_MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
+RECORDS = HERE / "records"
+PARAMETERS = HERE / "lna_params.spice"
+COMMAND = "build/venv/bin/python blocks/lna/sizing.py --write"
+
+# ---- specification figures used by the sizing ----------------------------------
+
+GAIN = 100                  # capacitor ratio of each path
+NOISE_BUDGET = 6e-6         # Vrms at ss_hot_low, 1 Hz to 10 kHz
+NOISE_BAND = (1.0, 10e3)
+CURRENT_LIMIT = 6e-6
+GAIN_BUDGET_DB = 75
+GAIN_ERROR_DB = 0.3
+GATE_SHIFT = 20e-3
+PSEUDO_MINIMUM = 1.93e12    # at ss 85 C with cap wcs
+HIGH_PASS_TT = 0.2          # Hz
+LOW_PASS_TT = 12e3          # Hz
+SWING = 0.150               # V a side at 1.08 V
+OFFSET_3SIGMA = 3e-3
+LOAD = 1e-12                # on each output
+PHASE_MARGIN = 60.0
+
+# ---- budgets of the plan ---------------------------------------------------------
+
+FIRST_STAGE = 2.0e-6        # a side
+SECOND_STAGE = 0.4e-6       # a side
+COMMON_MODE = 0.5e-6
+BIAS = 0.4e-6
+NMOS_GATE = 0.72            # V
+PMOS_GATE = 0.30            # V
+
+MIM_UNIT_UM = 7.0
+# measured here: cap_1to100 (169 units with its dummy ring) extracted with rc in 1.5 s
+EXTRACTION_S_PER_UNIT = 1.5 / 169
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    temperature: float      # K
+    supply: float
+    cap: str                # MIM section of cornerCAP.lib
+
+
+CORNERS = (
+    Corner("tt", 300.15, 1.20, "cap_typ"),
+    Corner("ss_hot_low", 358.15, 1.08, "cap_wcs"),
+    Corner("ff_cold_high", 273.15, 1.32, "cap_bcs"),
+)
+
+
+class SizingError(Exception):
+    pass
+
+
+# ---- kit data read at run time -----------------------------------------------------
+
+def kit_file(name, root=None):
+    import os
+    base = Path(root or os.environ.get("PDK_ROOT", "/nonexistent")) / KIT_MODELS
+    path = base / name
+    if not path.is_file():
+        raise SizingError(f"{path}: kit model file not found")
+    return path.read_text()
+
+
+def mim_density(section, root=None):
+    """Area capacitance (F/um2) and perimeter factor of a cornerCAP.lib section."""
+    text = kit_file("cornerCAP.lib", root)
+    match = re.search(rf"\.LIB {section}\n(.*?)\.ENDL", text, re.S)
+    if not match:
+        raise SizingError(f"cornerCAP.lib: no section {section}")
+    values = {}
+    for name in ("cap_carea", "cap_cpara"):
+        found = re.search(rf"\.param {name}\s*=\s*(\S+)", match.group(1))
+        if not found:
+            raise SizingError(f"cornerCAP.lib {section}: no {name}")
+        values[name] = eval(found.group(1), {"__builtins__": {}})
+    return values["cap_carea"], values["cap_cpara"]
+
+
+def mim_unit(section, side=MIM_UNIT_UM, root=None):
+    # cmim_core: CJ over the area plus CJSW = 40 aF/um over the perimeter
+    area, perimeter = mim_density(section, root)
+    return area * side * side + 40e-18 * 4 * side
+
+
+def pelgrom(device, root=None):
+    """Threshold (V um) and current-factor (um) mismatch coefficients of the kit."""
+    name = "sg13g2_moshv_mismatch.lib" if "_hv_" in device else "sg13g2_moslv_mismatch.lib"
+    text = kit_file(name, root)
+    model = "sg13g2_" + device.split("sg13_")[1]
+    values = []
+    for parameter in ("delvto_mm", "factuo_mm"):
+        found = re.search(rf"\.param {model}_{parameter}\s*=\s*(\S+)", text)
+        if not found:
+            raise SizingError(f"{name}: no {model}_{parameter}")
+        values.append(float(found.group(1)))
+    return tuple(values)
+
+
+# ---- devices ---------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: float                # um
+    l: float                # um
+    current: float          # A
+
+    def point(self, corner):
+        table = tables.load(self.model, corner.name)
+        return tables.at_density(table, self.l, self.current / self.w)
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+
+@dataclass
+class Design:
+    """Every choice of the sizing; the budgets are computed from it."""
+    input_n: Device
+    input_p: Device
+    driver: Device
+    load: Device
+    paths: str                          # "two paths" or "coupling capacitor"
+    coupling_units: int = 0
+    miller_units: int = 0
+    pseudo: dict = field(default_factory=dict)   # corner -> element resistance (Ohm)
+    pseudo_gate_current: dict = field(default_factory=dict)   # corner -> A into the gate
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN * corner.temperature / CHARGE
+
+
+# ---- analysis --------------------------------------------------------------------------
+
+@dataclass
+class Figures:
+    corner: str
+    gm_n: float = 0.0
+    gm_p: float = 0.0
+    gate_n: float = 0.0                 # F
+    gate_p: float = 0.0
+    unit: float = 0.0                   # F, one MIM unit
+    beta_n: float = 0.0
+    beta_p: float = 0.0
+    attenuation_n: float = 0.0          # input to gate
+    attenuation_p: float = 0.0
+    noise: float = 0.0                  # Vrms, input-referred, differential
+    noise_white: float = 0.0            # V/sqrt(Hz) at the input, differential
+    open_loop_db: float = 0.0
+    gain_db: float = 0.0
+    gain_error_db: float = 0.0
+    low_pass: float = 0.0
+    second_pole: float = 0.0
+    phase_margin: float = 0.0
+    high_pass: float = 0.0
+    pseudo: float = 0.0
+    gate_shift: float = 0.0
+    swing: float = 0.0
+    offset_3sigma: float = 0.0
+    current: float = 0.0
+    headroom_tail_n: float = 0.0
+    headroom_tail_p: float = 0.0
+    nef: float = 0.0
+
+
+def flicker_integral(psd_1hz, psd_10hz, band):
+    """Integral of a 1/f^ef spectrum given at 1 Hz and 10 Hz, in V^2."""
+    exponent = math.log10(psd_1hz / psd_10hz)
+    low, high = band
+    if abs(exponent - 1) < 1e-9:
+        return psd_1hz * math.log(high / low)
+    return psd_1hz * (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
+
+
+def analyse(design, corner, root=None):
+    f = Figures(corner.name)
+    n, p = design.input_n.point(corner), design.input_p.point(corner)
+    f.gm_n = n["gm_id"] * design.input_n.current
+    f.gm_p = p["gm_id"] * design.input_p.current
+    f.gate_n = n["cgg_per_w"] * design.input_n.w
+    f.gate_p = p["cgg_per_w"] * design.input_p.w
+    f.unit = mim_unit(corner.cap, root=root)
+    c_in, c_f = GAIN * f.unit, f.unit
+
+    # capacitive paths to the two gates of a half circuit
+    if design.paths == "two paths":
+        total_n = c_in + c_f + f.gate_n
+        total_p = c_in + c_f + f.gate_p
+        f.attenuation_n = c_in / total_n
+        f.attenuation_p = c_in / total_p
+        f.beta_n, f.beta_p = c_f / total_n, c_f / total_p
+    else:
+        coupling = design.coupling_units * f.unit
+        series = coupling * f.gate_p / (coupling + f.gate_p)
+        total_n = c_in + c_f + f.gate_n + series
+        share = coupling / (coupling + f.gate_p)
+        f.attenuation_n = c_in / total_n
+        f.attenuation_p = f.attenuation_n * share
+        f.beta_n = c_f / total_n
+        f.beta_p = f.beta_n * share
+    effective = f.gm_n * f.attenuation_n + f.gm_p * f.attenuation_p
+
+    # noise of one half circuit at its input; a differential pair doubles the power
+    band = NOISE_BAND
+    white_n = n["sv_white"] / design.input_n.w
+    white_p = p["sv_white"] / design.input_p.w
+    flicker_n = flicker_integral(n["sv_flicker_1hz"], n["sv_flicker_10hz"], band) / design.input_n.w
+    flicker_p = flicker_integral(p["sv_flicker_1hz"], p["sv_flicker_10hz"], band) / design.input_p.w
+    width = band[1] - band[0]
+    power_n = (white_n * width + flicker_n) * f.gm_n ** 2
+    power_p = (white_p * width + flicker_p) * f.gm_p ** 2
+    half = (power_n + power_p) / effective ** 2
+    white_half = (white_n * f.gm_n ** 2 + white_p * f.gm_p ** 2) / effective ** 2
+
+    # pseudo-resistor noise, 4kTR shaped by the gate node's capacitance
+    resistance = design.pseudo.get(corner.name)
+    if resistance:
+        kt4 = 4 * BOLTZMANN * corner.temperature
+        tau = 2 * math.pi * resistance * total_n
+        gate_power = kt4 * resistance / tau * (math.atan(tau * band[1]) - math.atan(tau * band[0]))
+        half += gate_power / f.attenuation_n ** 2 * (f.gm_n * f.attenuation_n / effective) ** 2
+    f.noise = math.sqrt(2 * half)
+    f.noise_white = math.sqrt(2 * white_half)
+
+    # open-loop gain of the two stages
+    d, l = design.driver.point(corner), design.load.point(corner)
+    gds_n = f.gm_n / n["gm_gds"]
+    gds_p = f.gm_p / p["gm_gds"]
+    first = (f.gm_n + f.gm_p) / (gds_n + gds_p)
+    gm_driver = d["gm_id"] * design.driver.current
+    gds_driver = gm_driver / d["gm_gds"]
+    gds_load = l["gm_id"] * design.load.current / l["gm_gds"]
+    second = gm_driver / (gds_driver + gds_load)
+    open_loop = first * second
+    f.open_loop_db = 20 * math.log10(open_loop)
+    loop = open_loop * (f.gm_n * f.beta_n + f.gm_p * f.beta_p) / (f.gm_n + f.gm_p)
+    ideal = c_in / c_f
+    f.gain_db = 20 * math.log10(ideal / (1 + 1 / loop))
+    f.gain_error_db = 20 * math.log10(ideal) - f.gain_db
+
+    # closed-loop bandwidth and the second pole
+    miller = design.miller_units * f.unit
+    f.low_pass = (f.gm_n * f.beta_n + f.gm_p * f.beta_p) / (2 * math.pi * miller)
+    load = LOAD + c_f * (1 - f.beta_n) + (c_f * (1 - f.beta_p) if design.paths == "two paths" else 0)
+    f.second_pole = gm_driver / (2 * math.pi * (load + d["cgg_per_w"] * design.driver.w))
+    f.phase_margin = 90 - math.degrees(math.atan(f.low_pass / f.second_pole))
+
+    # pseudo-resistor: high-pass corner and the gate's DC shift
+    if resistance:
+        f.pseudo = resistance
+        f.high_pass = 1 / (2 * math.pi * resistance * c_f)
+        gate_current = abs(n["ig_per_w"]) * design.input_n.w + \
+            design.pseudo_gate_current.get(corner.name, 0.0)
+        f.gate_shift = gate_current * resistance
+
+    # output swing at the low supply, and tail headroom
+    f.swing = min(NMOS_GATE - d["vdsat"], corner.supply - NMOS_GATE - l["vdsat"])
+    f.headroom_tail_n = NMOS_GATE - n["vgs"]
+    f.headroom_tail_p = corner.supply - (PMOS_GATE + p["vgs"])
+
+    # offset from the kit's Pelgrom coefficients, both pairs weighted by their gm
+    def pair_offset(device, point):
+        threshold, factor = pelgrom(device.model, root)
+        area = math.sqrt(device.area)
+        sigma_vt = math.sqrt(2) * threshold / area
+        sigma_beta = math.sqrt(2) * factor / area
+        return math.hypot(sigma_vt, sigma_beta / point["gm_id"])
+    sigma = math.hypot(pair_offset(design.input_n, n) * f.gm_n,
+                       pair_offset(design.input_p, p) * f.gm_p) / (f.gm_n + f.gm_p)
+    f.offset_3sigma = 3 * sigma
+
+    f.current = 2 * FIRST_STAGE + 2 * SECOND_STAGE + COMMON_MODE + BIAS
+    f.nef = nef(f.noise, f.current, f.low_pass, corner.temperature)
+    return f
+
+
+# ---- budget table ----------------------------------------------------------------------
+
+@dataclass
+class Budget:
+    name: str
+    unit: str
+    scale: float
+    read: object
+    low: float = None
+    high: float = None
+    corners: tuple = ("tt", "ss_hot_low", "ff_cold_high")
+
+    def holds(self, value):
+        if self.low is not None and value < self.low:
+            return False
+        if self.high is not None and value > self.high:
+            return False
+        return True
+
+    def limit(self):
+        parts = []
+        if self.low is not None:
+            parts.append(f">= {self.low * self.scale:g}")
+        if self.high is not None:
+            parts.append(f"<= {self.high * self.scale:g}")
+        return " ".join(parts)
+
+
+BUDGETS = (
+    Budget("total current", "uA", 1e6, lambda f: f.current, high=CURRENT_LIMIT),
+    Budget("open-loop gain", "dB", 1, lambda f: f.open_loop_db, low=GAIN_BUDGET_DB),
+    Budget("closed-loop gain error", "dB", 1, lambda f: f.gain_error_db, high=GAIN_ERROR_DB),
+    Budget("feedback factor, NMOS path", "1/", 1, lambda f: 1 / f.beta_n),
+    Budget("feedback factor, PMOS path", "1/", 1, lambda f: 1 / f.beta_p),
+    Budget("input-referred noise", "uVrms", 1e6, lambda f: f.noise, high=NOISE_BUDGET,
+           corners=("ss_hot_low",)),
+    Budget("input-referred noise, all corners", "uVrms", 1e6, lambda f: f.noise),
+    Budget("gate DC shift", "mV", 1e3, lambda f: f.gate_shift, high=GATE_SHIFT),
+    Budget("pseudo-resistance", "TOhm", 1e-12, lambda f: f.pseudo, low=PSEUDO_MINIMUM,
+           corners=("ss_hot_low",)),
+    Budget("high-pass corner", "Hz", 1, lambda f: f.high_pass, high=HIGH_PASS_TT,
+           corners=("tt",)),
+    Budget("high-pass corner, all corners", "Hz", 1, lambda f: f.high_pass, high=1.0),
+    Budget("low-pass corner", "kHz", 1e-3, lambda f: f.low_pass, low=LOW_PASS_TT,
+           corners=("tt",)),
+    Budget("low-pass corner, all corners", "kHz", 1e-3, lambda f: f.low_pass, low=8e3),
+    Budget("phase margin", "deg", 1, lambda f: f.phase_margin, low=PHASE_MARGIN),
+    Budget("output swing a side", "mV", 1e3, lambda f: f.swing, low=SWING),
+    Budget("NMOS tail headroom", "mV", 1e3, lambda f: f.headroom_tail_n, low=0.1),
+    Budget("PMOS tail headroom", "mV", 1e3, lambda f: f.headroom_tail_p, low=0.1),
+    Budget("offset, 3 sigma", "mV", 1e3, lambda f: f.offset_3sigma, high=OFFSET_3SIGMA),
+    Budget("NEF", "", 1, lambda f: f.nef),
+)
+
+
+def evaluate(design, root=None):
+    """Figures at every corner and the list of budgets missed."""
+    figures = {corner.name: analyse(design, corner, root) for corner in CORNERS}
+    misses = []
+    for budget in BUDGETS:
+        if budget.low is None and budget.high is None:
+            continue
+        for name in budget.corners:
+            value = budget.read(figures[name])
+            if not budget.holds(value):
+                misses.append((budget.name, name, value * budget.scale))
+    return figures, misses
+
+
+def table_text(design, figures, misses):
+    lines = [f"{'budget':34} {'unit':6} {'tt':>10} {'ss_hot_low':>11} {'ff_cold_high':>12}  limit"]
+    for budget in BUDGETS:
+        cells = []
+        for corner in CORNERS:
+            value = budget.read(figures[corner.name]) * budget.scale
+            mark = ""
+            if budget.low is not None or budget.high is not None:
+                if corner.name in budget.corners and not budget.holds(value / budget.scale):
+                    mark = "!"
+            cells.append(f"{value:.4g}{mark}")
+        where = "" if len(budget.corners) == 3 else f" at {', '.join(budget.corners)}"
+        lines.append(f"{budget.name:34} {budget.unit:6} {cells[0]:>10} {cells[1]:>11} "
+                     f"{cells[2]:>12}  {budget.limit()}{where}")
+    lines.append("")
+    if misses:
+        for name, corner, value in misses:
+            lines.append(f"missed: {name} at {corner}: {value:.4g}")
+    else:
+        lines.append("every budget holds")
+    return "\n".join(lines)
+
+
+# ---- pseudo-resistor figures ----------------------------------------------------------
+
+PSEUDO_TABLE = HERE / "tables" / "pseudo_res.csv"
+PSEUDO_LENGTH = 10.0
+
+
+def pseudo_element(variant, length, path=PSEUDO_TABLE):
+    """Element resistance and gate-side current at every corner, from the study's table."""
+    if not path.is_file():
+        raise SizingError(f"missing table {path}")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0].split(",") != ["variant", "length_um", "corner", "r_ohm", "ig_a"]:
+        raise SizingError(f"{path}: header is not variant,length_um,corner,r_ohm,ig_a")
+    resistance, current = {}, {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise SizingError(f"{path}: row {number} has {len(fields)} fields")
+        try:
+            row_length, r_ohm, ig_a = float(fields[1]), float(fields[3]), float(fields[4])
+        except ValueError:
+            raise SizingError(f"{path}: row {number} is not numeric: {line}") from None
+        if fields[0] == variant and math.isclose(row_length, length):
+            resistance[fields[2]] = r_ohm
+            current[fields[2]] = abs(ig_a)
+    missing = [c.name for c in CORNERS if c.name not in resistance]
+    if missing:
+        raise SizingError(f"{path}: no {variant} element of {length} um at {', '.join(missing)}")
+    return resistance, current
+
+
+# ---- choices ---------------------------------------------------------------------------
+
+INPUT_CANDIDATES = {
+    # (model, length um, area um2) of each input device; the PMOS keeps 400 um2 or more
+    "n": [("sg13_hv_nmos", 2.0, 400), ("sg13_hv_nmos", 5.0, 400), ("sg13_hv_nmos", 10.0, 400),
+          ("sg13_hv_nmos", 5.0, 800)],
+    "p": [("sg13_hv_pmos", 2.0, 400), ("sg13_hv_pmos", 5.0, 400), ("sg13_hv_pmos", 2.0, 800),
+          ("sg13_hv_pmos", 5.0, 800)],
+}
+NOISE_MARGIN = 0.9          # design to 90 % of the noise budget
+LOW_PASS_MARGIN = 1.1       # design to 110 % of the low-pass budget at tt
+COUPLING_RATIO = 10         # coupling capacitor against the PMOS gate capacitance
+
+# drawn area, from the cells of the primitives library: a MIM unit of 7 um with its
+# share of spacing and straps (cap_1to100), and a 2-D input pair against its gate area
+# (pair_hvn_input and pair_hvp_input, 4700 um2 for 800 um2 of gate)
+MIM_UNIT_AREA = 92.3
+PAIR_OVERHEAD = 5.9
+OTHER_AREA = 3000
+
+
+def second_stage():
+    # a thick-oxide driver keeps the first stage's output near 0.5 V, where both
+    # input devices stay saturated; a thin-oxide driver would pull it to 0.2 V
+    driver = Device("driver", "sg13_hv_nmos", 4.0, 1.0, SECOND_STAGE)
+    load = Device("load", "sg13_lv_pmos", 2.0, 5.0, SECOND_STAGE)
+    return driver, load
+
+
+def candidate(n, p, paths, pseudo, root=None):
+    input_n = Device("input_n", n[0], n[2] / n[1], n[1], FIRST_STAGE)
+    input_p = Device("input_p", p[0], p[2] / p[1], p[1], FIRST_STAGE)
+    driver, load = second_stage()
+    design = Design(input_n, input_p, driver, load, paths)
+    design.pseudo, design.pseudo_gate_current = pseudo
+    tt = CORNERS[0]
+    if paths == "coupling capacitor":
+        gate_p = input_p.point(tt)["cgg_per_w"] * input_p.w
+        design.coupling_units = math.ceil(COUPLING_RATIO * gate_p / mim_unit(tt.cap, root=root))
+
+    # Miller capacitor in whole MIM units, for the low-pass corner at tt with margin
+    design.miller_units = 1
+    figures = analyse(design, tt, root)
+    needed = figures.low_pass * design.miller_units / (LOW_PASS_MARGIN * LOW_PASS_TT)
+    design.miller_units = max(1, math.floor(needed))
+    return design
+
+
+def mim_units(design):
+    """Active MIM units of the whole amplifier, both half circuits."""
+    paths = 2 if design.paths == "two paths" else 1
+    per_side = paths * (GAIN + 1) + design.coupling_units + design.miller_units
+    return 2 * per_side
+
+
+def drawn_units(design):
+    """MIM units with their dummies: 13 by 13 for each 1:100 array, a ring round the rest."""
+    paths = 2 if design.paths == "two paths" else 1
+    def ringed(count):
+        side = math.ceil(math.sqrt(count)) if count else 0
+        return (side + 2) ** 2 if count else 0
+    per_side = paths * 169 + ringed(design.coupling_units) + ringed(design.miller_units)
+    return 2 * per_side
+
+
+def area_estimate(design):
+    gates = design.input_n.area + design.input_p.area
+    return drawn_units(design) * MIM_UNIT_AREA + 2 * PAIR_OVERHEAD * gates + OTHER_AREA
+
+
+def choose(pseudo, root=None):
+    """The smallest drawn area that holds every budget with the noise at 90 % of its own."""
+    results = []
+    for paths in ("two paths", "coupling capacitor"):
+        for n in INPUT_CANDIDATES["n"]:
+            for p in INPUT_CANDIDATES["p"]:
+                design = candidate(n, p, paths, pseudo, root)
+                figures, misses = evaluate(design, root)
+                noise = figures["ss_hot_low"].noise
+                results.append((design, figures, misses, noise))
+    fitting = [r for r in results if r[3] <= NOISE_MARGIN * NOISE_BUDGET and not r[2]]
+    if not fitting:
+        fitting = sorted(results, key=lambda r: (len(r[2]), r[3]))[:1]
+    best = min(fitting, key=lambda r: (area_estimate(r[0]), r[3]))
+    return best, results
+
+
+# ---- outputs ---------------------------------------------------------------------------
+
+def records(design):
+    """Parameter records of the amplifier's matched primitives, name -> TOML text."""
+    banner = f"# generated by blocks/lna/sizing.py ({COMMAND}); edit the sizing, not this file\n"
+    texts = {}
+    for key, device, ring, nets in (
+            ("lna_in_n", design.input_n, "substrate",
+             '{A = {d = "o1n", g = "gn_p"}, B = {d = "o1p", g = "gn_n"}, s = "tail_n"}'),
+            ("lna_in_p", design.input_p, "nwell",
+             '{A = {d = "o1n", g = "gp_p"}, B = {d = "o1p", g = "gp_n"}, s = "tail_p", '
+             'body = "tail_p"}')):
+        unit_w = device.w / 4
+        fingers = max(1, round(unit_w / 5))
+        fingers += fingers % 2
+        texts[key] = banner + (
+            f'name       = "{key}"\nkind       = "pair"\ndevice     = "{device.model}"\n'
+            f"w          = {unit_w:g}\nl          = {device.l:g}\nfingers    = {fingers}\n"
+            f'multiplier = {{A = 4, B = 4}}\npattern    = ["ABBA", "BAAB"]\ndummies    = 1\n'
+            f'ring       = "{ring}"\nnets       = {nets}\n')
+    paths = ["n", "p"] if design.paths == "two paths" else ["n"]
+    for path in paths:
+        for side, other in (("p", "n"), ("n", "p")):
+            key = f"lna_cap_{path}{side}"
+            # 121 slots hold 1 feedback and 100 input units, so 20 corner slots stay dummies
+            pattern = _hundred_to_one()
+            texts[key] = banner + (
+                f'name       = "{key}"\nkind       = "cap_array"\ndevice     = "cap_cmim"\n'
+                f"w          = {MIM_UNIT_UM:g}\nl          = {MIM_UNIT_UM:g}\n"
+                f"multiplier = {{A = 1, B = {GAIN}}}\npattern    = [\n"
+                + "".join(f'    "{row}",\n' for row in pattern)
+                + f']\ndummies    = 1\nring       = "none"\n'
+                f'nets       = {{t = "g{path}_{side}", A = {{b = "out{other}"}}, '
+                f'B = {{b = "in{side}"}}}}\n')
+    return texts
+
+
+def _hundred_to_one():
+    corners = {(0, 0), (0, 1), (1, 0), (0, 2), (2, 0)}
+    empty = set()
+    for row, column in corners:
+        empty |= {(row, column), (row, 10 - column), (10 - row, column), (10 - row, 10 - column)}
+    return ["".join("A" if (r, c) == (5, 5) else "." if (r, c) in empty else "B"
+                    for c in range(11)) for r in range(11)]
+
+
+def parameters(design, figures):
+    tt = figures["tt"]
+    lines = [
+        f"* lna_params.spice: generated by blocks/lna/sizing.py ({COMMAND})",
+        f".param w_in_n = {design.input_n.w:g}u l_in_n = {design.input_n.l:g}u",
+        f".param w_in_p = {design.input_p.w:g}u l_in_p = {design.input_p.l:g}u",
+        f".param w_driver = {design.driver.w:g}u l_driver = {design.driver.l:g}u",
+        f".param w_load = {design.load.w:g}u l_load = {design.load.l:g}u",
+        f".param i_first = {FIRST_STAGE:g} i_second = {SECOND_STAGE:g}",
+        f".param mim_side = {MIM_UNIT_UM:g}u c_ratio = {GAIN} miller_units = {design.miller_units}",
+        f".param coupling_units = {design.coupling_units}",
+        f".param v_gate_n = {NMOS_GATE:g} v_gate_p = {PMOS_GATE:g}",
+        f"* tt: noise {tt.noise * 1e6:.3f} uVrms, low-pass {tt.low_pass / 1e3:.2f} kHz, "
+        f"open-loop {tt.open_loop_db:.1f} dB",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def report(design, figures, misses, results):
+    lines = [
+        f"input NMOS  {design.input_n.model} {design.input_n.w:g}/{design.input_n.l:g} um "
+        f"({design.input_n.area:g} um2) at {design.input_n.current * 1e6:g} uA",
+        f"input PMOS  {design.input_p.model} {design.input_p.w:g}/{design.input_p.l:g} um "
+        f"({design.input_p.area:g} um2) at {design.input_p.current * 1e6:g} uA",
+        f"driver      {design.driver.model} {design.driver.w:g}/{design.driver.l:g} um, "
+        f"load {design.load.model} {design.load.w:g}/{design.load.l:g} um",
+        f"PMOS gates  {design.paths}"
+        + (f", {design.coupling_units} coupling units" if design.coupling_units else ""),
+        f"Miller      {design.miller_units} MIM units of {MIM_UNIT_UM:g} um",
+        f"MIM units   {mim_units(design)} active, {drawn_units(design)} with dummy rings, "
+        f"extraction about {drawn_units(design) * EXTRACTION_S_PER_UNIT:.0f} s",
+        f"area        about {area_estimate(design):.0f} um2 (stretch row 60000 um2)",
+        "",
+        table_text(design, figures, misses),
+        "",
+        "candidates: noise at ss_hot_low (uVrms), active MIM units, area estimate (um2):",
+    ]
+    for candidate_design, candidate_figures, candidate_misses, noise in results:
+        lines.append(
+            f"  {candidate_design.paths:19} N {candidate_design.input_n.w:g}/"
+            f"{candidate_design.input_n.l:g}  P {candidate_design.input_p.w:g}/"
+            f"{candidate_design.input_p.l:g}  {noise * 1e6:6.3f}  {mim_units(candidate_design):4d}"
+            f"  {area_estimate(candidate_design):6.0f}"
+            f"  {'holds' if not candidate_misses else 'misses ' + candidate_misses[0][0]}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the amplifier from the kit tables")
+    parser.add_argument("--write", action="store_true",
+                        help="write the records and the schematic parameters")
+    parser.add_argument("--pseudo", default="replica",
+                        help="pseudo-resistor variant of the study's table")
+    parser.add_argument("--pseudo-length", type=float, default=PSEUDO_LENGTH)
+    parser.add_argument("--pseudo-table", type=Path, default=PSEUDO_TABLE)
+    arguments = parser.parse_args(argv)
+    try:
+        pseudo = pseudo_element(arguments.pseudo, arguments.pseudo_length, arguments.pseudo_table)
+        (design, figures, misses, _), results = choose(pseudo)
+    except (SizingError, tables.TableError, ValueError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    print(report(design, figures, misses, results))
+    if arguments.write:
+        RECORDS.mkdir(exist_ok=True)
+        for name, text in records(design).items():
+            (RECORDS / f"{name}.toml").write_text(text)
+        PARAMETERS.write_text(parameters(design, figures))
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
