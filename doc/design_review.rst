@@ -139,7 +139,7 @@ below.
 
 The second review lists five cases found by reading the plan and the specification.
 Each case was checked against the plan with the shortest run that shows it,
-or by hand where no block exists yet. The decks are in
+or with a hand calculation where no block exists yet. The decks are in
 ``blocks/lna/studies/second_review`` and are run one at a time by ``run_decks.py``
 on the kit's ngspice models, one thread each. All five cases hold for the
 plan. Because neither block is built, each rule has gone into the block's
@@ -512,7 +512,7 @@ The plan computes NEF and PEF from the total input-referred noise and the
 definitions in High-density neural recording system design, section "Figure
 of merit for neural recording", equations 5 and 6. The ``noise`` bench
 integrates only from 1 Hz to 10 kHz (the plan, section 7.3), and the bandwidth
-has no upper limit. By hand at ss_hot_low (358 K), 6 uVrms and 5.7 uA give
+has no upper limit. A hand calculation at ss_hot_low (358 K), 6 uVrms and 5.7 uA gives
 NEF 4.63 with a 10 kHz bandwidth. With the bandwidth widened to 30 kHz and the
 same 6 uVrms, the deck would print 2.67 and pass the stretch row of 3. The
 white noise of 20 nV/sqrt(Hz) from 10 kHz to the 47 kHz noise bandwidth of a

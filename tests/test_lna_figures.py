@@ -20,7 +20,7 @@ SUPPLY = 1.08
 
 
 def test_nef_matches_hand_calculation():
-    # by hand: U_T = 30.863 mV, 4kT = 1.97792e-20 J,
+    # hand values: U_T = 30.863 mV, 4kT = 1.97792e-20 J,
     # pi U_T 4kT BW = 1.91777e-17 V W, 2 I_tot over that = 5.94441e11 1/V^2,
     # square root 7.71000e5 1/V, times 6 uVrms
     assert figures.nef(NOISE, CURRENT, BANDWIDTH, TEMPERATURE) == pytest.approx(
