@@ -5,14 +5,14 @@
 BASE_PYTHON ?= $(firstword $(wildcard $(PYTHON_EXE)) $(shell command -v python3.11) python3)
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
-RECORDS     := $(wildcard tests/cases/*.toml)
+RECORDS     := $(wildcard tests/cases/*.toml) $(wildcard blocks/lna/records/*.toml)
 CONFIGS     := signoff/primitives.toml
 LICMATCH    := $(PYTHON) -m licmatch
 
 # a copy of the project (sign-off plants its faults in one) runs its own sources
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all install views symbols check signoff test clean
+.PHONY: all install sizing views symbols check signoff test clean
 
 all: views check signoff
 
@@ -25,6 +25,12 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 install: $(VENV)/.installed
+
+# ---- amplifier sizing ----------------------------------------------------------
+
+# rewrites blocks/lna/records and lna_params.spice from the device tables
+sizing: install
+	$(PYTHON) blocks/lna/sizing.py --write
 
 # ---- views -------------------------------------------------------------------
 

@@ -10,7 +10,8 @@ from licmatch.tech import default_tech
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-RECORDS = sorted(CASES.glob("*.toml"))
+BLOCK_RECORDS = sorted((ROOT / "blocks" / "lna" / "records").glob("*.toml"))
+RECORDS = sorted(CASES.glob("*.toml")) + BLOCK_RECORDS
 
 
 @pytest.fixture(scope="session")

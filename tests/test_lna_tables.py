@@ -39,7 +39,7 @@ def test_committed_table_loads_whole(device, corner):
 
 
 def test_committed_tables_name_their_generator_and_stay_small():
-    paths = sorted(tables.TABLES.glob("*.csv"))
+    paths = sorted(tables.TABLES.glob("sg13_*.csv"))
     assert {path.name for path in paths} == {f"{d}_{c}.csv" for d, c in PAIRS}
     for path in paths:
         first = path.read_text().splitlines()[0]

@@ -358,6 +358,8 @@ def evaluate(design, root=None):
     """Figures at every corner and the list of budgets missed."""
     figures = {corner.name: analyse(design, corner, root) for corner in CORNERS}
     misses = []
+    if CROSSING in design.pseudo and crossing_high_pass(design, root) > CROSSING_HIGH_PASS:
+        misses.append(("high-pass corner at ff 85 C", CROSSING, crossing_high_pass(design, root)))
     for budget in BUDGETS:
         if budget.low is None and budget.high is None:
             continue
@@ -395,6 +397,15 @@ def table_text(design, figures, misses):
 
 PSEUDO_TABLE = HERE / "tables" / "pseudo_res.csv"
 PSEUDO_LENGTH = 10.0
+PSEUDO_WIDTH = 0.3
+CROSSING = "ff_hot"         # ff 85 C with cap bcs, where a plain stack falls furthest
+CROSSING_HIGH_PASS = 1.0
+
+
+def crossing_high_pass(design, root=None):
+    """High-pass corner at the fast and hot crossing, which every pseudo-resistor must hold."""
+    resistance = design.pseudo[CROSSING]
+    return 1 / (2 * math.pi * resistance * mim_unit("cap_bcs", root=root))
 
 
 def pseudo_element(variant, length, path=PSEUDO_TABLE):
@@ -416,7 +427,7 @@ def pseudo_element(variant, length, path=PSEUDO_TABLE):
         if fields[0] == variant and math.isclose(row_length, length):
             resistance[fields[2]] = r_ohm
             current[fields[2]] = abs(ig_a)
-    missing = [c.name for c in CORNERS if c.name not in resistance]
+    missing = [c for c in [c.name for c in CORNERS] + [CROSSING] if c not in resistance]
     if missing:
         raise SizingError(f"{path}: no {variant} element of {length} um at {', '.join(missing)}")
     return resistance, current
@@ -543,6 +554,19 @@ def records(design):
                 + f']\ndummies    = 1\nring       = "none"\n'
                 f'nets       = {{t = "g{path}_{side}", A = {{b = "out{other}"}}, '
                 f'B = {{b = "in{side}"}}}}\n')
+
+    # pseudo-resistors: replica-biased across each NMOS-path feedback unit, and plain
+    # elements that hold the PMOS gates at their bias, whose corner sees every capacitor
+    element = (f'kind       = "pseudo_res"\ndevice     = "sg13_hv_pmos"\n'
+               f"w          = {PSEUDO_WIDTH:g}\nl          = {PSEUDO_LENGTH:g}\nfingers    = 1\n"
+               f"stages     = 2\nmultiplier = {{A = 1, B = 1}}\npattern    = \"AB\"\n"
+               f'dummies    = 1\nring       = "nwell"\n')
+    texts["lna_pr_n"] = banner + 'name       = "lna_pr_n"\n' + element + (
+        'nets       = {A = {a = "gn_p", b = "outn", g = "vpr"}, '
+        'B = {a = "gn_n", b = "outp", g = "vpr"}}\n')
+    texts["lna_pr_p"] = banner + 'name       = "lna_pr_p"\n' + element + (
+        'nets       = {A = {a = "gp_p", b = "vbp", g = "vbp"}, '
+        'B = {a = "gp_n", b = "vbp", g = "vbp"}}\n')
     return texts
 
 
@@ -590,6 +614,8 @@ def report(design, figures, misses, results):
         f"area        about {area_estimate(design):.0f} um2 (stretch row 60000 um2)",
         "",
         table_text(design, figures, misses),
+        f"high-pass corner at the ff 85 C crossing: {crossing_high_pass(design):.3g} Hz "
+        f"(limit {CROSSING_HIGH_PASS:g} Hz)",
         "",
         "candidates: noise at ss_hot_low (uVrms), active MIM units, area estimate (um2):",
     ]
@@ -607,7 +633,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="size the amplifier from the kit tables")
     parser.add_argument("--write", action="store_true",
                         help="write the records and the schematic parameters")
-    parser.add_argument("--pseudo", default="replica",
+    parser.add_argument("--pseudo", default="replica_hv",
                         help="pseudo-resistor variant of the study's table")
     parser.add_argument("--pseudo-length", type=float, default=PSEUDO_LENGTH)
     parser.add_argument("--pseudo-table", type=Path, default=PSEUDO_TABLE)

@@ -398,7 +398,11 @@ def classify(record, fingers):
         rows[index] = letter
         a, b, g, w = (record.net(letter, t) for t in TERMINALS)
         for finger in row:
-            finger.unit = letter if finger.gate == g else DUMMY if finger.gate in (a, b, w) else ""
+            # a dummy stands on one net, which a plain element's gate may share
+            if finger.left == finger.right and finger.gate in (a, b, w):
+                finger.unit = DUMMY
+            else:
+                finger.unit = letter if finger.gate == g else ""
     return rows
 
 

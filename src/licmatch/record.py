@@ -326,7 +326,8 @@ def _check_pseudo(record, every, refuse):
             # the well's junction to the substrate would leak into the node the element biases
             refuse(f"nets.{letter}.w", f"the well is on {a}, the element's high-impedance end; "
                                        "tie it to the b end or a net of its own")
-        if w == g:
+        if w == g and g not in (a, b):
+            # a gate on an end net of its own (a plain element) may share that net with the well
             refuse(f"nets.{letter}.w", f"the well is on the gate net {g}, which sits below the "
                                        "ends and would forward-bias the p+ junctions")
         key = (frozenset((a, b)), g)
