@@ -376,3 +376,120 @@ tests/test_lna_tables.py      28     0.9 to 1.6 s
 tests/test_current_reuse.py   5      1.2 to 1.8 s
 tests/test_lna_figures.py     7      0.3 to 0.4 s
 ============================  =====  ==============
+
+4. Sizing
+=========
+
+``blocks/lna/sizing.py`` chooses the amplifier's devices from the tables of
+section 1 and the pseudo-resistor table that the study of the primitives
+datasheet (section 3) writes, and prints every budget of the plan (section
+7.2) at the three corners beside its limit. ``make sizing`` (that is,
+``build/venv/bin/python blocks/lna/sizing.py --write``) also rewrites the
+records in ``blocks/lna/records`` and the schematic parameters in
+``blocks/lna/lna_params.spice``. Both are generated files and say so, and a
+test compares them with what the sizing gives now. The records are drawn and
+signed off with the primitives configuration.
+
+4.1 Model
+---------
+
+Each half circuit has an sg13_hv_nmos and an sg13_hv_pmos input device at
+2 uA, whose gates are driven through capacitive paths of ratio 100 made of
+7 um MIM units. The feedback factor of each path counts the input device's
+gate capacitance from the tables. The noise of each device is its white and
+flicker spectrum from the tables, weighted by its transconductance and
+referred to the input through its path, with the 4kTR noise of the
+pseudo-resistors shaped by their gate node. The integrated noise runs from
+1 Hz to 10 kHz. NEF uses the noise of the whole band, up to the noise
+bandwidth of a first-order roll-off at the low-pass corner, with that
+corner as the bandwidth (second review, case 5). The open-loop gain is
+gm over gds of the current-reuse stage times that of a class-A stage with an
+sg13_hv_nmos driver, whose gate sits near 0.5 V so that both input devices
+stay saturated. The low-pass corner is the loop's crossing with a Miller
+capacitor of whole MIM units, and the offset takes the kit's Pelgrom
+coefficients from ``sg13g2_moshv_mismatch.lib``.
+
+4.2 Choices
+-----------
+
+The sizing runs 32 candidates: four NMOS and four PMOS input sizes, each with
+two capacitive paths or with one path and a coupling capacitor to the PMOS
+gates of ten times their capacitance. It keeps those that hold every budget
+with the noise at 90 % of its own, and takes the one of the smallest
+estimated area. The chosen design is listed below.
+
+==================  ======================================================
+part                choice
+==================  ======================================================
+input NMOS          sg13_hv_nmos 80/5 um (400 um2) at 2 uA
+input PMOS          sg13_hv_pmos 200/2 um (400 um2) at 2 uA
+second stage        sg13_hv_nmos driver 4/1 um, sg13_lv_pmos load 2/5 um
+PMOS gates          two capacitive paths of ratio 100
+Miller capacitor    120 MIM units a side
+pseudo-resistors    two sg13_hv_pmos stages of 0.3/10 um, replica-biased
+PMOS gate bias      plain sg13_hv_pmos elements of 0.3/10 um from vbp
+MIM units           644 active, 1014 with dummy rings
+==================  ======================================================
+
+The two paths and the coupling capacitor need about the same MIM count
+(644 against 634 units for these input sizes), and the two paths give
+4.29 uVrms at ss_hot_low against 4.88 uVrms, so the two paths were taken.
+The Miller capacitor is the largest single capacitor. A half circuit's
+transconductance of about 84 uS with a feedback factor near 1/112 needs
+about 9 pF for a 13 kHz corner. The area estimate of 106,000 um2 is well
+over the 60,000 um2 of the stretch row, which stays unmet.
+
+The pseudo-resistors are thick-oxide devices, although the plan names
+sg13_lv_pmos (the plan, section 7.1). The study in the primitives datasheet
+(section 3) shows that no thin-oxide element, plain or replica-biased, holds
+1.93 TOhm at ss 85 C, because the junction of its diffusions caps it near
+1 TOhm, and that its gate current shifts a floating gate node by up to
+433 mV. The replica-biased thick-oxide element gives 10.2 to 13.1 TOhm at
+every corner and the fast and hot crossing.
+
+4.3 Budgets
+-----------
+
+The budgets of the chosen design are listed below, from
+``build/venv/bin/python blocks/lna/sizing.py``. Every budget holds.
+
+==================================  ======  =======  ==========  ============  ====================
+budget                              unit    tt       ss_hot_low  ff_cold_high  limit
+==================================  ======  =======  ==========  ============  ====================
+total current                       uA      5.7      5.7         5.7           6 or less
+open-loop gain                      dB      93.0     92.1        93.2          75 or more
+closed-loop gain error              dB      0.022    0.024       0.022         0.3 or less
+feedback factor, NMOS path          1/      112.4    110.7       114.3
+input-referred noise                uVrms   3.74     4.46        3.46          6 at ss_hot_low
+gate DC shift                       mV      0.000    0.000       0.000         20 or less
+pseudo-resistance                   TOhm    13.1     12.6        11.8          1.93 at ss_hot_low
+high-pass corner                    Hz      0.163    0.155       0.201         0.2 at tt, 1 at all
+low-pass corner                     kHz     13.3     10.3        15.9          12 at tt, 8 at all
+phase margin                        deg     89.4     89.4        89.3          60 or more
+output swing a side                 mV      310      165         442           150 or more
+NMOS tail headroom                  mV      152      171         173           100 or more
+PMOS tail headroom                  mV      294      214         428           100 or more
+offset, 3 sigma                     mV      0.87     0.87        0.86          3 or less
+NEF                                 1       3.47     3.71        3.36          3 (stretch)
+==================================  ======  =======  ==========  ============  ====================
+
+At the fast and hot crossing (ff 85 C, cap bcs) the high-pass corner is
+0.232 Hz against the 1 Hz row. The low-pass corner falls to 0.78 of its tt
+value at ss_hot_low, close to the 0.77 that the plan's reasoning gives
+(design review R7). The gate shift is under a picovolt, because the kit
+models no gate current for the thick-oxide inputs and pseudo-resistors.
+
+4.4 Tests
+---------
+
+``tests/test_sizing.py`` compares each kind of figure once with a hand value
+or a second simulation: the input NMOS transconductance with an ngspice
+operating point of the device (within 5 %), the white noise density with
+4kT gamma / gm, the flicker integral, the MIM unit with the kit's area and
+edge terms, the high-pass and low-pass corners and the feedback factor with
+their formulas from the tables' values, the gate shift, and the offset with
+the threshold terms alone. A value just past each limit is flagged, a small
+input device misses the noise budget, a weak pseudo-resistor misses at
+ss_hot_low, and a plain thin-oxide element misses at the fast and hot
+crossing. A missing or garbled pseudo-resistor table, a missing device table
+and a missing kit file each fail.

@@ -198,7 +198,8 @@ def test_command_fails_on_a_missing_table(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def chosen():
     pseudo = sizing.pseudo_element("replica_hv", sizing.PSEUDO_LENGTH)
-    (best, figures, misses, _), _ = sizing.choose(pseudo)
+    bias, _ = sizing.pseudo_element(sizing.BIAS_ELEMENT, sizing.PSEUDO_LENGTH)
+    (best, figures, misses, _), _ = sizing.choose((*pseudo, bias))
     return best, figures, misses
 
 

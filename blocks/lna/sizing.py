@@ -148,6 +148,7 @@ class Design:
     coupling_units: int = 0
     miller_units: int = 0
     pseudo: dict = field(default_factory=dict)   # corner -> element resistance (Ohm)
+    pseudo_bias: dict = field(default_factory=dict)   # corner -> PMOS gate bias element (Ohm)
     pseudo_gate_current: dict = field(default_factory=dict)   # corner -> A into the gate
 
 
@@ -218,6 +219,7 @@ def analyse(design, corner, root=None):
         coupling = design.coupling_units * f.unit
         series = coupling * f.gate_p / (coupling + f.gate_p)
         total_n = c_in + c_f + f.gate_n + series
+        total_p = coupling + f.gate_p
         share = coupling / (coupling + f.gate_p)
         f.attenuation_n = c_in / total_n
         f.attenuation_p = f.attenuation_n * share
@@ -226,25 +228,29 @@ def analyse(design, corner, root=None):
     effective = f.gm_n * f.attenuation_n + f.gm_p * f.attenuation_p
 
     # noise of one half circuit at its input; a differential pair doubles the power
-    band = NOISE_BAND
     white_n = n["sv_white"] / design.input_n.w
     white_p = p["sv_white"] / design.input_p.w
-    flicker_n = flicker_integral(n["sv_flicker_1hz"], n["sv_flicker_10hz"], band) / design.input_n.w
-    flicker_p = flicker_integral(p["sv_flicker_1hz"], p["sv_flicker_10hz"], band) / design.input_p.w
-    width = band[1] - band[0]
-    power_n = (white_n * width + flicker_n) * f.gm_n ** 2
-    power_p = (white_p * width + flicker_p) * f.gm_p ** 2
-    half = (power_n + power_p) / effective ** 2
-    white_half = (white_n * f.gm_n ** 2 + white_p * f.gm_p ** 2) / effective ** 2
-
-    # pseudo-resistor noise, 4kTR shaped by the gate node's capacitance
+    kt4 = 4 * BOLTZMANN * corner.temperature
     resistance = design.pseudo.get(corner.name)
-    if resistance:
-        kt4 = 4 * BOLTZMANN * corner.temperature
-        tau = 2 * math.pi * resistance * total_n
-        gate_power = kt4 * resistance / tau * (math.atan(tau * band[1]) - math.atan(tau * band[0]))
-        half += gate_power / f.attenuation_n ** 2 * (f.gm_n * f.attenuation_n / effective) ** 2
-    f.noise = math.sqrt(2 * half)
+    bias = design.pseudo_bias.get(corner.name)
+
+    def half_power(band):
+        flicker_n = flicker_integral(n["sv_flicker_1hz"], n["sv_flicker_10hz"], band) / design.input_n.w
+        flicker_p = flicker_integral(p["sv_flicker_1hz"], p["sv_flicker_10hz"], band) / design.input_p.w
+        width = band[1] - band[0]
+        power = ((white_n * width + flicker_n) * f.gm_n ** 2
+                 + (white_p * width + flicker_p) * f.gm_p ** 2)
+
+        # pseudo-resistor noise, 4kTR shaped by its gate node's capacitance
+        for value, total, gm in ((resistance, total_n, f.gm_n), (bias, total_p, f.gm_p)):
+            if value:
+                tau = 2 * math.pi * value * total
+                gate = kt4 * value / tau * (math.atan(tau * band[1]) - math.atan(tau * band[0]))
+                power += gate * gm ** 2
+        return power / effective ** 2
+
+    f.noise = math.sqrt(2 * half_power(NOISE_BAND))
+    white_half = (white_n * f.gm_n ** 2 + white_p * f.gm_p ** 2) / effective ** 2
     f.noise_white = math.sqrt(2 * white_half)
 
     # open-loop gain of the two stages
@@ -294,8 +300,10 @@ def analyse(design, corner, root=None):
                        pair_offset(design.input_p, p) * f.gm_p) / (f.gm_n + f.gm_p)
     f.offset_3sigma = 3 * sigma
 
+    # NEF from the noise of the whole band, a first-order roll-off's noise bandwidth
     f.current = 2 * FIRST_STAGE + 2 * SECOND_STAGE + COMMON_MODE + BIAS
-    f.nef = nef(f.noise, f.current, f.low_pass, corner.temperature)
+    whole = math.sqrt(2 * half_power((NOISE_BAND[0], math.pi / 2 * f.low_pass)))
+    f.nef = nef(whole, f.current, f.low_pass, corner.temperature)
     return f
 
 
@@ -398,6 +406,7 @@ def table_text(design, figures, misses):
 PSEUDO_TABLE = HERE / "tables" / "pseudo_res.csv"
 PSEUDO_LENGTH = 10.0
 PSEUDO_WIDTH = 0.3
+BIAS_ELEMENT = "plain_hv"   # holds the PMOS gates at their bias node
 CROSSING = "ff_hot"         # ff 85 C with cap bcs, where a plain stack falls furthest
 CROSSING_HIGH_PASS = 1.0
 
@@ -467,7 +476,9 @@ def candidate(n, p, paths, pseudo, root=None):
     input_p = Device("input_p", p[0], p[2] / p[1], p[1], FIRST_STAGE)
     driver, load = second_stage()
     design = Design(input_n, input_p, driver, load, paths)
-    design.pseudo, design.pseudo_gate_current = pseudo
+    design.pseudo, design.pseudo_gate_current = pseudo[0], pseudo[1]
+    if len(pseudo) > 2:
+        design.pseudo_bias = pseudo[2]
     tt = CORNERS[0]
     if paths == "coupling capacitor":
         gate_p = input_p.point(tt)["cgg_per_w"] * input_p.w
@@ -640,6 +651,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         pseudo = pseudo_element(arguments.pseudo, arguments.pseudo_length, arguments.pseudo_table)
+        bias, _ = pseudo_element(BIAS_ELEMENT, arguments.pseudo_length, arguments.pseudo_table)
+        pseudo = (*pseudo, bias)
         (design, figures, misses, _), results = choose(pseudo)
     except (SizingError, tables.TableError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
