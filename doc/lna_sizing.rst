@@ -433,7 +433,8 @@ MIM units           644 active, 1014 with dummy rings
 
 The two paths and the coupling capacitor need about the same MIM count
 (644 against 634 units for these input sizes), and the two paths give
-4.29 uVrms at ss_hot_low against 4.88 uVrms, so the two paths were taken.
+4.46 uVrms at ss_hot_low against 5.00 uVrms at the same estimated area, so
+the two paths were taken.
 The Miller capacitor is the largest single capacitor. A half circuit's
 transconductance of about 84 uS with a feedback factor near 1/112 needs
 about 9 pF for a 13 kHz corner. The area estimate of 106,000 um2 is well
