@@ -43,9 +43,11 @@ below.
      - high
      - Thick-oxide sg13_hv input pairs, with the DC levels re-planned
        (section 7.1).
-     - Not landed. Will be covered by ``gate_shift_mv`` of the ``op`` bench
-       held at 20 mV at every corner and crossing, and a sizing test of gate
-       current times DC path resistance.
+     - Partly landed. The sizing prints gate current times DC path
+       resistance at every corner, checked by
+       ``test_pseudo_resistance_and_gate_shift_by_hand``, and the
+       pseudo-resistor study prints the current into the gate-side end. The
+       ``op`` bench with ``gate_shift_mv`` has not landed.
    * - R2
      - A dummy tied to a rail shorts the pair's tail, and a PMOS dummy tied to
        vdd injects 0.18 nA to 2 nA into a floating pseudo-resistor well.
@@ -63,17 +65,22 @@ below.
      - medium
      - A ``stages`` key, one device line for each stage with named inner
        nodes (section 2).
-     - Not landed. Will be covered by a pseudo-resistor record through the
-       primitives LVS and a DC test that two stages give twice the
-       resistance of one within 10 %.
+     - Landed. The records ``pr_pair_2st`` to ``pr_pair_8st`` pass the
+       primitives LVS with one device line a stage, and a copy written with
+       ``m=2`` fails it. ``test_two_stages_give_twice_one_stage`` finds 1.97
+       to 2.02 at tt 27 C and ff 0 C. At 85 C the diffusion junction pulls
+       the ratio to 1.40 to 2.01, which matches the hand ratio with the
+       junction within 1.1 %.
    * - R4
      - The current-reuse study compared noise densities as if they were
        powers.
      - medium
      - Densities squared at 100 kHz or above and compared with
        gm_n / (gm_n + gm_p) within 10 % (section 7.2).
-     - Not landed. Will be covered by the study's test and a planted copy with
-       half the PMOS transconductance, which must fail it.
+     - Landed. ``tests/test_current_reuse.py`` holds the squared ratio within
+       10 % of the hand value, and ``current_reuse_half_gmp.patch`` makes
+       every row miss. With the planned 80/5 um thick-oxide PMOS the ratio is
+       0.62, because that PMOS has only 0.74 of the NMOS transconductance.
    * - R5
      - The placement fault was refused by record validation, so no GDS was
        written and the fault could not be caught.
@@ -96,15 +103,17 @@ below.
      - 1.93 TOhm or more at ss 85 C with cap wcs, 0.2 Hz or less at tt, and
        replica-biased gates unless a plain stack is shown to hold
        (section 7.1).
-     - Not landed. Will be covered by the pseudo-resistor study at tt 27 C,
-       ss 85 C and ff 85 C against a hand value, and the ``ac`` bench at every
-       corner and crossing.
+     - Partly landed. The pseudo-resistor study (primitives datasheet,
+       section 3) runs tt 27 C, ss 85 C, ff 0 C and ff 85 C against a hand
+       value within 10 %, and the sizing refuses an element whose corner
+       passes 1 Hz at ff 85 C. The ``ac`` bench has not landed.
    * - R7
      - A 10 kHz low-pass corner at tt becomes 7.8 kHz at ss_hot_low.
      - medium
      - Low-pass corner of 12 kHz or more at tt (section 7.2).
-     - Not landed. Will be covered by the ``ac`` bench at ss_hot_low on the
-       schematic and a corner-ratio check in the sizing code.
+     - Partly landed. The sizing prints the low-pass corner at the three
+       corners, 13.3 kHz at tt and 10.3 kHz at ss_hot_low. The ``ac`` bench
+       has not landed.
    * - R8
      - The CI budget was written for 8 cores and takes about three hours on
        the 2-core machine.
@@ -120,8 +129,10 @@ below.
      - medium
      - Input area chosen from flicker noise at ss_hot_low, PMOS input of
        400 um2 or more, NEF row kept as unmet stretch (section 7.2).
-     - Not landed. Will be covered by the sizing study's single-device noise
-       at tt and ss 85 C and the ``noise`` bench at ss_hot_low.
+     - Partly landed. The device tables hold every device's white and
+       flicker noise at the three corners, and the sizing integrates them to
+       4.46 uVrms at ss_hot_low with 400 um2 input devices. The ``noise``
+       bench has not landed.
    * - R10
      - The geometry checks exited 0 when they found no matched set, as on a
        MIM array or with a wrong layer map.
@@ -550,3 +561,19 @@ dummies therefore sit on the net of the end they stand at with every
 terminal, so no dummy channel joins the two ends. The well still carries no
 current from a dummy, which was the aim of R2. ``tests/test_pseudo.py``
 checks the ties from the drawn cell and from the subcircuit.
+
+4.2 D2, thin-oxide pseudo-resistors at 85 C
+-------------------------------------------
+
+The plan builds the pseudo-resistors from sg13_lv_pmos devices and biases
+their gates from a replica current (the plan, section 7.1). The
+pseudo-resistor study (primitives datasheet, section 3) shows that the
+diffusion junction at the element's end conducts about 1 pS at ss 85 C, so no
+thin-oxide element exceeds about 1 TOhm there, whatever its length or gate
+bias, against the 1.93 TOhm budget. The thin-oxide gate current also flows
+into the replica, which loses its loop at three of the four corners, and into
+the gate-side node, which it shifts by up to 433 mV. The amplifier's
+pseudo-resistors are therefore two-stage sg13_hv_pmos elements of 0.3/10 um,
+replica-biased, which give 10.2 to 13.1 TOhm at every corner and at the fast
+and hot crossing. The PMOS gates are held at their bias by plain elements of
+the same size, whose corner sees the whole capacitance of the PMOS path.
