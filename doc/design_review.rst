@@ -9,7 +9,7 @@ licmatch draws matched analog primitives for IHP SG13G2 from one parameter
 record each and builds a neural recording front end from them. The first
 block is a fully differential, AC-coupled recording amplifier (``lna``) at
 1.2 V with a capacitive gain of 100, thick-oxide current-reuse input pairs and
-pseudo-resistors of series sg13_lv_pmos devices across the feedback
+pseudo-resistors of series PMOS devices across the feedback
 capacitors. The second block is a gm-C spike-band shaper (``shaper``) from
 300 Hz to 6 kHz with gain steps of 12 dB and 24 dB. Both are described in the
 plan, sections 7 and 8, and their limits are the locked ``lna`` and ``shaper``

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A pseudo-resistor of series sg13_lv_pmos devices forms the DC path across each feedback capacitor. The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a class-A Miller-compensated second stage and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gates sit near 0.72 V and the PMOS gates near 0.3 V, and the output common mode follows a replica of the NMOS gate level.
+The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A replica-biased pseudo-resistor of two series sg13_hv_pmos devices forms the DC path across each NMOS-path feedback capacitor, and plain elements of the same devices hold the PMOS gates at their bias. The plan names sg13_lv_pmos devices here, but no thin-oxide element holds the pseudo-resistance budget at 85 C (design review record, finding D2). The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a class-A Miller-compensated second stage and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gates sit near 0.72 V and the PMOS gates near 0.3 V, and the output common mode follows a replica of the NMOS gate level.
 
 The block is not built yet. Its limits are the locked `lna` specification, and the OTA is also drawn as its own cell `lna_ota` for the offset bench.
 
@@ -23,7 +23,7 @@ A pseudo-resistor is accepted only when the amplifier holds the high-pass row at
 
 The crossings run the `ac`, `noise` and `lfp` benches as well as `op`. The `op` bench prints only supply current and gate shift and cannot show a high-pass miss. At a 30 Hz corner the 10 Hz gain is about 30 dB, and the in-band pseudo-resistor noise rises about three times.
 
-A gate lifted above the channel by a replica-current loop raises the resistance, but with lv devices it levels off near 1 TOhm at 85 C. The thin-oxide gate current then flows into the amplifier's gate node. It shifts a floating gate-side node by 24 to 52 mV at ff 85 C and by 45 mV at tt in simulation (deck `studies/second_review/pr_gate.sp`). Any lifted-gate scheme must therefore carry the pseudo-resistor gate current in the gate-shift budget.
+A gate lifted above the channel by a replica-current loop raises the resistance, but with lv devices it levels off near 1 TOhm at 85 C, which is why the elements are thick-oxide devices. The thin-oxide gate current then flows into the amplifier's gate node. It shifts a floating gate-side node by 24 to 52 mV at ff 85 C and by 45 mV at tt in simulation (deck `studies/second_review/pr_gate.sp`). Any lifted-gate scheme must therefore carry the pseudo-resistor gate current in the gate-shift budget.
 
 ## 4. Wells and gate shift
 
