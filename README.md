@@ -12,6 +12,7 @@ Two commands do all the set-up. They create a Python 3.11 environment in `build/
 |---|---|
 | `make` | installs the package, builds every record in `tests/cases/` into `build/` and runs `signoff run` on each configuration |
 | `make test` | installs the package and runs the tests with pytest |
+| `make sizing` | rewrites the amplifier's records and schematic parameters from the device tables |
 
 `make symbols` copies the built xschem symbols into `symbols/`, where they are committed and compared with the built ones by sign-off. One record is built with `build/venv/bin/licmatch build RECORD -o build`.
 
@@ -73,14 +74,17 @@ Units share their source diffusions. A dummy's diffusion next to the row keeps t
 
 `signoff/primitives.toml` lists every record in `tests/cases/` as a cell and includes the locked `signoff/primitives.limits.toml`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
 
-The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, on the 8-core machine and again under `taskset -c 0,1`. Both runs ended in SIGNOFF OPEN with only the `primitives:spec` row open.
+The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, once on the 8-core machine and once under `taskset -c 0,1`, and both runs ended in SIGNOFF PASS for the primitives configuration (50 cells, 14 specification rows, 3 faults).
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) | budget on 2 cores |
 |---|---|---|---|
-| `make test`, environment set-up included | 15 s | 13 s | 8 min |
-| build of every view | 1 s | 0 s | 4 min |
-| `signoff run signoff/primitives.toml` (14 cells) | 6 s | 15 s | 10 min |
-| whole `.ci/run` | 22 s | 28 s | 60 min |
+| `make test`, environment set-up and the PCell study included | 76 s | 74 s | 8 min |
+| build of every view | 1 s | 1 s | 4 min |
+| `make check` | 12 s | 12 s | |
+| `signoff run signoff/primitives.toml` | 42 s | 51 s | 10 min |
+| whole `.ci/run` | 130 s | 138 s | 60 min |
+
+The largest MIM array, `cap_1to100` (169 units with its dummy ring), was also extracted alone with `parasitics = "rc"` under `signoff run --only pex`, in 1.5 s on 8 cores and 1.4 s on 2 cores. The amplifier's MIM count is about 1014 units with dummies (the amplifier sizing document, section 4), so its extraction is expected to take seconds, not the minutes the plan allowed for.
 
 ## 5. Layout of the repository
 
@@ -92,5 +96,5 @@ The folders are listed below.
 | `tests/cases/` | parameter records written by the project, and `refused/` for the refusal tests |
 | `symbols/` | xschem symbols, written by `make symbols` |
 | `signoff/` | configurations, locked limits copies, `pending` |
-| `blocks/lna/`, `blocks/shaper/` | block descriptions and studies |
-| `doc/` | design review table |
+| `blocks/lna/`, `blocks/shaper/` | block descriptions, device tables, sizing, generated records and studies |
+| `doc/` | primitives datasheet, amplifier sizing, design review record |
