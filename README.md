@@ -26,7 +26,7 @@ The tools below must be on the machine. None of them is installed by the project
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | layer table, rule values, device models |
 | KLayout 0.30, Magic, Netgen, ngspice 45 | called by `signoff` |
 | xschem | netlists block schematics; the tests netlist a symbol |
-| Python 3.11 | the package imports klayout.db and numpy and is tested with pytest |
+| Python 3.11 | the package imports klayout.db and numpy and is tested with pytest; scipy, which the plan names, is not needed so far and is not installed |
 
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
 
