@@ -436,7 +436,7 @@ hv 0.3/10   ff 85 C  0.3591            0.6775             1.887  1.878       +0.
 
 The feedback capacitor is one or two MIM units of 7 um by 7 um. The
 capacitance of one unit at each corner is listed below, simulated with the
-corner's cap section and computed by hand from the section's area term and the
+corner's cap section and computed from the section's area term and the
 model's fixed edge term of 40 aF/um.
 
 Table 3.5. MIM unit (element.sp)

@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .checks.extract import CheckError
-from .checks.matching import Verdict, weighted_centre
+from .checks.extract import CheckError, Finger, read_layout
+from .checks.matching import Verdict
 from .draw import Canvas, DrawError, snap
 from .record import EMPTY
 from .rings import tap_ring
@@ -278,20 +278,19 @@ LAYERS = ["MIM", "Vmim", "TopMetal1", "TopVia2", "TopMetal2", "TopVia1", "Metal5
 LABELS = {"TopMetal2": "TopMetal2.text", "Metal3": "Metal3.text"}
 
 
-@dataclass
-class Plate:
-    box: kdb.Box
-    top: str
-    bottom: str
-    unit: str = ""
+class Plate(Finger):
+    """A MIM plate as the matching checks see a finger: its top net in place of a gate."""
+
+    def __init__(self, box, top, bottom, unit=""):
+        super().__init__(box, top, bottom, bottom, 0, unit)
 
     @property
-    def x(self):
-        return (self.box.left + self.box.right) / 2
+    def top(self):
+        return self.gate
 
     @property
-    def y(self):
-        return (self.box.bottom + self.box.top) / 2
+    def bottom(self):
+        return self.left
 
     @property
     def width(self):
@@ -300,18 +299,8 @@ class Plate:
 
 def read_plates(record, gds, tech):
     """Every MIM plate with the nets of its top and bottom plate."""
-    from pathlib import Path
-    path = Path(gds)
-    if not path.is_file():
-        raise CheckError(f"{path}: GDS not found")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read the GDS ({error})") from None
-    cell = layout.cell(record.name)
-    if cell is None:
-        raise CheckError(f"{path}: no cell {record.name}")
+    path = gds
+    layout, cell = read_layout(gds, record.name)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     regions = {}
     for name in LAYERS:
@@ -365,16 +354,7 @@ def classify(record, plates):
 def check(record, gds, tech):
     from .checks.matching import centroid
     plates = classify(record, read_plates(record, gds, tech))
-    return [centroid(record, _as_fingers(record, plates)), neighbours(record, plates)]
-
-
-def _as_fingers(record, plates):
-    # the centroid check counts fingers, one plate a unit here
-    from .checks.extract import Finger
-    result = []
-    for plate in plates:
-        result.append(Finger(plate.box, plate.top, plate.bottom, plate.bottom, 0, plate.unit))
-    return result
+    return [centroid(record, plates), neighbours(record, plates)]
 
 
 def neighbours(record, plates):
@@ -410,4 +390,4 @@ def neighbours(record, plates):
     return Verdict("neighbours", subject, True, f"{active} plates alike on every side")
 
 
-__all__ = ["check", "device_lines", "draw", "weighted_centre"]
+__all__ = ["check", "device_lines", "draw"]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .checks.extract import CheckError, Extraction, Finger
+from .checks.extract import CheckError, Extraction, Finger, read_layout
 from .checks.matching import centroid, neighbours
 from .checks.ring import ring
 from .draw import Canvas, snap
@@ -427,16 +427,7 @@ class Body:
 def read_bodies(record, gds, tech):
     """Every rppd body (poly under SalBlock, pSD and EXTBlock) with its head nets."""
     path = Path(gds)
-    if not path.is_file():
-        raise CheckError(f"{path}: GDS not found")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read the GDS ({error})") from None
-    cell = layout.cell(record.name)
-    if cell is None:
-        raise CheckError(f"{path}: no cell {record.name}")
+    layout, cell = read_layout(path, record.name)
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 

@@ -39,27 +39,33 @@ class Finger:
         return self.box.height()
 
 
+def read_layout(gds, cell_name=None):
+    """The layout of a GDS and its named (or only) top cell; anything else fails."""
+    path = Path(gds)
+    if not path.is_file():
+        raise CheckError(f"{path}: GDS not found")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: cannot read the GDS ({error})") from None
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise CheckError(f"{path}: no cell {cell_name}")
+        return layout, cell
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
 class Extraction:
     """Nets of a cell from klayout.db's LayoutToNetlist on the kit's layers."""
 
     def __init__(self, gds, tech, cell_name=None):
         path = Path(gds)
-        if not path.is_file():
-            raise CheckError(f"{path}: GDS not found")
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise CheckError(f"{path}: cannot read the GDS ({error})") from None
-        tops = [c for c in self.layout.top_cells()]
-        if cell_name:
-            cell = self.layout.cell(cell_name)
-            if cell is None:
-                raise CheckError(f"{path}: no cell {cell_name}")
-        elif len(tops) == 1:
-            cell = tops[0]
-        else:
-            raise CheckError(f"{path}: {len(tops)} top cells, expected one")
+        self.layout, cell = read_layout(path, cell_name)
         self.cell = cell
         self.path = path
         self.tech = tech
