@@ -466,6 +466,7 @@ gate DC shift                       mV      0.000    0.000       0.000         2
 pseudo-resistance                   TOhm    13.1     12.6        11.8          1.93 at ss_hot_low
 high-pass corner                    Hz      0.163    0.155       0.201         0.2 at tt, 1 at all
 low-pass corner                     kHz     13.3     10.3        15.9          12 at tt, 8 at all
+low-pass corner against tt          1       1.00     0.78        1.20
 phase margin                        deg     89.4     89.4        89.3          60 or more
 output swing a side                 mV      310      165         442           150 or more
 NMOS tail headroom                  mV      152      171         173           100 or more

@@ -176,6 +176,7 @@ class Figures:
     gain_db: float = 0.0
     gain_error_db: float = 0.0
     low_pass: float = 0.0
+    low_pass_tt: float = 0.0
     second_pole: float = 0.0
     phase_margin: float = 0.0
     high_pass: float = 0.0
@@ -353,6 +354,7 @@ BUDGETS = (
     Budget("low-pass corner", "kHz", 1e-3, lambda f: f.low_pass, low=LOW_PASS_TT,
            corners=("tt",)),
     Budget("low-pass corner, all corners", "kHz", 1e-3, lambda f: f.low_pass, low=8e3),
+    Budget("low-pass corner against tt", "", 1, lambda f: f.low_pass / f.low_pass_tt),
     Budget("phase margin", "deg", 1, lambda f: f.phase_margin, low=PHASE_MARGIN),
     Budget("output swing a side", "mV", 1e3, lambda f: f.swing, low=SWING),
     Budget("NMOS tail headroom", "mV", 1e3, lambda f: f.headroom_tail_n, low=0.1),
@@ -365,6 +367,8 @@ BUDGETS = (
 def evaluate(design, root=None):
     """Figures at every corner and the list of budgets missed."""
     figures = {corner.name: analyse(design, corner, root) for corner in CORNERS}
+    for corner in figures.values():
+        corner.low_pass_tt = figures["tt"].low_pass
     misses = []
     if CROSSING in design.pseudo and crossing_high_pass(design, root) > CROSSING_HIGH_PASS:
         misses.append(("high-pass corner at ff 85 C", CROSSING, crossing_high_pass(design, root)))
