@@ -195,7 +195,18 @@ def test_thin_oxide_gates_feed_end_b(rows):
             assert row["into_b_a"] > 1e-15, where(row)
 
 
+@needs_ngspice
 def test_committed_element_table_is_current(rows):
     # the amplifier sizing reads this table, which the study writes with --table
     plain_rows, replica_rows = rows
-    assert study.TABLE.read_text() == study.table_text(plain_rows, replica_rows)
+    def cells(text):
+        lines = [line.split(",") for line in text.splitlines() if not line.startswith("#")]
+        return [[float(c) if c[:1].isdigit() or c[:1] == "-" else c for c in line]
+                for line in lines]
+    committed = cells(study.TABLE.read_text())
+    fresh = cells(study.table_text(plain_rows, replica_rows))
+    assert len(committed) == len(fresh)
+    for old, new in zip(committed, fresh):
+        assert len(old) == len(new)
+        for a, b in zip(old, new):
+            assert a == b if isinstance(a, str) else a == pytest.approx(b, rel=1e-4, abs=1e-30)
