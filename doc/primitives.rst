@@ -632,12 +632,16 @@ high-pass corner   0.16 to 0.23 Hz with one MIM unit, 0.08 to 0.12 Hz with two
 =================  ===========================================================
 
 The plan names sg13_lv_pmos devices for the pseudo-resistor (section 7.1 of
-the plan), so this recommendation is a change of the plan and must be
-accepted there. The loop was run at 0.72 V only. At the 0.3 V level of the
+the plan), so this recommendation is a change of the plan and is recorded as finding D2 of the design
+review record. The loop was run at 0.72 V only. At the 0.3 V level of the
 PMOS gate path the replica drain would have to sit 0.61 to 0.64 V below the
 replica node, its source-drain voltage at 27 C and 0 C, which is below vss,
-so that path needs another level shift. The study holds both ends of the
-element at one level. The element under the output swing, its noise,
+so that path needs another level shift. The amplifier sizing takes the
+plain thick-oxide element there instead, whose corner sees the whole
+capacitance of the PMOS path (the amplifier sizing document, section 4). The
+study writes the element table ``blocks/lna/tables/pseudo_res.csv`` that the
+sizing reads, with ``build/venv/bin/python blocks/lna/studies/pseudo_res/study.py
+--table``. The study holds both ends of the element at one level. The element under the output swing, its noise,
 mismatch, the other crossings (ss 0 C among them) and extracted diffusions
 were not run.
 
