@@ -4,8 +4,11 @@
 
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
+from licmatch.build import build
+from licmatch.record import load
 from licmatch.tech import default_tech
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,3 +20,34 @@ RECORDS = sorted(CASES.glob("*.toml")) + BLOCK_RECORDS
 @pytest.fixture(scope="session")
 def tech():
     return default_tech()
+
+
+def build_all(paths, tech, out):
+    """Record and built views of each path, by file stem."""
+    cells = {}
+    for path in paths:
+        record = load(path, tech)
+        cells[path.stem] = (record, build(record, tech, out))
+    return cells
+
+
+def read(gds):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return layout, layout.top_cells()[0]
+
+
+def region(layout, cell, tech, name):
+    index = layout.find_layer(*tech.layer(name))
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def cut_out(layout, cell, tech, cut, names=("Activ", "Metal1", "Cont")):
+    """Remove the region cut from each named layer of the cell."""
+    for name in names:
+        index = layout.find_layer(*tech.layer(name))
+        shapes = kdb.Region(cell.shapes(index))
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(shapes - cut)

@@ -5,7 +5,7 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES
+from conftest import CASES, build_all, cut_out, read, region
 from licmatch import checks, cli, views
 from licmatch.build import build
 from licmatch.record import RecordError, load
@@ -16,25 +16,7 @@ REFUSED = CASES / "refused"
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, tech):
-    out = tmp_path_factory.mktemp("isolated")
-    cells = {}
-    for path in ISOLATED:
-        record = load(path, tech)
-        cells[path.stem] = (record, build(record, tech, out))
-    return cells
-
-
-def read(gds):
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cells()[0]
-
-
-def region(layout, cell, tech, name):
-    index = layout.find_layer(*tech.layer(name))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+    return build_all(ISOLATED, tech, tmp_path_factory.mktemp("isolated"))
 
 
 def closed_rings(shapes, devices):
@@ -120,11 +102,7 @@ def test_ring_check_fails_with_a_side_cut_from_either_ring(built, tech, tmp_path
     hole = (kdb.Region(ring.bbox()) - kdb.Region(ring)).bbox()
     box = ring.bbox()
     cut = kdb.Region(kdb.Box(hole.left, hole.top, hole.right, box.top))
-    for name in ("Activ", "Metal1", "Cont"):
-        index = layout.find_layer(*tech.layer(name))
-        shapes = kdb.Region(cell.shapes(index))
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(shapes - cut)
+    cut_out(layout, cell, tech, cut)
     gds = tmp_path / "cut.gds"
     layout.write(str(gds))
     verdict = {v.check: v for v in checks.run(record, gds, tech)}["ring"]

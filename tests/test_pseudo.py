@@ -5,7 +5,7 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES
+from conftest import CASES, build_all, cut_out, read, region
 from licmatch import checks, cli, pseudo, views
 from licmatch.build import build
 from licmatch.checks.extract import Extraction
@@ -33,29 +33,11 @@ REFUSALS = [
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, tech):
-    out = tmp_path_factory.mktemp("pseudo")
-    cells = {}
-    for path in PAIRS:
-        record = load(path, tech)
-        cells[path.stem] = (record, build(record, tech, out))
-    return cells
+    return build_all(PAIRS, tech, tmp_path_factory.mktemp("pseudo"))
 
 
 def devices(spice):
     return [line.split() for line in spice.splitlines() if line.startswith("X")]
-
-
-def read(gds):
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cells()[0]
-
-
-def region(layout, cell, tech, name):
-    index = layout.find_layer(*tech.layer(name))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def verdicts(record, gds, tech):
@@ -250,11 +232,7 @@ def test_ring_with_one_side_cut_fails(built, tech, tmp_path):
     outer = ring.bbox()
     hole = (kdb.Region(outer) - kdb.Region(ring)).bbox()
     cut = kdb.Region(kdb.Box(hole.left, hole.top, hole.right, outer.top))
-    for name in ("Activ", "Metal1", "Cont"):
-        index = layout.find_layer(*tech.layer(name))
-        shapes = kdb.Region(cell.shapes(index))
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(shapes - cut)
+    cut_out(layout, cell, tech, cut)
     gds = tmp_path / "cut.gds"
     layout.write(str(gds))
     found = {v.subject: v for v in verdicts(record, gds, tech) if v.check == "ring"}

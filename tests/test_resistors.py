@@ -9,9 +9,8 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES
+from conftest import CASES, build_all
 from licmatch import checks, resistors, views
-from licmatch.build import build
 from licmatch.record import RecordError, load
 
 RESISTORS = sorted(CASES.glob("rppd_*.toml"))
@@ -20,12 +19,7 @@ REFUSED = sorted((CASES / "refused").glob("rppd_*.toml"))
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory, tech):
-    out = tmp_path_factory.mktemp("resistors")
-    cells = {}
-    for path in RESISTORS:
-        record = load(path, tech)
-        cells[path.stem] = (record, build(record, tech, out))
-    return cells
+    return build_all(RESISTORS, tech, tmp_path_factory.mktemp("resistors"))
 
 
 def test_records_hold_the_named_pairs():

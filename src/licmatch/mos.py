@@ -33,6 +33,30 @@ class RowGeometry:
     ties: list = field(default_factory=list)            # (side, y1, y2, x) Metal1 to the ring
 
 
+def draw_strap(canvas, xs, y):
+    """A Metal2 strap over the x positions it must reach, at least the kit's minimum area."""
+    half = TRACK_WIDTH // 2
+    left, right = min(xs) - half, max(xs) + half
+    if right - left < MIN_STRAP:
+        # a strap with one landing is a square under the kit's minimum area
+        grow = snap((MIN_STRAP - (right - left)) / 2, up=True)
+        left, right = left - grow, right + grow
+    canvas.box("Metal2", left, y - half, right, y + half)
+
+
+def draw_spine(canvas, x, ys, to_top, bottom_edge, top_edge):
+    """A Metal3 spine from its straps at ys to one cell edge; returns its pin box."""
+    half = TRACK_WIDTH // 2
+    if to_top:
+        y1, y2 = min(ys) - half, top_edge
+        pin = (x - half, top_edge - TRACK_WIDTH, x + half, top_edge)
+    else:
+        y1, y2 = bottom_edge, max(ys) + half
+        pin = (x - half, bottom_edge, x + half, bottom_edge + TRACK_WIDTH)
+    canvas.box("Metal3", x - half, y1, x + half, y2)
+    return pin
+
+
 class MosRow:
     """One diffusion row drawn from a placement Row, with its straps."""
 
@@ -222,19 +246,8 @@ class MosRow:
                 self._via1(x, y)
                 reach.setdefault(body, []).append(x)
 
-        # Metal1 from each gate contact up to its strap
-        body_gates = []
-        for finger, (left, right) in zip(self.row.fingers, g.gates):
-            x1 = left + snap((self.length - self.cont) / 2)
-            bottom = self.gate_cont_y - self.m1_end
-            if finger.gate == body and self.body_to_ring:
-                body_gates.append(x1)
-                c.box("Metal1", x1, bottom, x1 + self.cont, self.pad_top + 100 + TIE_HEIGHT)
-                continue
-            y = g.top_tracks[finger.gate]
-            c.box("Metal1", x1, bottom, x1 + self.cont, y)
-            self._via1(x1 + half, y)
-            reach.setdefault(finger.gate, []).append(x1 + half)
+        body_gates = self._route_gates(
+            reach, lambda finger: finger.gate == body and self.body_to_ring)
 
         if self.body_to_ring:
             low = (g.activ_bottom - 140 - TIE_HEIGHT, g.activ_bottom - 140)
@@ -253,18 +266,33 @@ class MosRow:
                     g.ties.append(("right", y1, y2, min(rights) - half))
 
         # Metal2 straps, each long enough to reach its landings and its spine
-        half_track = TRACK_WIDTH // 2
         for tracks in (g.bottom_tracks, g.top_tracks):
             for net, y in tracks.items():
-                xs = reach.get(net, []) + [spines[net]]
-                left, right = min(xs) - half_track, max(xs) + half_track
-                if right - left < MIN_STRAP:
-                    # a strap with one landing is a square under the kit's minimum area
-                    grow = snap((MIN_STRAP - (right - left)) / 2, up=True)
-                    left, right = left - grow, right + grow
-                c.box("Metal2", left, y - half_track, right, y + half_track)
+                draw_strap(c, reach.get(net, []) + [spines[net]], y)
                 self._via2(spines[net], y)
         return g
+
+    def _route_gates(self, reach, to_ring):
+        """Metal1 from each gate contact up to its strap, or up to the ring's tie level.
+
+        Returns the left edges of the gate strips that the ring ties.
+        """
+        c = self.canvas
+        g = self.geometry
+        half = self.cont // 2
+        tied = []
+        for finger, (left, right) in zip(self.row.fingers, g.gates):
+            x1 = left + snap((self.length - self.cont) / 2)
+            bottom = self.gate_cont_y - self.m1_end
+            if to_ring(finger):
+                tied.append(x1)
+                c.box("Metal1", x1, bottom, x1 + self.cont, self.pad_top + 100 + TIE_HEIGHT)
+                continue
+            y = g.top_tracks[finger.gate]
+            c.box("Metal1", x1, bottom, x1 + self.cont, y)
+            self._via1(x1 + half, y)
+            reach.setdefault(finger.gate, []).append(x1 + half)
+        return tied
 
     def _end_taps(self):
         c = self.canvas
@@ -327,18 +355,9 @@ def spine_positions(rows, centre):
 
 def draw_spines(canvas, rows, spines, bottom_edge, top_edge):
     """Metal3 spines from the straps to the cell edge; returns each net's pin box."""
-    half = TRACK_WIDTH // 2
     pins = {}
     for net, x in spines.items():
         bottoms = [r.geometry.bottom_tracks[net] for r in rows if net in r.geometry.bottom_tracks]
         tops = [r.geometry.top_tracks[net] for r in rows if net in r.geometry.top_tracks]
-        ys = bottoms + tops
-        if tops:
-            y1, y2 = min(ys) - half, top_edge
-            pin = (x - half, top_edge - TRACK_WIDTH, x + half, top_edge)
-        else:
-            y1, y2 = bottom_edge, max(ys) + half
-            pin = (x - half, bottom_edge, x + half, bottom_edge + TRACK_WIDTH)
-        canvas.box("Metal3", x - half, y1, x + half, y2)
-        pins[net] = pin
+        pins[net] = draw_spine(canvas, x, bottoms + tops, bool(tops), bottom_edge, top_edge)
     return pins

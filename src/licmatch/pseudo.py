@@ -14,7 +14,7 @@ from .checks.extract import Extraction
 from .checks.matching import GRID_NM, Verdict, matched_set, neighbours, weighted_centre
 from .checks.ring import MAX_GAP_NM, _ring_polygon, _side_gaps
 from .draw import Canvas, snap
-from .mos import MIN_STRAP, SPINE_PITCH, TIE_HEIGHT, TRACK_PITCH, TRACK_WIDTH, MosRow
+from .mos import SPINE_PITCH, TIE_HEIGHT, TRACK_PITCH, TRACK_WIDTH, MosRow, draw_strap
 from .placement import DUMMY, Finger, Row
 from .rings import BAND, tap_ring
 
@@ -158,19 +158,10 @@ class StageRow(MosRow):
                 c.box("Metal1", x - half, min(self.cont_bottom - self.m1_end, top - local),
                       x + half, top)
 
-        # Metal1 from each gate contact to its strap, or to the ring for a dummy
-        body_gates = []
-        for finger, (left, right) in zip(self.row.fingers, g.gates):
-            x1 = left + snap((self.length - self.cont) / 2)
-            bottom = self.gate_cont_y - self.m1_end
-            if finger.unit == DUMMY and finger.gate == self.element.nets["w"]:
-                body_gates.append(x1)
-                c.box("Metal1", x1, bottom, x1 + self.cont, self.pad_top + 100 + TIE_HEIGHT)
-                continue
-            y = g.top_tracks[finger.gate]
-            c.box("Metal1", x1, bottom, x1 + self.cont, y)
-            self._via1(x1 + half, y)
-            reach[finger.gate].append(x1 + half)
+        # a dummy on the well net goes to the ring, every other gate to its strap
+        well = self.element.nets["w"]
+        body_gates = self._route_gates(
+            reach, lambda finger: finger.unit == DUMMY and finger.gate == well)
 
         # stubs to the ring's sides, drawn with the ring
         low = (g.activ_bottom - 140 - TIE_HEIGHT, g.activ_bottom - 140)
@@ -185,15 +176,9 @@ class StageRow(MosRow):
                 g.ties.append(("right", y1, y2, min(rights) + right_edge - self.cont))
 
         # Metal2 straps; an inner node's strap has no spine
-        half_track = TRACK_WIDTH // 2
         for tracks in (g.bottom_tracks, g.top_tracks):
             for net, y in tracks.items():
-                xs = reach[net] + ([spines[net]] if net in spines else [])
-                left, right = min(xs) - half_track, max(xs) + half_track
-                if right - left < MIN_STRAP:
-                    grow = snap((MIN_STRAP - (right - left)) / 2, up=True)
-                    left, right = left - grow, right + grow
-                c.box("Metal2", left, y - half_track, right, y + half_track)
+                draw_strap(c, reach[net] + ([spines[net]] if net in spines else []), y)
                 if net in spines:
                     self._via2(spines[net], y)
         return g

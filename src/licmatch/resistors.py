@@ -12,6 +12,7 @@ from .checks.extract import CheckError, Extraction, Finger, read_layout
 from .checks.matching import centroid, neighbours
 from .checks.ring import ring
 from .draw import Canvas, snap
+from .mos import draw_spine, draw_strap
 from .rings import tap_ring
 from .tech import to_dbu
 
@@ -21,7 +22,6 @@ TRACK_WIDTH     = 300
 TRACK_PITCH     = 600
 TRACK_CLEARANCE = 400      # head Metal1 edge to the first strap centre
 SPINE_PITCH     = 600
-MIN_STRAP       = 600
 ROW_GAP         = 400
 RING_MARGIN     = 600
 TAP_GAP         = 500      # resistor EXTBlock to the pSD of a tap column
@@ -260,16 +260,9 @@ class ResistorArray:
         self.canvas.box("Via2", x - v, y - v, x + v, y + v)
 
     def straps(self, straps, landings, spines):
-        c = self.canvas
-        half = TRACK_WIDTH // 2
         for net, ys in straps.items():
             for y in ys:
-                xs = [x for x, *_ in landings[(net, y)]] + [spines[net]]
-                left, right = min(xs) - half, max(xs) + half
-                if right - left < MIN_STRAP:
-                    grow = snap((MIN_STRAP - (right - left)) / 2, up=True)
-                    left, right = left - grow, right + grow
-                c.box("Metal2", left, y - half, right, y + half)
+                draw_strap(self.canvas, [x for x, *_ in landings[(net, y)]] + [spines[net]], y)
                 self.via2(spines[net], y)
 
     def dummy_ties(self, left_x, right_x):
@@ -361,19 +354,11 @@ def draw(record, tech, placement=place):
     array.dummy_ties(*ties)
 
     # Metal3 spines out to the pins at the cell edge
-    half = TRACK_WIDTH // 2
     bottom_edge = frame.bottom - TRACK_WIDTH - 200
     top_edge = frame.top + TRACK_WIDTH + 200
     top_nets = {net for row in rows for net in row.top_nets}
     for net, x in spines.items():
-        ys = straps[net]
-        if net in top_nets:
-            y1, y2 = min(ys) - half, top_edge
-            pin = (x - half, top_edge - TRACK_WIDTH, x + half, top_edge)
-        else:
-            y1, y2 = bottom_edge, max(ys) + half
-            pin = (x - half, bottom_edge, x + half, bottom_edge + TRACK_WIDTH)
-        canvas.box("Metal3", x - half, y1, x + half, y2)
+        pin = draw_spine(canvas, x, straps[net], net in top_nets, bottom_edge, top_edge)
         canvas.box("Metal3.pin", *pin)
         canvas.label("Metal3.text", net, (pin[0] + pin[2]) // 2, (pin[1] + pin[3]) // 2)
     if with_ring:
