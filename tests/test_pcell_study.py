@@ -2,13 +2,21 @@
 # test_pcell_study.py        MOS row against the kit PCell
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
-from licmatch import pcell_study as study
-from licmatch.pcell_study import SWEEP, Device, StudyError
+ROOT = Path(__file__).resolve().parent.parent
+
+# loaded under its own name, because studies carry no package files
+spec = importlib.util.spec_from_file_location("pcell_study",
+                                              ROOT / "studies" / "pcell" / "study.py")
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+SWEEP, Device, StudyError = study.SWEEP, study.Device, study.StudyError
 
 # Points whose extraction is known to differ, with the parameters that miss.
 # A listed point that starts to agree fails too, so that this table stays true.

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES
-from licmatch.placement import DUMMY, PlacementError, build_row, chain_units
+from licmatch.mos import DUMMY, PlacementError, build_row, chain_units
 from licmatch.record import load
 
 

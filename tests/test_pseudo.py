@@ -7,9 +7,9 @@ import pytest
 
 from conftest import CASES, build_all, cut_out, read, region
 from licmatch import checks, cli, pseudo, views
-from licmatch.build import build
+from licmatch.build import build, netlist
 from licmatch.checks.extract import Extraction
-from licmatch.placement import DUMMY
+from licmatch.dimensions import DUMMY
 from licmatch.record import RecordError, load
 
 PAIRS = sorted(CASES.glob("pr_*.toml"))
@@ -109,7 +109,7 @@ def test_subcircuit_is_written_from_the_record_not_the_cell(tech, tmp_path):
     record = load(CASES / "pr_pair_8st.toml", tech)
     paths = build(record, tech, tmp_path)
     paths["gds"].unlink()
-    assert views.spice(record, pseudo.elements(record)) == paths["spice"].read_text()
+    assert netlist(record, pseudo.elements(record)) == paths["spice"].read_text()
 
 
 # ---- dummies -------------------------------------------------------------------

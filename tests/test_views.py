@@ -10,9 +10,8 @@ import subprocess
 import pytest
 
 from conftest import RECORDS, ROOT
-from licmatch import views
-from licmatch.build import build
-from licmatch.placement import build_map
+from licmatch import mos, views
+from licmatch.build import build, netlist
 from licmatch.record import load
 
 
@@ -40,7 +39,7 @@ def test_committed_symbol_is_current(built, path):
 def test_device_lines_of_the_tail_case(tech):
     from conftest import CASES
     record = load(CASES / "pair_n_abba_tail.toml", tech)
-    lines = views.device_lines(record, build_map(record))
+    lines = mos.device_lines(record, mos.build_map(record))
     assert lines == [
         "XA outn inp tail vss sg13_lv_nmos w=2u l=0.5u ng=2 m=2",
         "XB outp inn tail vss sg13_lv_nmos w=2u l=0.5u ng=2 m=2",
@@ -54,7 +53,7 @@ def test_subcircuit_is_written_from_the_record_not_the_cell(tech, tmp_path):
     record = load(CASES / "pair_n_abba_tail.toml", tech)
     paths = build(record, tech, tmp_path)
     paths["gds"].unlink()
-    assert views.spice(record, build_map(record)) == paths["spice"].read_text()
+    assert netlist(record, mos.build_map(record)) == paths["spice"].read_text()
 
 
 @pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")

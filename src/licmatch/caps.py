@@ -8,21 +8,15 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from .checks.extract import CheckError, Finger, read_layout
-from .checks.matching import Verdict
+from .checks.matching import Verdict, centroid
+from .dimensions import (
+    DUMMY, MIM_EDGE, MIM_RING_MARGIN, MIM_SPINE_PITCH, PLATE_GAP, STRAP, STRAP_PITCH,
+    TOP_OFFSET, TOP_SPINE_GAP, TOP_STRAP, VMIM_SPACE,
+)
 from .draw import Canvas, DrawError, snap
 from .record import EMPTY
 from .rings import tap_ring
 from .tech import to_dbu
-
-DUMMY = "dummy"
-PLATE_GAP = 800          # between the Metal5 plates of neighbouring units
-STRAP = 300              # Metal4 straps of the bottom plates
-STRAP_PITCH = 600
-TOP_STRAP = 2000         # TopMetal2 straps of the top plates
-TOP_OFFSET = 2000        # their distance from the row centre when a row has two
-SPINE_PITCH = 800
-EDGE = 1500              # from the array to the first spine
-RING_MARGIN = 1000
 
 
 @dataclass
@@ -87,7 +81,7 @@ class CapArray:
         self.plate = t.nm("Mim_c")
         self.vmim = t.nm("TV1_a")
         self.vmim_edge = t.nm("Mim_d")
-        self.vmim_space = 840                  # the kit's own MIM via pitch less the via
+        self.vmim_space = VMIM_SPACE
         self.tv1_pad = t.nm("TV1_d")
         self.tv2 = t.nm("TV2_a")
         self.tv2_pad = max(t.nm("TV2_c"), t.nm("TV2_d"))
@@ -137,8 +131,8 @@ class CapArray:
         record = self.record
         body = record.body
         half = self.via // 2
-        left = -self.plate - EDGE
-        right = (self.drawn.columns - 1) * self.pitch_x + self.width + self.plate + EDGE
+        left = -self.plate - MIM_EDGE
+        right = (self.drawn.columns - 1) * self.pitch_x + self.width + self.plate + MIM_EDGE
 
         # bottom nets on Metal3 spines left of the array, top nets on TopMetal2 spines;
         # the dummy net runs between two letters' straps to shield them from each other
@@ -146,11 +140,11 @@ class CapArray:
         bottoms.insert(1 if len(bottoms) > 1 else len(bottoms), body)
         self.bottom_straps = defaultdict(list)
         self.top_straps = defaultdict(list)
-        self.bottom_spines = {net: left - k * SPINE_PITCH for k, net in enumerate(bottoms)}
+        self.bottom_spines = {net: left - k * MIM_SPINE_PITCH for k, net in enumerate(bottoms)}
         tops = [n for n in self.drawn.top_nets if n != body]
-        self.top_spines = {net: right + k * (TOP_STRAP + 2000) for k, net in enumerate(tops)}
+        self.top_spines = {net: right + k * (TOP_STRAP + TOP_SPINE_GAP) for k, net in enumerate(tops)}
         if body in self.drawn.top_nets:
-            self.top_spines[body] = left - len(bottoms) * SPINE_PITCH - TOP_STRAP
+            self.top_spines[body] = left - len(bottoms) * MIM_SPINE_PITCH - TOP_STRAP
 
         pad_x1, pad_y1, pad_x2, pad_y2 = self.pad
         for row, units in sorted(self.rows().items()):
@@ -236,7 +230,7 @@ def draw(record, tech, placement=array_map):
     content = canvas.bbox(["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"])
     frame = content
     if record.ring == "substrate":
-        inner = content.enlarged(RING_MARGIN, RING_MARGIN)
+        inner = content.enlarged(MIM_RING_MARGIN, MIM_RING_MARGIN)
         frame = tap_ring(canvas, inner, "substrate")
     bottom_edge = frame.bottom - 3 * TOP_STRAP
     top_edge = frame.top + TOP_STRAP
@@ -254,10 +248,6 @@ def draw(record, tech, placement=array_map):
 
 
 # ---- netlist ------------------------------------------------------------------
-
-def _um(nm):
-    return f"{nm / 1000:g}u"
-
 
 def device_lines(record, drawn):
     size = f"w={record.w:g}u l={record.l:g}u"
@@ -352,7 +342,6 @@ def classify(record, plates):
 
 
 def check(record, gds, tech):
-    from .checks.matching import centroid
     plates = classify(record, read_plates(record, gds, tech))
     return [centroid(record, plates), neighbours(record, plates)]
 

@@ -4,6 +4,7 @@
 
 import klayout.db as kdb
 
+from .dimensions import MIN_STRAP, TRACK_WIDTH
 from .tech import DBU_UM
 
 
@@ -64,3 +65,29 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+# ---- straps and spines --------------------------------------------------------
+
+def draw_strap(canvas, xs, y):
+    """A Metal2 strap over the x positions it must reach, at least the kit's minimum area."""
+    half = TRACK_WIDTH // 2
+    left, right = min(xs) - half, max(xs) + half
+    if right - left < MIN_STRAP:
+        # a strap with one landing is a square under the kit's minimum area
+        grow = snap((MIN_STRAP - (right - left)) / 2, up=True)
+        left, right = left - grow, right + grow
+    canvas.box("Metal2", left, y - half, right, y + half)
+
+
+def draw_spine(canvas, x, ys, to_top, bottom_edge, top_edge):
+    """A Metal3 spine from its straps at ys to one cell edge; returns its pin box."""
+    half = TRACK_WIDTH // 2
+    if to_top:
+        y1, y2 = min(ys) - half, top_edge
+        pin = (x - half, top_edge - TRACK_WIDTH, x + half, top_edge)
+    else:
+        y1, y2 = bottom_edge, max(ys) + half
+        pin = (x - half, bottom_edge, x + half, bottom_edge + TRACK_WIDTH)
+    canvas.box("Metal3", x - half, y1, x + half, y2)
+    return pin

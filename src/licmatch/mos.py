@@ -1,26 +1,133 @@
 # ----------------------------------------------------------------------------
-# mos.py                     MOS finger rows, straps and pins
+# mos.py                     MOS pairs and mirrors: rows, netlist, checks
 # ----------------------------------------------------------------------------
 
+from collections import Counter
 from dataclasses import dataclass, field
 
-from .draw import snap
-from .placement import DUMMY
+from .checks.extract import Extraction
+from .checks.matching import centroid, neighbours
+from .checks.ring import ring
+from .dimensions import (
+    DUMMY, EDGE_CLEARANCE, GATE_CONTACT_RISE, GATE_TRACK_GAP, MIN_TAP, PIN_SIZE, PSD_MARGIN,
+    RING_CENTRE, RING_MARGIN, ROW_GAP, SPINE_PITCH, TAP_GAP, TGO_MARGIN, THICK_MARGIN,
+    TIE_GAP, TIE_HEIGHT, TIE_RISE, TRACK_CLEARANCE, TRACK_PITCH, TRACK_WIDTH,
+)
+from .draw import Canvas, draw_spine, draw_strap, snap
+from .rings import isolation_ring, tap_ring
 from .tech import MOS_DEVICES, to_dbu
+from .views import um
 
-TRACK_WIDTH = 300
-TRACK_PITCH = 600
-SPINE_PITCH = 600
-MIN_STRAP = 600
-TAP_GAP = 1000
-MIN_TAP = 600
-ROW_GAP = 400
 
-# heights above the channel top and below the channel bottom, in nm
-GATE_CONTACT_RISE = 200
-TRACK_CLEARANCE = 500
-TIE_HEIGHT = 160
+# ---- placement ---------------------------------------------------------------
 
+class PlacementError(Exception):
+    pass
+
+
+@dataclass
+class Finger:
+    unit: str          # device letter, or DUMMY
+    unit_index: int    # position of its unit along the row, dummies included
+    gate: str
+    left: int          # index of the diffusion on its left
+    right: int
+
+
+@dataclass
+class Row:
+    diffusions: list   # net of each diffusion, left to right
+    fingers: list
+
+    def active(self):
+        return [f for f in self.fingers if f.unit != DUMMY]
+
+
+def chain_units(pattern, fingers):
+    """Terminal ('s' or 'd') that starts each unit, so that neighbours share a net.
+
+    With an even finger count every unit starts and ends on its source. With an
+    odd count a unit ends on the other terminal, so a drain may only be shared
+    with a unit of the same letter.
+    """
+    if fingers % 2 == 0:
+        return ["s"] * len(pattern)
+    for first in ("d", "s"):
+        starts = [first]
+        for previous, letter in zip(pattern, pattern[1:]):
+            ends = "d" if starts[-1] == "s" else "s"
+            if ends == "s":
+                starts.append("s")
+            elif letter == previous:
+                starts.append("d")
+            else:
+                break
+        else:
+            return starts
+    raise PlacementError(
+        f"pattern {pattern} with an odd finger count ({fingers}) puts the drains of "
+        "two letters on one diffusion; use an even finger count")
+
+
+def build_row(record, pattern=None):
+    pattern = pattern or record.pattern[0]
+    nf = record.fingers
+    starts = chain_units(pattern, nf)
+    body = record.body
+
+    diffusions = []
+    fingers = []
+    unit_index = record.dummies
+
+    for letter, start in zip(pattern, starts):
+        terminal = {"s": record.net(letter, "s"), "d": record.net(letter, "d")}
+        other = "d" if start == "s" else "s"
+        sequence = [terminal[start] if k % 2 == 0 else terminal[other] for k in range(nf + 1)]
+        if not diffusions:
+            diffusions.append(sequence[0])
+        elif diffusions[-1] != sequence[0]:
+            raise PlacementError(f"unit {letter} cannot share diffusion {diffusions[-1]}")
+        base = len(diffusions) - 1
+        diffusions.extend(sequence[1:])
+        gate = record.net(letter, "g")
+        for k in range(nf):
+            fingers.append(Finger(letter, unit_index, gate, base + k, base + k + 1))
+        unit_index += 1
+
+    # dummies: the diffusion shared with the row keeps its net, the rest go to body
+    count = record.dummies * nf
+    if count:
+        left = [body] * count + diffusions[:1]
+        right = diffusions[-1:] + [body] * count
+        diffusions = left[:-1] + diffusions + right[1:]
+        for finger in fingers:
+            finger.left += count
+            finger.right += count
+        dummies_left = [Finger(DUMMY, k // nf, body, k, k + 1) for k in range(count)]
+        first = len(diffusions) - count - 1
+        dummies_right = [
+            Finger(DUMMY, unit_index + k // nf, body, first + k, first + k + 1)
+            for k in range(count)
+        ]
+        fingers = dummies_left + fingers + dummies_right
+    return Row(diffusions, fingers)
+
+
+def build_map(record):
+    """Rows of the record's map, bottom to top, with dummy rows above and below a 2-D map."""
+    rows = [build_row(record, pattern) for pattern in record.pattern]
+    if len(rows) == 1 or not record.dummies:
+        return rows
+    width = len(rows[0].fingers)
+    body = record.body
+    def dummy_row():
+        return Row([body] * (width + 1),
+                   [Finger(DUMMY, k // record.fingers, body, k, k + 1) for k in range(width)])
+    extra = [dummy_row() for _ in range(record.dummies)]
+    return extra + rows + [dummy_row() for _ in range(record.dummies)]
+
+
+# ---- rows --------------------------------------------------------------------
 
 @dataclass
 class RowGeometry:
@@ -31,30 +138,6 @@ class RowGeometry:
     bottom_tracks: dict = field(default_factory=dict)   # net -> y centre
     top_tracks: dict = field(default_factory=dict)
     ties: list = field(default_factory=list)            # (side, y1, y2, x) Metal1 to the ring
-
-
-def draw_strap(canvas, xs, y):
-    """A Metal2 strap over the x positions it must reach, at least the kit's minimum area."""
-    half = TRACK_WIDTH // 2
-    left, right = min(xs) - half, max(xs) + half
-    if right - left < MIN_STRAP:
-        # a strap with one landing is a square under the kit's minimum area
-        grow = snap((MIN_STRAP - (right - left)) / 2, up=True)
-        left, right = left - grow, right + grow
-    canvas.box("Metal2", left, y - half, right, y + half)
-
-
-def draw_spine(canvas, x, ys, to_top, bottom_edge, top_edge):
-    """A Metal3 spine from its straps at ys to one cell edge; returns its pin box."""
-    half = TRACK_WIDTH // 2
-    if to_top:
-        y1, y2 = min(ys) - half, top_edge
-        pin = (x - half, top_edge - TRACK_WIDTH, x + half, top_edge)
-    else:
-        y1, y2 = bottom_edge, max(ys) + half
-        pin = (x - half, bottom_edge, x + half, bottom_edge + TRACK_WIDTH)
-    canvas.box("Metal3", x - half, y1, x + half, y2)
-    return pin
 
 
 class MosRow:
@@ -136,7 +219,7 @@ class MosRow:
         gate_contact = top + GATE_CONTACT_RISE
         pad_top = gate_contact + self.cont + self.m1_end
         below = bottom - TRACK_CLEARANCE
-        above = pad_top + TRACK_CLEARANCE - 100
+        above = pad_top + GATE_TRACK_GAP
         return bottom, top, gate_contact, pad_top, below, above
 
     def extent(self):
@@ -150,8 +233,8 @@ class MosRow:
         if self.top_nets:
             high = max(high, above + (len(self.top_nets) - 1) * TRACK_PITCH + half)
         if self.body_to_ring:
-            low = min(low, bottom - 140 - TIE_HEIGHT)
-            high = max(high, pad_top + 100 + TIE_HEIGHT)
+            low = min(low, bottom - TIE_GAP - TIE_HEIGHT)
+            high = max(high, pad_top + TIE_RISE + TIE_HEIGHT)
         return low, high
 
     def width_span(self):
@@ -232,7 +315,7 @@ class MosRow:
             top = self.cont_top + self.m1_end
             if k in tied:
                 body_columns.append(x)
-                c.box("Metal1", x - half, g.activ_bottom - 140 - TIE_HEIGHT, x + half, top)
+                c.box("Metal1", x - half, g.activ_bottom - TIE_GAP - TIE_HEIGHT, x + half, top)
                 continue
             y = g.bottom_tracks[net]
             c.box("Metal1", x - half, y, x + half, top)
@@ -250,8 +333,8 @@ class MosRow:
             reach, lambda finger: finger.gate == body and self.body_to_ring)
 
         if self.body_to_ring:
-            low = (g.activ_bottom - 140 - TIE_HEIGHT, g.activ_bottom - 140)
-            high = (self.pad_top + 100, self.pad_top + 100 + TIE_HEIGHT)
+            low = (g.activ_bottom - TIE_GAP - TIE_HEIGHT, g.activ_bottom - TIE_GAP)
+            high = (self.pad_top + TIE_RISE, self.pad_top + TIE_RISE + TIE_HEIGHT)
             for (y1, y2), xs, width in ((low, body_columns, half), (high, body_gates, None)):
                 if not xs:
                     continue
@@ -286,7 +369,7 @@ class MosRow:
             bottom = self.gate_cont_y - self.m1_end
             if to_ring(finger):
                 tied.append(x1)
-                c.box("Metal1", x1, bottom, x1 + self.cont, self.pad_top + 100 + TIE_HEIGHT)
+                c.box("Metal1", x1, bottom, x1 + self.cont, self.pad_top + TIE_RISE + TIE_HEIGHT)
                 continue
             y = g.top_tracks[finger.gate]
             c.box("Metal1", x1, bottom, x1 + self.cont, y)
@@ -361,3 +444,132 @@ def draw_spines(canvas, rows, spines, bottom_edge, top_edge):
         tops = [r.geometry.top_tracks[net] for r in rows if net in r.geometry.top_tracks]
         pins[net] = draw_spine(canvas, x, bottoms + tops, bool(tops), bottom_edge, top_edge)
     return pins
+
+
+# ---- cell --------------------------------------------------------------------
+
+def draw(record, tech, placement=build_map):
+    """Rows of MOS units stacked bottom to top, strapped, ringed and pinned."""
+    rows = placement(record)
+    canvas = Canvas(tech, record.name)
+    with_ring = record.ring != "none"
+    units = [MosRow(canvas, record, row, with_ring) for row in rows]
+
+    # one row pitch for the whole map, so every unit sees the same rows above and below
+    extents = [unit.extent() for unit in units]
+    step = max(high for _, high in extents) - min(low for low, _ in extents) + ROW_GAP
+    for k, unit in enumerate(units):
+        unit.draw(k * step)
+
+    devices = canvas.bbox(["Activ", "GatPoly"])
+    activ = canvas.bbox(["Activ"])
+    if record.polarity == "p":
+        # thick-oxide PMOS gates need a wider pSD enclosure (pSD.i1)
+        margin = tech.nm("pSD_i1") if units[0].thick else PSD_MARGIN
+        canvas.box("pSD", activ.left - margin, activ.bottom - margin,
+                   activ.right + margin, activ.top + margin)
+    if units[0].thick:
+        canvas.box("ThickGateOx", devices.left - TGO_MARGIN, devices.bottom - TGO_MARGIN,
+                   devices.right + TGO_MARGIN, devices.top + TGO_MARGIN)
+
+    left, right = units[0].width_span()
+    spines = spine_positions(units, snap((left + right) / 2))
+    for unit in units:
+        unit.route(spines)
+    content = canvas.bbox(["Activ", "GatPoly", "Metal1", "Metal2"])
+
+    if with_ring:
+        margin = RING_MARGIN[record.polarity] + (THICK_MARGIN if units[0].thick else 0)
+        inner = content.enlarged(margin, margin)
+        frame = tap_ring(canvas, inner, "substrate" if record.ring == "isolated" else record.ring)
+        for unit in units:
+            for side, y1, y2, x in unit.geometry.ties:
+                if side == "left":
+                    canvas.box("Metal1", inner.left - RING_CENTRE, y1, x, y2)
+                else:
+                    canvas.box("Metal1", x, y1, inner.right + RING_CENTRE, y2)
+    else:
+        frame = content
+
+    if record.polarity == "p":
+        well = tech.nm("NW_c")
+        area = frame if with_ring else canvas.bbox(["Activ"])
+        canvas.box("NWell", area.left - well, area.bottom - well, area.right + well, area.top + well)
+
+    outline = frame
+    if record.ring == "isolated":
+        outline, tap = isolation_ring(canvas, frame)
+        canvas.box("Metal1.pin", tap.left, tap.bottom, tap.left + PIN_SIZE, tap.bottom + PIN_SIZE)
+        canvas.label("Metal1.text", record.iso, tap.left + PIN_SIZE // 2, tap.bottom + PIN_SIZE // 2)
+
+    bottom_edge = outline.bottom - TRACK_WIDTH - EDGE_CLEARANCE
+    top_edge = outline.top + TRACK_WIDTH + EDGE_CLEARANCE
+    pins = draw_spines(canvas, units, spines, bottom_edge, top_edge)
+    for net, (x1, y1, x2, y2) in pins.items():
+        canvas.box("Metal3.pin", x1, y1, x2, y2)
+        canvas.label("Metal3.text", net, (x1 + x2) // 2, (y1 + y2) // 2)
+    if with_ring and record.body in spines:
+        # a body shared with a strapped net (a PMOS pair's well on its tail) joins its spine
+        x = spines[record.body]
+        on_top = any(record.body in unit.geometry.top_tracks for unit in units)
+        y = frame.top - RING_CENTRE if on_top else frame.bottom + RING_CENTRE
+        units[0]._via1(x, y)
+        units[0]._via2(x, y)
+        canvas.box("Metal2", x - TRACK_WIDTH, y - TRACK_WIDTH // 2, x + TRACK_WIDTH, y + TRACK_WIDTH // 2)
+    elif with_ring:
+        x, y = frame.left, frame.bottom
+        canvas.box("Metal1.pin", x, y, x + PIN_SIZE, y + PIN_SIZE)
+        canvas.label("Metal1.text", record.body, x + PIN_SIZE // 2, y + PIN_SIZE // 2)
+    return canvas, rows
+
+
+# ---- netlist -----------------------------------------------------------------
+
+def device_lines(record, rows):
+    """Kit device lines of MOS rows: one per letter, then the dummies as drawn."""
+    size = f"l={um(record.l)}"
+    lines = []
+    for letter in record.letters:
+        d, g, s = (record.net(letter, t) for t in ("d", "g", "s"))
+        lines.append(f"X{letter} {d} {g} {s} {record.body} {record.device} "
+                     f"w={um(record.w)} {size} ng={record.fingers} m={record.multiplier[letter]}")
+
+    # each dummy finger on the nets it is drawn on; shared diffusion as drain
+    body = record.body
+    groups = Counter()
+    for row in rows:
+        for finger in row.fingers:
+            if finger.unit != DUMMY:
+                continue
+            left, right = row.diffusions[finger.left], row.diffusions[finger.right]
+            drain, source = (left, right) if left != body else (right, left)
+            groups[(drain, finger.gate, source)] += 1
+    for k, ((drain, gate, source), count) in enumerate(sorted(groups.items())):
+        lines.append(f"XDUMMY{k} {drain} {gate} {source} {body} {record.device} "
+                     f"w={um(record.finger_w)} {size} ng=1 m={count}")
+    return lines
+
+
+# ---- checks ------------------------------------------------------------------
+
+def classify(fingers, record):
+    """Name each finger after the record letter whose nets it carries."""
+    for finger in fingers:
+        if finger.gate == record.body:
+            finger.unit = "dummy"
+            continue
+        for letter in record.letters:
+            d, g, s = (record.net(letter, t) for t in ("d", "g", "s"))
+            if finger.gate == g and {finger.left, finger.right} == {d, s}:
+                finger.unit = letter
+                break
+    return fingers
+
+
+def check(record, gds, tech):
+    extraction = Extraction(gds, tech, record.name)
+    fingers = classify(extraction.fingers(), record)
+    verdicts = [centroid(record, fingers), neighbours(record, fingers)]
+    if record.ring != "none":
+        verdicts.append(ring(record, extraction))
+    return verdicts

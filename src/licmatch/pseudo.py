@@ -9,19 +9,21 @@ from types import SimpleNamespace
 
 import klayout.db as kdb
 
-from .build import PSD_MARGIN, RING_MARGIN, TGO_MARGIN, THICK_MARGIN
 from .checks.extract import Extraction
 from .checks.matching import GRID_NM, Verdict, matched_set, neighbours, weighted_centre
 from .checks.ring import MAX_GAP_NM, _ring_polygon, _side_gaps
-from .draw import Canvas, snap
-from .mos import SPINE_PITCH, TIE_HEIGHT, TRACK_PITCH, TRACK_WIDTH, MosRow, draw_strap
-from .placement import DUMMY, Finger, Row
-from .rings import BAND, tap_ring
+from .dimensions import (
+    BAND, BUS_CLEARANCE, DUMMY, PIN_CLEARANCE, PSD_MARGIN, RING_CENTRE, RING_MARGIN,
+    SPINE_PITCH, TGO_MARGIN, THICK_MARGIN, TIE_GAP, TIE_HEIGHT, TIE_RISE, TRACK_PITCH,
+    TRACK_WIDTH,
+)
+from .draw import Canvas, draw_strap, snap
+from .mos import Finger, MosRow, Row
+from .rings import tap_ring
+from .views import um
 
 TERMINALS = ("a", "b", "g", "w")
 SPINE_ORDER = ("a", "g", "b", "w")
-BUS_CLEARANCE = 600      # from the wells to the first Metal2 bus
-PIN_CLEARANCE = 300      # from the last bus to the pin at the cell edge
 
 
 # ---- placement ----------------------------------------------------------------
@@ -147,7 +149,7 @@ class StageRow(MosRow):
         for k, (x, net) in enumerate(zip(g.columns, self.row.diffusions)):
             if k in tied:
                 body_columns.append(x)
-                c.box("Metal1", x - half, g.activ_bottom - 140 - TIE_HEIGHT, x + half, top)
+                c.box("Metal1", x - half, g.activ_bottom - TIE_GAP - TIE_HEIGHT, x + half, top)
             elif net in g.bottom_tracks:
                 y = g.bottom_tracks[net]
                 c.box("Metal1", x - half, y, x + half, top)
@@ -164,8 +166,8 @@ class StageRow(MosRow):
             reach, lambda finger: finger.unit == DUMMY and finger.gate == well)
 
         # stubs to the ring's sides, drawn with the ring
-        low = (g.activ_bottom - 140 - TIE_HEIGHT, g.activ_bottom - 140)
-        high = (self.pad_top + 100, self.pad_top + 100 + TIE_HEIGHT)
+        low = (g.activ_bottom - TIE_GAP - TIE_HEIGHT, g.activ_bottom - TIE_GAP)
+        high = (self.pad_top + TIE_RISE, self.pad_top + TIE_RISE + TIE_HEIGHT)
         middle = g.columns[len(g.columns) // 2]
         for (y1, y2), xs, right_edge in ((low, body_columns, half), (high, body_gates, self.cont)):
             lefts = [x for x in xs if x < middle]
@@ -220,16 +222,16 @@ def _draw_element(frame, record, element, inner, sides):
     outer = tap_ring(frame, inner, "nwell")
     for side, y1, y2, x in g.ties:
         if side == "left":
-            frame.box("Metal1", inner.left - BAND // 2, y1, x, y2)
+            frame.box("Metal1", inner.left - RING_CENTRE, y1, x, y2)
         else:
-            frame.box("Metal1", x, y1, inner.right + BAND // 2, y2)
+            frame.box("Metal1", x, y1, inner.right + RING_CENTRE, y2)
     well = tech.nm("NW_c")
     frame.box("NWell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
 
     # the ring joins the well net's spine where the spine crosses it
     net = element.nets["w"]
     x = spines[net]
-    y = inner.top + BAND // 2 if sides[net] == "top" else inner.bottom - BAND // 2
+    y = inner.top + RING_CENTRE if sides[net] == "top" else inner.bottom - RING_CENTRE
     unit._via1(x, y)
     unit._via2(x, y)
     frame.box("Metal2", x - TRACK_WIDTH, y - TRACK_WIDTH // 2, x + TRACK_WIDTH, y + TRACK_WIDTH // 2)
@@ -321,15 +323,10 @@ def draw(record, tech):
 
 # ---- netlist ------------------------------------------------------------------
 
-def _um(value):
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
-    return f"{text}u"
-
-
 def device_lines(record, drawn):
     """One kit device line for every stage, then the dummies on the nets they are drawn on."""
     drawn = drawn or elements(record)
-    size = f"l={_um(record.l)}"
+    size = f"l={um(record.l)}"
     lines = []
     for element in drawn:
         several = record.multiplier[element.letter] > 1
@@ -339,7 +336,7 @@ def device_lines(record, drawn):
                 f"{element.letter}{stage}"
             drain, source = element.nodes[stage - 1], element.nodes[stage]
             lines.append(f"X{name} {drain} {g} {source} {w} {record.device} "
-                         f"w={_um(record.w)} {size} ng={record.fingers} m=1")
+                         f"w={um(record.w)} {size} ng={record.fingers} m=1")
 
     # each dummy finger with its shared diffusion as drain
     groups = Counter()
@@ -354,7 +351,7 @@ def device_lines(record, drawn):
             groups[(drain, finger.gate, source, w)] += 1
     for k, ((drain, gate, source, well), count) in enumerate(sorted(groups.items())):
         lines.append(f"XDUMMY{k} {drain} {gate} {source} {well} {record.device} "
-                     f"w={_um(record.finger_w)} {size} ng=1 m={count}")
+                     f"w={um(record.finger_w)} {size} ng=1 m={count}")
     return lines
 
 

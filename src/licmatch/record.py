@@ -302,7 +302,7 @@ def validate(data, path, tech):
     if kind == "mirror" and len({record.net(x, "g") for x in record.letters}) > 1:
         refuse("nets", "the devices of a mirror share one gate net")
     if fingers % 2 == 1:
-        from .placement import PlacementError, chain_units
+        from .mos import PlacementError, chain_units
         for row in rows:
             try:
                 chain_units(row, fingers)

@@ -11,20 +11,14 @@ import klayout.db as kdb
 from .checks.extract import CheckError, Extraction, Finger, read_layout
 from .checks.matching import centroid, neighbours
 from .checks.ring import ring
-from .draw import Canvas, snap
-from .mos import draw_spine, draw_strap
+from .dimensions import (
+    DUMMY, EDGE_CLEARANCE, PIN_SIZE, RING_CENTRE, RPPD_RING_MARGIN, RPPD_ROW_GAP, RPPD_TAP_GAP,
+    RPPD_TRACK_CLEARANCE, SPINE_PITCH, TRACK_PITCH, TRACK_WIDTH,
+)
+from .draw import Canvas, draw_spine, draw_strap, snap
 from .rings import tap_ring
 from .tech import to_dbu
-
-DUMMY = "dummy"
-
-TRACK_WIDTH     = 300
-TRACK_PITCH     = 600
-TRACK_CLEARANCE = 400      # head Metal1 edge to the first strap centre
-SPINE_PITCH     = 600
-ROW_GAP         = 400
-RING_MARGIN     = 600
-TAP_GAP         = 500      # resistor EXTBlock to the pSD of a tap column
+from .views import um
 
 
 @dataclass
@@ -134,8 +128,8 @@ class ResistorArray:
 
     def track_y(self, side, j):
         if side == "bottom":
-            return self.metal_low - TRACK_CLEARANCE - j * TRACK_PITCH
-        return self.length - self.metal_low + TRACK_CLEARANCE + j * TRACK_PITCH
+            return self.metal_low - RPPD_TRACK_CLEARANCE - j * TRACK_PITCH
+        return self.length - self.metal_low + RPPD_TRACK_CLEARANCE + j * TRACK_PITCH
 
     def _extent(self, row):
         low, high = -self.implant, self.length + self.implant
@@ -149,7 +143,7 @@ class ResistorArray:
     def _row_step(self):
         # one row pitch for the whole map, so every row sees the same rows above and below
         extents = [self._extent(row) for row in self.rows]
-        return max(h for _, h in extents) - min(low for low, _ in extents) + ROW_GAP
+        return max(h for _, h in extents) - min(low for low, _ in extents) + RPPD_ROW_GAP
 
     def row_bottom(self, k):
         return k * self.step
@@ -304,7 +298,7 @@ def tap_columns(canvas, array, low_y):
     pitch = cont + tech.nm("Cnt_b")
     bottom = array.head_metal(array.row_bottom(0))[0][0]
     top = array.head_metal(array.row_bottom(len(array.rows) - 1))[1][1]
-    centres = [implant.left - TAP_GAP - grow - edge, implant.right + TAP_GAP + grow + edge]
+    centres = [implant.left - RPPD_TAP_GAP - grow - edge, implant.right + RPPD_TAP_GAP + grow + edge]
     count = (top - bottom - 2 * tech.nm("Cnt_c") + tech.nm("Cnt_b")) // pitch
     first = bottom + snap((top - bottom - count * pitch + tech.nm("Cnt_b")) / 2)
     for x in centres:
@@ -346,16 +340,16 @@ def draw(record, tech, placement=place):
     content = canvas.bbox(["GatPoly", "pSD", "EXTBlock", "SalBlock", "Activ", "Metal1",
                            "Metal2"])
     if with_ring:
-        inner = content.enlarged(RING_MARGIN, RING_MARGIN)
+        inner = content.enlarged(RPPD_RING_MARGIN, RPPD_RING_MARGIN)
         frame = tap_ring(canvas, inner, "substrate")
-        ties = [inner.left - 150, inner.right + 150]
+        ties = [inner.left - RING_CENTRE, inner.right + RING_CENTRE]
     else:
         frame = content
     array.dummy_ties(*ties)
 
     # Metal3 spines out to the pins at the cell edge
-    bottom_edge = frame.bottom - TRACK_WIDTH - 200
-    top_edge = frame.top + TRACK_WIDTH + 200
+    bottom_edge = frame.bottom - TRACK_WIDTH - EDGE_CLEARANCE
+    top_edge = frame.top + TRACK_WIDTH + EDGE_CLEARANCE
     top_nets = {net for row in rows for net in row.top_nets}
     for net, x in spines.items():
         pin = draw_spine(canvas, x, straps[net], net in top_nets, bottom_edge, top_edge)
@@ -363,23 +357,18 @@ def draw(record, tech, placement=place):
         canvas.label("Metal3.text", net, (pin[0] + pin[2]) // 2, (pin[1] + pin[3]) // 2)
     if with_ring:
         x, y = frame.left, frame.bottom
-        canvas.box("Metal1.pin", x, y, x + 300, y + 300)
-        canvas.label("Metal1.text", body, x + 150, y + 150)
+        canvas.box("Metal1.pin", x, y, x + PIN_SIZE, y + PIN_SIZE)
+        canvas.label("Metal1.text", body, x + PIN_SIZE // 2, y + PIN_SIZE // 2)
     return canvas, rows
 
 
 # ---- netlist ------------------------------------------------------------------
 
-def _um(value):
-    text = f"{value:.4f}".rstrip("0").rstrip(".")
-    return f"{text}u"
-
-
 def device_lines(record, drawn):
     """One kit device per segment position of a letter, m units in parallel, then the
     dummy segments as drawn. Each segment keeps its own heads in simulation."""
     segment = record.l / record.fingers
-    size = f"w={_um(record.w)} l={_um(segment)} b=0"
+    size = f"w={um(record.w)} l={um(segment)} b=0"
     body = record.body
     lines = []
     for letter in record.letters:

@@ -4,9 +4,8 @@
 
 import klayout.db as kdb
 
+from .dimensions import BAND
 from .draw import snap
-
-BAND = 300
 
 
 def ring_band(inner, width=BAND):

@@ -2,46 +2,14 @@
 # views.py                   SPICE subcircuit and xschem symbol writers
 # ----------------------------------------------------------------------------
 
-from collections import Counter
-
-from .placement import DUMMY
-
-
-def _um(value):
+def um(value):
+    """A length in um as a SPICE value, at most four decimals."""
     text = f"{value:.4f}".rstrip("0").rstrip(".")
     return f"{text}u"
 
 
-def device_lines(record, rows):
-    """Kit device lines of MOS rows: one per letter, then the dummies as drawn."""
-    size = f"l={_um(record.l)}"
-    lines = []
-    for letter in record.letters:
-        d, g, s = (record.net(letter, t) for t in ("d", "g", "s"))
-        lines.append(f"X{letter} {d} {g} {s} {record.body} {record.device} "
-                     f"w={_um(record.w)} {size} ng={record.fingers} m={record.multiplier[letter]}")
-
-    # each dummy finger on the nets it is drawn on; shared diffusion as drain
-    body = record.body
-    groups = Counter()
-    for row in rows:
-        for finger in row.fingers:
-            if finger.unit != DUMMY:
-                continue
-            left, right = row.diffusions[finger.left], row.diffusions[finger.right]
-            drain, source = (left, right) if left != body else (right, left)
-            groups[(drain, finger.gate, source)] += 1
-    for k, ((drain, gate, source), count) in enumerate(sorted(groups.items())):
-        lines.append(f"XDUMMY{k} {drain} {gate} {source} {body} {record.device} "
-                     f"w={_um(record.finger_w)} {size} ng=1 m={count}")
-    return lines
-
-
-def spice(record, drawn):
-    """The subcircuit, from the record and the placement it was drawn from."""
-    from .build import kind_module
-    module = kind_module(record)
-    lines = device_lines(record, drawn) if module is None else module.device_lines(record, drawn)
+def spice(record, lines):
+    """The subcircuit of a record around its device lines."""
     pins = record.pins()
     text = [
         f"* {record.name}: written by licmatch from {record.path}",

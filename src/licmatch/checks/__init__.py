@@ -2,23 +2,15 @@
 # __init__.py                geometry checks of a drawn primitive
 # ----------------------------------------------------------------------------
 
-from .extract import CheckError, Extraction, classify
+from .. import kinds
+from .extract import CheckError, Extraction
 from .matching import Verdict, centroid, neighbours
 from .ring import ring
 
 
 def run(record, gds, tech):
     """Verdicts of every check that applies to the record's cell."""
-    from ..build import kind_module
-    module = kind_module(record)
-    if module is not None:
-        return module.check(record, gds, tech)
-    extraction = Extraction(gds, tech, record.name)
-    fingers = classify(extraction.fingers(), record)
-    verdicts = [centroid(record, fingers), neighbours(record, fingers)]
-    if record.ring != "none":
-        verdicts.append(ring(record, extraction))
-    return verdicts
+    return kinds.module(record).check(record, gds, tech)
 
 
-__all__ = ["CheckError", "Verdict", "run"]
+__all__ = ["CheckError", "Extraction", "Verdict", "centroid", "neighbours", "ring", "run"]

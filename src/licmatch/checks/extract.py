@@ -141,17 +141,3 @@ class Extraction:
             result.append(Finger(box, gate, left, right, owner))
         result.sort(key=lambda f: (f.diffusion, f.box.bottom, f.box.left))
         return result
-
-
-def classify(fingers, record):
-    """Name each finger after the record letter whose nets it carries."""
-    for finger in fingers:
-        if finger.gate == record.body:
-            finger.unit = "dummy"
-            continue
-        for letter in record.letters:
-            d, g, s = (record.net(letter, t) for t in ("d", "g", "s"))
-            if finger.gate == g and {finger.left, finger.right} == {d, s}:
-                finger.unit = letter
-                break
-    return fingers

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pcell_study.py             MOS row against the kit PCell, extracted
+# study.py                   MOS row against the kit PCell, extracted
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -16,9 +16,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .build import draw_pair
-from .record import RecordError, validate
-from .tech import TechError, default_tech, pdk_root
+from licmatch import mos
+from licmatch.record import RecordError, validate
+from licmatch.tech import TechError, default_tech, pdk_root
 
 KIT_LIBRARY = "SG13_dev"
 KIT_CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -195,7 +195,7 @@ def kit_cell(point, folder, root=None):
 
 def project_cell(point, folder, tech):
     record = record_of(point, tech)
-    canvas, _ = draw_pair(record, tech)
+    canvas, _ = mos.draw(record, tech)
     out = folder / "project.gds"
     canvas.write(out)
     return record, out
@@ -533,7 +533,7 @@ def report(results):
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m licmatch.pcell_study")
+    parser = argparse.ArgumentParser(prog="studies/pcell/study.py")
     parser.add_argument("--out", default="build/pcell_study", help="run folders, one a point")
     parser.add_argument("--workers", type=int, default=WORKERS, choices=(1, 2))
     parser.add_argument("--point", action="append", choices=[p.name for p in SWEEP],

@@ -92,7 +92,8 @@ The folders are listed below.
 
 | path | contents |
 |---|---|
-| `src/licmatch/` | record loader, kit data, placement, MOS row, rings, views, command line |
+| `src/licmatch/` | record loader, kit data, one module for each kind with its drawing, device lines and checks (`mos.py`, `caps.py`, `resistors.py`, `pseudo.py`), the table from kind to module (`kinds.py`), the project's drawn dimensions (`dimensions.py`), rings, views, command line |
+| `studies/` | the PCell equivalence study (`studies/pcell/study.py`) and the layer-by-layer XOR of two sets of built cells (`studies/xor_cells.py`) |
 | `tests/cases/` | parameter records written by the project, and `refused/` for the refusal tests |
 | `symbols/` | xschem symbols, written by `make symbols` |
 | `signoff/` | configurations, locked limits copies, `pending` |
