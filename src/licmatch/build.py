@@ -19,14 +19,15 @@ def netlist(record, drawn):
     return views.spice(record, kinds.module(record).device_lines(record, drawn))
 
 
-def build(record, tech, out, placement=None):
-    """Write NAME.gds, NAME.spice and NAME.sym under out/gds, out/spice, out/sym.
-
-    Every view is made before any is written, so a drawing error leaves no file.
-    """
-    out = Path(out)
+def views_of(record, tech, placement=None):
+    """The drawn cell and the text of its SPICE and symbol views, nothing written."""
     canvas, drawn = draw(record, tech, placement)
-    texts = {"spice": netlist(record, drawn), "sym": views.symbol(record)}
+    return canvas, {"spice": netlist(record, drawn), "sym": views.symbol(record)}
+
+
+def write(record, canvas, texts, out):
+    """Write NAME.gds, NAME.spice and NAME.sym under out/gds, out/spice, out/sym."""
+    out = Path(out)
     paths = {
         "gds": out / "gds" / f"{record.name}.gds",
         "spice": out / "spice" / f"{record.name}.spice",
@@ -38,3 +39,7 @@ def build(record, tech, out, placement=None):
     for view, text in texts.items():
         paths[view].write_text(text)
     return paths
+
+
+def build(record, tech, out, placement=None):
+    return write(record, *views_of(record, tech, placement), out)

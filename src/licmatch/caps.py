@@ -10,11 +10,10 @@ import klayout.db as kdb
 from .checks.extract import CheckError, Finger, read_layout
 from .checks.matching import Verdict, centroid
 from .dimensions import (
-    DUMMY, MIM_EDGE, MIM_RING_MARGIN, MIM_SPINE_PITCH, PLATE_GAP, STRAP, STRAP_PITCH,
+    DUMMY, EMPTY, MIM_EDGE, MIM_RING_MARGIN, MIM_SPINE_PITCH, PLATE_GAP, STRAP, STRAP_PITCH,
     TOP_OFFSET, TOP_SPINE_GAP, TOP_STRAP, VMIM_SPACE,
 )
 from .draw import Canvas, DrawError, snap
-from .record import EMPTY
 from .rings import tap_ring
 from .tech import to_dbu
 
@@ -67,6 +66,33 @@ def array_map(record):
     return drawn
 
 
+# ---- limits -------------------------------------------------------------------
+
+def refusal(record, tech):
+    """Key and reason for a valid record that no array can be drawn from, or None."""
+    drawn = array_map(record)
+    array = CapArray(Canvas(tech, record.name), record, drawn)
+    for key, size in (("w", array.width), ("l", array.length)):
+        try:
+            array._spread(size)
+        except DrawError as error:
+            return key, str(error)
+
+    # a row with dummies or another letter's top net needs a second TopMetal2 strap
+    most = max(len({unit.top for unit in units}) for units in array.rows().values())
+    if most > 2:
+        return "nets", (f"a row holds {most} top-plate nets, and a MIM row has room for "
+                        "two TopMetal2 straps")
+    if most == 2 and not array.two_straps_fit(array.length):
+        shortest = array.length
+        while not array.two_straps_fit(shortest):
+            shortest += tech.grid_nm
+        return "l", (f"a {record.l:g} um MIM plate is too short for the two TopMetal2 straps "
+                     f"of a row with two top-plate nets; the shortest that holds them is "
+                     f"{shortest / 1000:g} um")
+    return None
+
+
 # ---- drawing ------------------------------------------------------------------
 
 class CapArray:
@@ -109,6 +135,14 @@ class CapArray:
             x1, y1, x2, y2 = self.pad
             c.box("TopMetal1", x + x1, y + y1, x + x2, y + y2)
 
+    def two_straps_fit(self, length):
+        """Whether a plate of this length holds two TopMetal2 straps on its TopMetal1 pad."""
+        ys = self._spread(length)
+        low, high = ys[0] - self.tv1_pad, ys[-1] + self.vmim + self.tv1_pad
+        reach = self.tv2 // 2 + self.tv2_pad
+        centre = length // 2
+        return centre - TOP_OFFSET - reach >= low and centre + TOP_OFFSET + reach <= high
+
     def _spread(self, size):
         pitch = self.vmim + self.vmim_space
         count = (size - 2 * self.vmim_edge + self.vmim_space) // pitch
@@ -146,7 +180,6 @@ class CapArray:
         if body in self.drawn.top_nets:
             self.top_spines[body] = left - len(bottoms) * MIM_SPINE_PITCH - TOP_STRAP
 
-        pad_x1, pad_y1, pad_x2, pad_y2 = self.pad
         for row, units in sorted(self.rows().items()):
             y0 = row * self.pitch_y
             centre = y0 + self.length // 2
@@ -167,13 +200,12 @@ class CapArray:
 
             # top plates: TopVia2 to one TopMetal2 strap per net over the row
             nets = [n for n in self.drawn.top_nets if any(u.top == n for u in units)]
+            if len(nets) > 2 or (len(nets) == 2 and not self.two_straps_fit(self.length)):
+                raise DrawError(f"row {row} of {record.name} needs {len(nets)} TopMetal2 "
+                                f"straps, which a {record.l} um MIM plate cannot hold")
             offsets = [0] if len(nets) == 1 else [TOP_OFFSET, -TOP_OFFSET]
             for net, offset in zip(sorted(nets, key=lambda n: n == body), offsets):
                 y = centre + offset
-                if y - self.tv2 // 2 - self.tv2_pad < y0 + pad_y1 or \
-                        y + self.tv2 // 2 + self.tv2_pad > y0 + pad_y2:
-                    raise DrawError(f"a {record.l} um MIM plate is too short for two "
-                                    "TopMetal2 straps")
                 xs = [self.origin(u)[0] + self.width // 2 for u in units if u.top == net]
                 spine = self.top_spines[net]
                 x1, x2 = min(xs + [spine]), max(xs + [spine])

@@ -53,9 +53,24 @@ def main(argv=None):
             print(f"{record.path}: {record.name} ok")
         return 0
 
-    from .build import build as build_views
+    # every cell is drawn before any view is written, so a failure leaves no view
+    from .build import views_of, write
+    from .draw import DrawError
+    cells = []
     for record in records:
-        paths = build_views(record, tech, args.out)
+        try:
+            cells.append((record, *views_of(record, tech)))
+        except (DrawError, TechError) as error:
+            print(f"licmatch: {record.path}: {record.name} cannot be drawn: {error}",
+                  file=sys.stderr)
+            return 1
+        except Exception as error:
+            # an error the drawer did not foresee still reaches the user as one line
+            print(f"licmatch: {record.path}: {record.name} cannot be drawn: internal error "
+                  f"{type(error).__name__}: {error}", file=sys.stderr)
+            return 1
+    for record, canvas, texts in cells:
+        paths = write(record, canvas, texts, args.out)
         print(f"{record.name}: {paths['gds']}")
     return 0
 
@@ -70,6 +85,10 @@ def run_checks(record_path, gds, tech):
         return 1
     except RuntimeError as error:
         print(f"licmatch: {gds}: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"licmatch: {gds}: internal error {type(error).__name__}: {error}",
+              file=sys.stderr)
         return 1
     for verdict in verdicts:
         print(verdict.line(record.name))

@@ -5,7 +5,8 @@
 # Values that the kit's rules give are read from the kit by each drawer. These
 # are the project's own choices, each larger than the rule it must clear.
 
-DUMMY = "dummy"
+DUMMY = "dummy"           # unit letter of a dummy
+EMPTY = "."               # dummy slot of a MIM map
 
 # ---- straps, spines and pins ---------------------------------------------------
 

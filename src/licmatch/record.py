@@ -8,13 +8,13 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+from .dimensions import EMPTY
 from .tech import DEVICES, MOS_DEVICES, TechError, default_tech, on_grid
 
 KINDS = ("pair", "mirror", "cap_array", "pseudo_res", "ring")
 BUILT_KINDS = ("pair", "mirror", "cap_array", "pseudo_res")
 RINGS = ("none", "substrate", "nwell", "isolated")
 TERMINALS = ("d", "g", "s")
-EMPTY = "."
 
 # devices each kind may hold, and the terminals of one device letter
 FITS = {
@@ -288,6 +288,11 @@ def validate(data, path, tech):
     if not mos:
         if record.body in every:
             refuse("nets.body", "the dummy net is also a device net")
+        if device == "cap_cmim":
+            from .caps import refusal
+            found = refusal(record, tech)
+            if found:
+                refuse(*found)
         return record
 
     sources = {record.net(letter, "s") for letter in record.letters}
