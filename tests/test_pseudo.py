@@ -168,7 +168,7 @@ def test_thick_oxide_covers_every_gate(built, tech):
 def test_checks_pass(built, tech, path, capsys):
     record, paths = built[path.stem]
     found = verdicts(record, paths["gds"], tech)
-    assert [v.check for v in found] == ["centroid", "neighbours"] + ["ring"] * sum(
+    assert [v.check for v in found] == ["centroid", "neighbours", "dummies", "shorts"] + ["ring"] * sum(
         record.multiplier.values())
     assert all(v.passed for v in found), [v.detail for v in found if not v.passed]
     assert cli.main(["check", str(path), str(paths["gds"])]) == 0

@@ -114,7 +114,7 @@ def test_subcircuit_simulates_with_the_kit_model(built, tech, tmp_path):
 def test_checks_pass_on_every_record(built, tech, path):
     record, paths = built[path.stem]
     verdicts = checks.run(record, paths["gds"], tech)
-    expected = ["centroid", "neighbours"] + ([] if record.ring == "none" else ["ring"])
+    expected = ["centroid", "neighbours", "dummies"] + ([] if record.ring == "none" else ["ring"])
     assert [v.check for v in verdicts] == expected
     failed = [v.line(record.name) for v in verdicts if not v.passed]
     assert not failed, failed

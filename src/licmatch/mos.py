@@ -5,8 +5,8 @@
 from collections import Counter
 from dataclasses import dataclass, field
 
-from .checks.extract import Extraction
-from .checks.matching import centroid, neighbours
+from .checks.extract import Extraction, labels_of
+from .checks.matching import centroid, dummy_rows, neighbours, shorts
 from .checks.ring import ring
 from .dimensions import (
     DUMMY, EDGE_CLEARANCE, GATE_CONTACT_RISE, GATE_TRACK_GAP, MIN_TAP, PIN_SIZE, PSD_MARGIN,
@@ -553,14 +553,19 @@ def device_lines(record, rows):
 # ---- checks ------------------------------------------------------------------
 
 def classify(fingers, record):
-    """Name each finger after the record letter whose nets it carries."""
+    """Name each finger after the record letter whose nets it carries.
+
+    A net shorted to another carries both labels and still names its fingers, so the
+    shorts verdict and not a lost finger reports it.
+    """
     for finger in fingers:
-        if finger.gate == record.body:
+        gate, left, right = (labels_of(n) for n in (finger.gate, finger.left, finger.right))
+        if record.body in gate:
             finger.unit = "dummy"
             continue
         for letter in record.letters:
             d, g, s = (record.net(letter, t) for t in ("d", "g", "s"))
-            if finger.gate == g and {finger.left, finger.right} == {d, s}:
+            if g in gate and ((d in left and s in right) or (s in left and d in right)):
                 finger.unit = letter
                 break
     return fingers
@@ -569,7 +574,8 @@ def classify(fingers, record):
 def check(record, gds, tech):
     extraction = Extraction(gds, tech, record.name)
     fingers = classify(extraction.fingers(), record)
-    verdicts = [centroid(record, fingers), neighbours(record, fingers)]
+    verdicts = [centroid(record, fingers), neighbours(record, fingers),
+                dummy_rows(record, fingers), shorts(record, extraction.shorted_nets(), fingers)]
     if record.ring != "none":
         verdicts.append(ring(record, extraction))
     return verdicts

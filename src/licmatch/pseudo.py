@@ -10,7 +10,9 @@ from types import SimpleNamespace
 import klayout.db as kdb
 
 from .checks.extract import Extraction
-from .checks.matching import GRID_NM, Verdict, matched_set, neighbours, weighted_centre
+from .checks.matching import (
+    GRID_NM, Verdict, dummy_rows, matched_set, neighbours, shorts, weighted_centre,
+)
 from .checks.ring import MAX_GAP_NM, _ring_polygon, _side_gaps
 from .dimensions import (
     BAND, BUS_CLEARANCE, DUMMY, PIN_CLEARANCE, PSD_MARGIN, RING_CENTRE, RING_MARGIN,
@@ -529,6 +531,7 @@ def check(record, gds, tech):
     diffusions = list(extraction.regions["Activ"].merged().each())
     rows = classify(record, fingers)
     verdicts = [centroid(record, fingers, rows, diffusions),
-                neighbours(_stage_set(record), fingers)]
+                neighbours(_stage_set(record), fingers), dummy_rows(record, fingers),
+                shorts(_stage_set(record), extraction.shorted_nets(), fingers)]
     return verdicts + rings(record, extraction, fingers, rows)
 

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .checks.extract import CheckError, Extraction, Finger, read_layout
-from .checks.matching import centroid, neighbours
+from .checks.extract import CheckError, Extraction, Finger, read_layout, require_labels
+from .checks.matching import centroid, dummy_rows, neighbours
 from .checks.ring import ring
 from .dimensions import (
     DUMMY, EDGE_CLEARANCE, PIN_SIZE, RING_CENTRE, RPPD_RING_MARGIN, RPPD_ROW_GAP, RPPD_TAP_GAP,
@@ -402,6 +402,7 @@ def read_bodies(record, gds, tech):
     """Every rppd body (poly under SalBlock, pSD and EXTBlock) with its head nets."""
     path = Path(gds)
     layout, cell = read_layout(path, record.name)
+    require_labels(layout, cell, tech, LABELS.values(), path)
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
@@ -492,7 +493,8 @@ def check(record, gds, tech):
     bodies, region = read_bodies(record, gds, tech)
     fingers = [Finger(b.box, "", b.bottom, b.top, b.row, unit)
                for b, unit in zip(bodies, classify(record, bodies))]
-    verdicts = [centroid(record, fingers), neighbours(record, fingers)]
+    verdicts = [centroid(record, fingers), neighbours(record, fingers),
+                dummy_rows(record, fingers)]
     if record.ring != "none":
         extraction = Extraction(gds, tech, record.name)
         # the ring must hold the resistor bodies, which have no gate area

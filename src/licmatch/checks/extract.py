@@ -17,6 +17,11 @@ class CheckError(Exception):
     pass
 
 
+def labels_of(name):
+    """The labels a net was found with; a short joins them with commas."""
+    return set(name.split(",")) if name else set()
+
+
 @dataclass
 class Finger:
     box: kdb.Box          # gate area, Activ under GatPoly
@@ -60,6 +65,27 @@ def read_layout(gds, cell_name=None):
     return layout, tops[0]
 
 
+def require_labels(layout, cell, tech, names, path):
+    """Fail unless the cell holds a label on at least one of the named text layers."""
+    wanted = {tech.layer(name): name for name in names}
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        count = sum(1 for shape in cell.begin_shapes_rec(index).each() if shape.shape().is_text())
+        if count:
+            found[(info.layer, info.datatype)] = count
+    if any(key in found for key in wanted):
+        return
+    layers = " and ".join(f"{name} ({layer}/{datatype})"
+                          for (layer, datatype), name in sorted(wanted.items()))
+    message = f"{path}: the cell holds no labels on the text layers that the checks read, {layers}"
+    if found:
+        others = ", ".join(f"{layer}/{datatype} ({count})"
+                           for (layer, datatype), count in sorted(found.items()))
+        message += f"; it holds labels on {others}"
+    raise CheckError(message)
+
+
 class Extraction:
     """Nets of a cell from klayout.db's LayoutToNetlist on the kit's layers."""
 
@@ -69,6 +95,7 @@ class Extraction:
         self.cell = cell
         self.path = path
         self.tech = tech
+        require_labels(self.layout, cell, tech, LABELS.values(), path)
 
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, cell, []))
         self.regions = {}
@@ -123,6 +150,14 @@ class Extraction:
         if net is None:
             return None
         return net.name or net.expanded_name()
+
+    def shorted_nets(self):
+        """Names of every extracted net that carries more than one label."""
+        circuit = self.l2n.netlist().circuit_by_name(self.cell.name)
+        if circuit is None:
+            return []
+        return sorted(net.name for net in circuit.each_net()
+                      if net.name and len(labels_of(net.name)) > 1)
 
     # ---- fingers -------------------------------------------------------------
 

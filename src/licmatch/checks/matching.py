@@ -138,3 +138,77 @@ def neighbours(record, fingers):
         return Verdict("neighbours", subject, False, f"{len(bad)} fingers differ: {bad[0]}")
     count = sum(len(v) for v in by_letter.values())
     return Verdict("neighbours", subject, True, f"{count} fingers alike on both sides")
+
+
+def counted(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
+def dummy_rows(record, fingers):
+    """Dummy fingers at both ends of every row, and dummy rows below and above a map.
+
+    A row is one diffusion (a MOS row or a pseudo-resistor element) or one band of
+    resistor bodies; its fingers are taken left to right.
+    """
+    subject = ",".join(record.letters)
+    expected = record.dummies * record.fingers
+    rows = defaultdict(list)
+    for finger in fingers:
+        rows[finger.diffusion].append(finger)
+    if not rows:
+        return Verdict("dummies", subject, False, "no fingers found")
+
+    problems = []
+    active, idle = [], []
+    for members in rows.values():
+        members.sort(key=lambda f: f.x)
+        where = f"row at y {min(f.box.bottom for f in members) / 1000:.3f} um"
+        if all(f.unit == "dummy" for f in members):
+            idle.append((min(f.y for f in members), len(members), where))
+            continue
+        active.append((min(f.y for f in members), len(members)))
+        kinds = [f.unit == "dummy" for f in members]
+        left = kinds.index(False)
+        right = kinds[::-1].index(False)
+        for side, count, finger in (("left", left, members[0]), ("right", right, members[-1])):
+            if count != expected:
+                problems.append(f"{where} has {counted(count, 'dummy finger')} at its {side} end "
+                                f"(outermost gate at x {finger.x / 1000:.3f} um), the record "
+                                f"gives {expected}")
+
+    # a 2-D map has its dummy rows below and above, each as long as a row of units
+    wanted = record.dummies if len(record.pattern) > 1 else 0
+    low, high = min(y for y, _ in active), max(y for y, _ in active)
+    below = [row for row in idle if row[0] < low]
+    above = [row for row in idle if row[0] > high]
+    between = [row for row in idle if low <= row[0] <= high]
+    for side, found in (("below", below), ("above", above)):
+        if len(found) != wanted:
+            problems.append(f"{counted(len(found), 'dummy row')} {side} the map, "
+                            f"the record gives {wanted}")
+    if between:
+        problems.append(f"a dummy {between[0][2]} stands between rows of units")
+    length = max(count for _, count in active)
+    for _, count, where in below + above:
+        if count != length:
+            problems.append(f"the dummy {where} has {count} fingers, a row of units {length}")
+    if problems:
+        return Verdict("dummies", subject, False, "; ".join(problems))
+    detail = f"{counted(expected, 'dummy finger')} at both ends of {counted(len(active), 'row')}"
+    if wanted:
+        detail += f", {counted(wanted, 'dummy row')} below and above"
+    return Verdict("dummies", subject, True, detail)
+
+
+def shorts(record, names, fingers):
+    """Every labelled net found apart from every other, once the devices are found."""
+    subject = ",".join(record.letters)
+    _, problems = matched_set(record, fingers)
+    if problems:
+        # a wrong layer map finds no short either, which is no pass
+        return Verdict("shorts", subject, False,
+                       "not judged, the record's devices are not found: " + "; ".join(problems))
+    if names:
+        joined = [" and ".join(sorted(name.split(","))) for name in names]
+        return Verdict("shorts", subject, False, f"{len(names)} shorted: {'; '.join(joined)}")
+    return Verdict("shorts", subject, True, "no net carries two labels")
