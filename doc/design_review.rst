@@ -103,8 +103,8 @@ below.
      - 1.93 TOhm or more at ss 85 C with cap wcs, 0.2 Hz or less at tt, and
        replica-biased gates unless a plain stack is shown to hold
        (section 7.1).
-     - Partly landed. The pseudo-resistor study (primitives datasheet,
-       section 3) runs tt 27 C, ss 85 C, ff 0 C and ff 85 C against a hand
+     - Partly landed. The pseudo-resistor study (amplifier sizing document,
+       section 5) runs tt 27 C, ss 85 C, ff 0 C and ff 85 C against a hand
        value within 10 %, and the sizing refuses an element whose corner
        passes 1 Hz at ff 85 C. The ``ac`` bench has not landed.
    * - R7
@@ -567,7 +567,7 @@ checks the ties from the drawn cell and from the subcircuit.
 
 The plan builds the pseudo-resistors from sg13_lv_pmos devices and biases
 their gates from a replica current (the plan, section 7.1). The
-pseudo-resistor study (primitives datasheet, section 3) shows that the
+pseudo-resistor study (amplifier sizing document, section 5) shows that the
 diffusion junction at the element's end conducts about 1 pS at ss 85 C, so no
 thin-oxide element exceeds about 1 TOhm there, whatever its length or gate
 bias, against the 1.93 TOhm budget. The thin-oxide gate current also flows

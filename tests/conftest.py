@@ -2,6 +2,7 @@
 # conftest.py                shared fixtures of the licmatch tests
 # ----------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -20,6 +21,31 @@ RECORDS = sorted(CASES.glob("*.toml")) + BLOCK_RECORDS
 @pytest.fixture(scope="session")
 def tech():
     return default_tech()
+
+
+# ---- tools -------------------------------------------------------------------
+
+def require(tool):
+    """Path of the tool, or a failed test that names it."""
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not installed", pytrace=False)
+    return path
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    return require("ngspice")
+
+
+@pytest.fixture(scope="session")
+def klayout():
+    return require("klayout")
+
+
+@pytest.fixture(scope="session")
+def xschem():
+    return require("xschem")
 
 
 def build_all(paths, tech, out):

@@ -22,15 +22,11 @@ study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
 tables = study.tables
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                   reason="ngspice is not installed")
 ROW = re.compile(r"^(hv_plan|hv_wide_p|lv) +(tt|ss_hot_low|ff_cold_high) ")
 
 
 @pytest.fixture(scope="module")
-def rows(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
+def rows(tmp_path_factory, ngspice):
     return study.study(tmp_path_factory.mktemp("current_reuse"))
 
 
@@ -44,7 +40,7 @@ def test_hand_ratio_is_one_half_for_equal_devices():
 
 # ---- study -------------------------------------------------------------------
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_every_row_agrees_with_the_hand_value(rows):
     assert len(rows) == len(study.VARIANTS) * len(study.CORNERS)
     for row in rows:
@@ -55,7 +51,7 @@ def test_every_row_agrees_with_the_hand_value(rows):
         assert study.agrees(row), label
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_ratio_is_near_one_half_only_with_thick_oxide(rows):
     by_case = {(row["variant"], row["corner"]): row for row in rows}
     for corner in study.CORNERS:
@@ -84,7 +80,7 @@ def copy_of_study(destination):
     return lna / "studies" / "current_reuse" / "study.py"
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_half_pmos_transconductance_fails_the_check(tmp_path):
     script = copy_of_study(tmp_path / "copy")
     with open(FAULT) as patch:

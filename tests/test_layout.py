@@ -12,6 +12,15 @@ from licmatch.build import draw
 from licmatch.record import load
 
 
+def has_one_ring(path):
+    # a pseudo-resistor pair draws one ring for each element, tested in test_pseudo.py
+    record = tomllib.loads(path.read_text())
+    return record.get("ring", "none") != "none" and record["kind"] != "pseudo_res"
+
+
+RINGED = [path for path in RECORDS if has_one_ring(path)]
+
+
 @pytest.fixture(scope="module")
 def cells(tech):
     return {path.stem: (load(path, tech), draw(load(path, tech), tech)[0]) for path in RECORDS}
@@ -42,13 +51,9 @@ def test_every_pin_is_labelled_on_its_metal(cells, tech, path):
     assert sorted(labels) == sorted(record.pins())
 
 
-@pytest.mark.parametrize("path", RECORDS, ids=lambda p: p.stem)
+@pytest.mark.parametrize("path", RINGED, ids=lambda p: p.stem)
 def test_ring_is_one_polygon_with_one_hole(cells, path):
     record, canvas = cells[path.stem]
-    if record.ring == "none":
-        pytest.skip("no ring drawn")
-    if record.kind == "pseudo_res":
-        pytest.skip("one ring for each element, tested in test_pseudo.py")
     for layer in ("Activ", "Metal1"):
         merged = canvas.shapes(layer).merged()
         rings = [p for p in merged.each() if p.holes() == 1]

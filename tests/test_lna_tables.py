@@ -16,8 +16,6 @@ sys.path.insert(0, str(LNA))
 
 import tables  # noqa: E402
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                   reason="ngspice is not installed")
 PAIRS = [(device, corner) for device in tables.DEVICES for corner in tables.CORNERS]
 
 
@@ -56,7 +54,7 @@ def test_only_thin_oxide_devices_draw_gate_current():
         assert (tables.load("sg13_hv_pmos", corner)["ig_per_w"] == 0).all()
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 @pytest.mark.parametrize("device, corner", [("sg13_lv_nmos", "tt"),
                                             ("sg13_hv_pmos", "ss_hot_low")])
 def test_generator_reproduces_committed_table(tmp_path, device, corner):
@@ -103,7 +101,7 @@ def table_row(table, length, index):
     return {name: values[index] for name, values in rows.items()}
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_table_row_matches_noise_and_ac_of_its_device(tmp_path):
     table = tables.load("sg13_hv_pmos", "tt")
     row = table_row(table, 2.0, 5)
@@ -177,7 +175,7 @@ def test_table_without_generator_line_fails(tmp_path):
         tables.load("sg13_hv_nmos", "tt", tmp_path)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_ngspice_crash_fails(tmp_path):
     deck = CHECK_DECK.replace("mos_tt", "nokit").format(vgs=0.5, length=2)
     with pytest.raises(tables.TableError, match="exited"):

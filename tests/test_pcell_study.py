@@ -21,10 +21,6 @@ KNOWN_MISSES = {
     ),
 }
 
-needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None,
-                                   reason="klayout is not installed")
-
-
 # ---- sweep -------------------------------------------------------------------
 
 def test_sweep_covers_polarities_fingers_and_sizes():
@@ -155,7 +151,7 @@ def test_missing_pcell_library_fails(tmp_path):
         study.kit_cell(SWEEP[0], tmp_path, root=tmp_path / "nokit")
 
 
-@needs_klayout
+@pytest.mark.usefixtures("klayout")
 def test_deck_crash_fails(tmp_path):
     gds = tmp_path / "broken.gds"
     gds.write_text("not a layout\n")
@@ -166,12 +162,12 @@ def test_deck_crash_fails(tmp_path):
 # ---- study -------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory, tech):
+def results(tmp_path_factory, tech, klayout):
     out = tmp_path_factory.mktemp("pcell_study")
     return {r.point.name: r for r in study.run_study(out, SWEEP, tech=tech)}
 
 
-@needs_klayout
+@pytest.mark.usefixtures("klayout")
 @pytest.mark.parametrize("point", SWEEP, ids=lambda p: p.name)
 def test_row_extracts_as_the_kit_pcell(results, point):
     result = results[point.name]

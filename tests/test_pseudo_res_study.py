@@ -22,12 +22,9 @@ def load_study():
 
 study = load_study()
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                   reason="ngspice is not installed")
-
 
 @pytest.fixture(scope="module")
-def rows(tmp_path_factory):
+def rows(tmp_path_factory, ngspice):
     return study.run_study(tmp_path_factory.mktemp("pseudo_res"))
 
 
@@ -83,14 +80,14 @@ def test_junction_caps_the_element():
 
 # ---- plain element -----------------------------------------------------------
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_every_point_was_run(rows):
     plain_rows, replica_rows = rows
     assert len(plain_rows) == len(study.PLAIN_STAGES) * len(study.CORNERS)
     assert len(replica_rows) == len(study.REPLICA_STAGES) * len(study.CORNERS)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_resistance_matches_hand_value(rows):
     plain_rows, _ = rows
     for row in plain_rows:
@@ -99,7 +96,7 @@ def test_resistance_matches_hand_value(rows):
             assert row[figure] == pytest.approx(row[hand], rel=study.HAND_TOLERANCE), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_hand_value_tells_one_stage_from_two(rows):
     plain_rows, _ = rows
     for row in plain_rows:
@@ -107,7 +104,7 @@ def test_hand_value_tells_one_stage_from_two(rows):
                                                  rel=study.HAND_TOLERANCE), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_two_ut_over_isat_holds_where_the_channel_dominates(rows):
     plain_rows, _ = rows
     for row in plain_rows:
@@ -116,7 +113,7 @@ def test_two_ut_over_isat_holds_where_the_channel_dominates(rows):
                                                      rel=study.HAND_TOLERANCE), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_two_stages_give_twice_one_stage(rows):
     plain_rows, _ = rows
     for row in plain_rows:
@@ -127,14 +124,14 @@ def test_two_stages_give_twice_one_stage(rows):
             assert ratio == pytest.approx(2, rel=study.RATIO_TOLERANCE), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_mim_unit_matches_kit(rows):
     plain_rows, _ = rows
     for row in plain_rows:
         assert row["c_unit_f"] == pytest.approx(row["hand_c_unit_f"], rel=0.01), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_no_plain_stack_holds_fast_and_hot(rows):
     found = study.verdicts(*rows)
     assert not any(any(item["hot_holds"]) for item in found if item["gates"] == "plain")
@@ -142,7 +139,7 @@ def test_no_plain_stack_holds_fast_and_hot(rows):
 
 # ---- replica bias ------------------------------------------------------------
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_replica_resistance_matches_hand_value_and_chord(rows):
     _, replica_rows = rows
     checked = [row for row in replica_rows if not row["loop_lost"]]
@@ -154,7 +151,7 @@ def test_replica_resistance_matches_hand_value_and_chord(rows):
                                                  rel=study.HAND_TOLERANCE), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_replica_resistance_follows_its_current_below_85_c(rows):
     _, replica_rows = rows
     for row in replica_rows:
@@ -163,7 +160,7 @@ def test_replica_resistance_follows_its_current_below_85_c(rows):
                                                      rel=study.HAND_TOLERANCE), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_thick_oxide_replica_holds_budget_and_every_corner(rows):
     plain_rows, replica_rows = rows
     units = {row["corner"]: row["c_unit_f"] for row in plain_rows}
@@ -177,7 +174,7 @@ def test_thick_oxide_replica_holds_budget_and_every_corner(rows):
             assert corner <= study.HIGH_PASS_LIMIT, where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_gate_shift_agrees_with_current_times_resistance(rows):
     _, replica_rows = rows
     for row in replica_rows:
@@ -187,7 +184,7 @@ def test_gate_shift_agrees_with_current_times_resistance(rows):
                                                    abs=1e-4), where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_thin_oxide_gates_feed_end_b(rows):
     _, replica_rows = rows
     for row in replica_rows:
@@ -195,7 +192,7 @@ def test_thin_oxide_gates_feed_end_b(rows):
             assert row["into_b_a"] > 1e-15, where(row)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_committed_element_table_is_current(rows):
     # the amplifier sizing reads this table, which the study writes with --table
     plain_rows, replica_rows = rows

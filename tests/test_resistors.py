@@ -76,7 +76,7 @@ def test_dummy_rows_of_a_map_are_counted(tech):
     assert resistors.device_lines(record, rows)[-1] == "XDUMMY sub sub sub rppd w=0.5u l=4u b=0 m=16"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.usefixtures("ngspice")
 def test_subcircuit_simulates_with_the_kit_model(built, tech, tmp_path):
     record, paths = built["rppd_pair_abba"]
     models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")

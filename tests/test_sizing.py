@@ -44,10 +44,9 @@ def test_mim_unit_from_the_kit_by_hand():
     assert sizing.mim_unit("cap_wcs") == pytest.approx(49 * 1.65e-15 + 28 * 40e-18, rel=1e-9)
 
 
+@pytest.mark.usefixtures("ngspice")
 def test_transconductance_against_a_second_simulation(tmp_path):
     # the input NMOS alone in ngspice at its current, against the table's gm
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
     device = design().input_n
     point = device.point(TT)
     deck = (tables.header("sg13_hv_nmos", "tt", "* gm check")

@@ -57,7 +57,7 @@ def test_subcircuit_is_written_from_the_record_not_the_cell(tech, tmp_path):
     assert views.spice(record, build_map(record)) == paths["spice"].read_text()
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
+@pytest.mark.usefixtures("xschem")
 def test_xschem_netlists_the_symbol_in_pin_order(built, tmp_path):
     # a one-instance schematic, netlisted by xschem in batch mode
     name = "pair_n_abba_tail"
