@@ -7,8 +7,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .checks.extract import CheckError, Finger, read_layout
+from .checks.extract import CheckError, Extraction, Finger, read_layout
 from .checks.matching import Verdict, centroid
+from .checks.ring import ring
 from .dimensions import (
     DUMMY, MIM_EDGE, MIM_RING_MARGIN, MIM_SPINE_PITCH, PLATE_GAP, STRAP, STRAP_PITCH,
     TOP_OFFSET, TOP_SPINE_GAP, TOP_STRAP, VMIM_SPACE,
@@ -271,8 +272,9 @@ LABELS = {"TopMetal2": "TopMetal2.text", "Metal3": "Metal3.text"}
 class Plate(Finger):
     """A MIM plate as the matching checks see a finger: its top net in place of a gate."""
 
-    def __init__(self, box, top, bottom, unit=""):
+    def __init__(self, box, top, bottom, unit="", rectangle=True):
         super().__init__(box, top, bottom, bottom, 0, unit)
+        self.rectangle = rectangle
 
     @property
     def top(self):
@@ -288,7 +290,7 @@ class Plate(Finger):
 
 
 def read_plates(record, gds, tech):
-    """Every MIM plate with the nets of its top and bottom plate."""
+    """Every MIM plate with the nets of its top and bottom plate, and the MIM region."""
     path = gds
     layout, cell = read_layout(gds, record.name)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
@@ -322,12 +324,15 @@ def read_plates(record, gds, tech):
         net = l2n.probe_net(regions[layer], point)
         return None if net is None else (net.name or net.expanded_name())
 
-    plates = []
+    # a flat copy, since the extraction's shape store goes with l2n
+    plates, flat = [], kdb.Region()
     for polygon in regions["MIM"].merged().each():
+        flat.insert(polygon)
         box = polygon.bbox()
         centre = box.center()
-        plates.append(Plate(box, name("MIM", centre), name("Metal5", centre)))
-    return plates
+        plates.append(Plate(box, name("MIM", centre), name("Metal5", centre),
+                            rectangle=polygon.is_box()))
+    return plates, flat
 
 
 def classify(record, plates):
@@ -342,8 +347,34 @@ def classify(record, plates):
 
 
 def check(record, gds, tech):
-    plates = classify(record, read_plates(record, gds, tech))
-    return [centroid(record, plates), neighbours(record, plates)]
+    found, region = read_plates(record, gds, tech)
+    plates = classify(record, found)
+    verdicts = [centroid(record, plates), neighbours(record, plates), sizes(record, plates)]
+    if record.ring != "none":
+        extraction = Extraction(gds, tech, record.name)
+        # the ring must hold the MIM plates, which have no gate area
+        extraction.gate_area = region
+        verdicts.append(ring(record, extraction))
+    return verdicts
+
+
+def sizes(record, plates):
+    """Every plate, dummies included, is a rectangle of exactly the record's w by l."""
+    subject = ",".join(record.letters + [DUMMY])
+    width, length = to_dbu(record.w), to_dbu(record.l)
+    wanted = f"{width / 1000:.3f} x {length / 1000:.3f} um"
+    ordered = sorted(plates, key=lambda p: (p.y, p.x))
+    bad = [p for p in ordered
+           if not p.rectangle or (p.box.width(), p.box.height()) != (width, length)]
+    if not bad:
+        return Verdict("size", subject, True, f"{len(plates)} plates of {wanted}")
+    first = bad[0]
+    shape = (f"{first.box.width() / 1000:.3f} x {first.box.height() / 1000:.3f} um"
+             if first.rectangle else "not a rectangle")
+    return Verdict("size", subject, False,
+                   f"{len(bad)} of {len(plates)} plates differ from the record's {wanted}, "
+                   f"the first {first.unit or 'unmatched plate'} at ({first.x / 1000:.3f}, "
+                   f"{first.y / 1000:.3f}) um is {shape}")
 
 
 def neighbours(record, plates):

@@ -108,11 +108,16 @@ def ring(record, extraction, max_gap_nm=MAX_GAP_NM):
                   f"contact gap {gaps} {limit}, nets {' and '.join(map(str, nets))}")
     if worst_gap > max_gap_nm:
         return Verdict("ring", subject, False, detail)
-    stray = [net for net in nets if net not in record.pins()]
-    if stray and expected == 1:
-        return Verdict("ring", subject, False, detail + ", which is no labelled pin")
-    if stray:
-        return Verdict("ring", subject, False, detail + f", and {stray[0]} is no labelled pin")
-    if len(set(nets)) < len(nets):
-        return Verdict("ring", subject, False, detail + ", so the rings are shorted")
+
+    # A ring joined to a signal spine instead of the body spine is still on a labelled
+    # pin, so each ring is compared with the net the record gives it.
+    wanted = [record.body] if expected == 1 else [record.body, record.iso]
+    for place, net, want in zip(("inner", "outer"), nets, wanted):
+        which = "the ring" if expected == 1 else f"the {place} ring"
+        if net not in record.pins():
+            return Verdict("ring", subject, False,
+                           detail + f", and {which} is on {net}, which is no labelled pin")
+        if net != want:
+            return Verdict("ring", subject, False,
+                           detail + f", and {which} is on {net}, the record gives {want}")
     return Verdict("ring", subject, True, detail)
