@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .checks.extract import CheckError, Extraction, Finger, read_layout
+from .checks.extract import CheckError, Extraction, Finger, read_layout, require_labels
 from .checks.matching import Verdict, centroid
 from .checks.ring import ring
 from .dimensions import (
@@ -325,6 +325,7 @@ def read_plates(record, gds, tech):
     """Every MIM plate with the nets of its top and bottom plate, and the MIM region."""
     path = gds
     layout, cell = read_layout(gds, record.name)
+    require_labels(layout, cell, tech, LABELS.values(), path)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     regions = {}
     for name in LAYERS:
@@ -381,7 +382,8 @@ def classify(record, plates):
 def check(record, gds, tech):
     found, region = read_plates(record, gds, tech)
     plates = classify(record, found)
-    verdicts = [centroid(record, plates), neighbours(record, plates), sizes(record, plates)]
+    verdicts = [centroid(record, plates), neighbours(record, plates), sizes(record, plates),
+                dummy_rings(record, plates)]
     if record.ring != "none":
         extraction = Extraction(gds, tech, record.name)
         # the ring must hold the MIM plates, which have no gate area
@@ -440,6 +442,42 @@ def neighbours(record, plates):
                        f"{len(bad)} plates see an end on one side only, the first {bad[0]}")
     active = sum(1 for p in plates if p.unit != DUMMY)
     return Verdict("neighbours", subject, True, f"{active} plates alike on every side")
+
+
+def dummy_rings(record, plates):
+    """The map's slots and dummy rings as the record gives them, one plate a place."""
+    subject = ",".join(record.letters)
+    if not plates:
+        return Verdict("dummies", subject, False, "no plates found")
+    ring = record.dummies
+    columns = len(record.pattern[0]) + 2 * ring
+    rows = len(record.pattern) + 2 * ring
+    xs = sorted({round(p.x) for p in plates})
+    ys = sorted({round(p.y) for p in plates})
+    problems = []
+    if (len(xs), len(ys)) != (columns, rows):
+        problems.append(f"the plates stand in {len(xs)} columns and {len(ys)} rows, the "
+                        f"record gives {columns} and {rows} with {ring} dummy rings")
+    else:
+        place = {(xs.index(round(p.x)), ys.index(round(p.y))): p for p in plates}
+        for row in range(rows):
+            for column in range(columns):
+                inner_row, inner_column = row - ring, column - ring
+                inside = 0 <= inner_row < len(record.pattern) and \
+                    0 <= inner_column < len(record.pattern[0])
+                letter = record.pattern[inner_row][inner_column] if inside else EMPTY
+                wanted = DUMMY if letter == EMPTY else letter
+                plate = place.get((column, row))
+                found = (plate.unit or "an unmatched plate") if plate else "no plate"
+                if found != wanted:
+                    problems.append(f"column {column} row {row} holds {found}, "
+                                    f"the record gives {wanted}")
+    if problems:
+        return Verdict("dummies", subject, False,
+                       f"{len(problems)} places differ, the first: {problems[0]}")
+    count = sum(1 for p in plates if p.unit == DUMMY)
+    return Verdict("dummies", subject, True,
+                   f"{count} dummy plates in {ring} rings and the empty slots")
 
 
 __all__ = ["check", "device_lines", "draw"]
