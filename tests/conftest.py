@@ -2,6 +2,8 @@
 # conftest.py                shared fixtures of the licmatch tests
 # ----------------------------------------------------------------------------
 
+import json
+import shutil
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,7 +11,7 @@ import pytest
 
 from licmatch.build import build
 from licmatch.record import load
-from licmatch.tech import default_tech
+from licmatch.tech import LAYER_PROPERTIES, TECH_JSON, Tech, default_tech, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,6 +22,28 @@ RECORDS = sorted(CASES.glob("*.toml")) + BLOCK_RECORDS
 @pytest.fixture(scope="session")
 def tech():
     return default_tech()
+
+
+def kit_copy(tmp_path):
+    root = tmp_path / "kit"
+    for relative in (TECH_JSON, LAYER_PROPERTIES):
+        target = root / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(pdk_root() / relative, target)
+    return root
+
+
+def kit_with(tmp_path, key, value):
+    """Kit data from a copy with one techParams entry set, or removed when value is None."""
+    root = kit_copy(tmp_path)
+    path = root / TECH_JSON
+    data = json.loads(path.read_text())
+    if value is None:
+        del data["techParams"][key]
+    else:
+        data["techParams"][key] = value
+    path.write_text(json.dumps(data))
+    return Tech(root)
 
 
 def build_all(paths, tech, out):

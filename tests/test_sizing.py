@@ -9,7 +9,8 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, kit_with
+from licmatch.record import load
 
 sys.path.insert(0, str(ROOT / "blocks" / "lna"))
 
@@ -224,3 +225,114 @@ def test_plain_thin_oxide_elements_miss_at_the_crossing():
     chosen_design.pseudo, chosen_design.pseudo_gate_current = sizing.pseudo_element("plain_lv", 10)
     _, misses = sizing.evaluate(chosen_design)
     assert ("high-pass corner at ff 85 C", "ff_hot") in [(m[0], m[1]) for m in misses]
+
+
+# ---- input pairs within the kit maxima ---------------------------------------------------
+
+INPUTS = (("lna_in_n", "input_n"), ("lna_in_p", "input_p"))
+
+
+def written(chosen_design, tech, folder):
+    """Every record written for a design, loaded with the kit data given."""
+    loaded = {}
+    for name, text in sizing.records(chosen_design, tech).items():
+        path = folder / f"{name}.toml"
+        path.write_text(text)
+        loaded[name] = load(path, tech)
+    return loaded
+
+
+def assert_within_the_kit(record, tech):
+    assert record.w <= tech.max_w(record.device)
+    segments = record.fingers if record.device == "rppd" else 1
+    assert record.l <= tech.max_l(record.device) * segments
+    if record.is_mos:
+        assert record.fingers <= tech.max_fingers(record.device)
+
+
+def assert_gate_area_a_side(record, device):
+    assert record.device == device.model and record.l == device.l
+    for letter in ("A", "B"):
+        assert record.w * record.l * record.multiplier[letter] == pytest.approx(device.area)
+
+
+def test_every_written_record_validates_within_the_kit_maxima(chosen, tech, tmp_path):
+    best, _, _ = chosen
+    records = written(best, tech, tmp_path)
+    for record in records.values():
+        assert_within_the_kit(record, tech)
+    for name, attribute in INPUTS:
+        assert_gate_area_a_side(records[name], getattr(best, attribute))
+
+
+def size_name(candidate):
+    return f"{candidate[2] / candidate[1]:g}/{candidate[1]:g}"
+
+
+@pytest.mark.parametrize("n", sizing.INPUT_CANDIDATES["n"], ids=size_name)
+@pytest.mark.parametrize("p", sizing.INPUT_CANDIDATES["p"], ids=size_name)
+def test_every_candidate_input_pair_is_written_within_the_kit_maxima(tech, tmp_path, n, p):
+    chosen_design = design()
+    chosen_design.input_n = sizing.Device("input_n", n[0], n[2] / n[1], n[1], 2e-6)
+    chosen_design.input_p = sizing.Device("input_p", p[0], p[2] / p[1], p[1], 2e-6)
+    records = written(chosen_design, tech, tmp_path)
+    for name, attribute in INPUTS:
+        assert_within_the_kit(records[name], tech)
+        assert_gate_area_a_side(records[name], getattr(chosen_design, attribute))
+
+
+def test_a_narrower_kit_unit_gives_more_units(tmp_path):
+    tech = kit_with(tmp_path, "nmosHV_maxW", "4u")
+    records = written(design(), tech, tmp_path)
+    record = records["lna_in_n"]
+    assert record.w == 4.0 and record.multiplier == {"A": 20, "B": 20}
+    assert_gate_area_a_side(record, design().input_n)
+
+
+def test_a_device_longer_than_the_kit_maximum_fails(tech):
+    chosen_design = design()
+    chosen_design.input_p = sizing.Device("input_p", "sg13_hv_pmos", 40, 10.005, 2e-6)
+    with pytest.raises(sizing.SizingError, match="over the kit maximum of 10 um"):
+        sizing.records(chosen_design, tech)
+
+
+def test_a_missing_kit_maximum_fails(tmp_path):
+    tech = kit_with(tmp_path, "pmosHV_maxW", None)
+    with pytest.raises(sizing.SizingError, match="rule pmosHV_maxW not found"):
+        sizing.records(design(), tech)
+
+
+def test_the_map_is_nearest_a_square_in_both_orders():
+    # units 10 um wide and 5 um tall: 8 rows of 4 draw 60 by 50 um with their dummies
+    assert sizing.pair_shape(16, 10, 5, reach=100) == (8, 4)
+    assert sizing.pair_shape(16, 5, 10, reach=100) == (4, 8)
+
+
+def test_the_map_keeps_its_centre_within_the_latch_up_distance():
+    # units of 10 by 10 um: 4 rows of 4 draw 60 by 60 um, 2 rows of 8 draw 100 by 40 um
+    assert sizing.pair_shape(8, 10, 10, reach=30) == (4, 4)
+    assert sizing.pair_shape(8, 10, 10, reach=29.99) == (2, 8)
+    assert sizing.pair_shape(8, 10, 10, reach=20) == (2, 8)
+    with pytest.raises(sizing.SizingError, match="within 19.99 um of its ring"):
+        sizing.pair_shape(8, 10, 10, reach=19.99)
+
+
+def test_the_written_maps_read_the_latch_up_distance_from_the_kit(tmp_path):
+    tech = kit_with(tmp_path, "LU_a", 100.0)
+    records = written(design(), tech, tmp_path)
+    assert records["lna_in_p"].pattern == sizing.pair_pattern(4, 10)
+    with pytest.raises(sizing.SizingError, match="rule LU_b not found"):
+        sizing.records(design(), kit_with(tmp_path / "other", "LU_b", None))
+
+
+@pytest.mark.parametrize("units", range(2, 42, 2))
+def test_every_map_shares_one_centroid(tech, tmp_path, units):
+    for unit_x, unit_y in ((2, 9), (9, 2), (5, 5)):
+        rows, columns = sizing.pair_shape(units, unit_x, unit_y, reach=1000)
+        pattern = sizing.pair_pattern(rows, columns)
+        assert len(pattern) == rows >= 2 and len(pattern[0]) == columns >= 2
+        path = tmp_path / "map.toml"
+        path.write_text('name = "map"\nkind = "pair"\ndevice = "sg13_hv_nmos"\nw = 10\nl = 1\n'
+                        f"fingers = 2\nmultiplier = {{A = {units}, B = {units}}}\n"
+                        f"pattern = {pattern!r}\n".replace("'", '"'))
+        load(path, tech)

@@ -187,6 +187,8 @@ def validate(data, path, tech):
 
     try:
         min_w, min_l = tech.min_w(device), tech.min_l(device)
+        max_w, max_l = tech.max_w(device), tech.max_l(device)
+        max_fingers = tech.max_fingers(device)
     except TechError as error:
         refuse("device", str(error))
     w = _length(data["w"], "w", refuse)
@@ -195,6 +197,17 @@ def validate(data, path, tech):
         refuse("w", f"{w} um is under the kit minimum of {min_w} um for {device}")
     if l < min_l - 1e-9:
         refuse("l", f"{l} um is under the kit minimum of {min_l} um for {device}")
+
+    # kit maxima, on one MOS unit and one rppd segment
+    if w > max_w + 1e-9:
+        refuse("w", f"{w} um is over the kit maximum of {max_w:g} um for {device}")
+    if device == "rppd" and l / fingers > max_l + 1e-9:
+        refuse("l", f"{l} um over {fingers} segments gives {l / fingers:g} um a segment, "
+                    f"over the kit maximum of {max_l:g} um")
+    if device != "rppd" and l > max_l + 1e-9:
+        refuse("l", f"{l} um is over the kit maximum of {max_l:g} um for {device}")
+    if max_fingers is not None and fingers > max_fingers:
+        refuse("fingers", f"{fingers} is over the kit maximum of {max_fingers} for {device}")
     split, across = (w, "w") if mos else (l, "l")
     segment = Fraction(str(split)) / fingers
     if mos and segment < Fraction(str(min_w)):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import os
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -34,6 +35,16 @@ MOS_DEVICES = {
 }
 PASSIVE_DEVICES = ("cap_cmim", "rppd")
 PASSIVE_MINIMA = {"cap_cmim": ("cmim_minLW", "cmim_minLW"), "rppd": ("Rppd_a", "rppd_minL")}
+
+# kit keys of the largest w, l and ng of each device, None where the kit gives none
+MAXIMA = {
+    "sg13_lv_nmos": ("nmos_maxW",   "nmos_maxL",   "nmos_maxNG"),
+    "sg13_lv_pmos": ("pmos_maxW",   "pmos_maxL",   "pmos_maxNG"),
+    "sg13_hv_nmos": ("nmosHV_maxW", "nmosHV_maxL", "nmosHV_maxNG"),
+    "sg13_hv_pmos": ("pmosHV_maxW", "pmosHV_maxL", "pmosHV_maxNG"),
+    "cap_cmim":     ("cmim_maxLW",  "cmim_maxLW",  None),
+    "rppd":         ("rppd_maxW",   "rppd_maxL",   None),
+}
 DEVICES = tuple(MOS_DEVICES) + PASSIVE_DEVICES
 
 
@@ -105,7 +116,14 @@ class Tech:
     def rule(self, key):
         if key not in self.params:
             raise TechError(f"{self.json_path}: rule {key} not found")
-        return _parse_value(self.params[key])
+        try:
+            value = _parse_value(self.params[key])
+        except (ValueError, TypeError, AttributeError):
+            value = math.nan
+        if not math.isfinite(value):
+            raise TechError(f"{self.json_path}: rule {key} is not a number "
+                            f"({self.params[key]!r})")
+        return value
 
     def nm(self, key):
         """A rule value in database units (1 nm)."""
@@ -124,6 +142,22 @@ class Tech:
         if device in MOS_DEVICES:
             return self.rule(MOS_DEVICES[device].min_l_key)
         return self.rule(PASSIVE_MINIMA[device][1])
+
+    def max_w(self, device):
+        return self.rule(MAXIMA[device][0])
+
+    def max_l(self, device):
+        return self.rule(MAXIMA[device][1])
+
+    def max_fingers(self, device):
+        """Largest ng of a MOS device, or None for a passive device."""
+        key = MAXIMA[device][2]
+        if key is None:
+            return None
+        value = self.rule(key)
+        if value != int(value) or value < 1:
+            raise TechError(f"{self.json_path}: rule {key} is not a whole count ({value:g})")
+        return int(value)
 
 
 def to_dbu(um):

@@ -2,11 +2,11 @@
 name       = "pair_hvn_input"
 kind       = "pair"
 device     = "sg13_hv_nmos"
-w          = 20.0
+w          = 10.0
 l          = 5.0
-fingers    = 4
-multiplier = {A = 4, B = 4}
-pattern    = ["ABBA", "BAAB"]
+fingers    = 2
+multiplier = {A = 8, B = 8}
+pattern    = ["ABBAABBA", "BAABBAAB"]
 dummies    = 1
 ring       = "substrate"
 nets       = {A = {d = "outn", g = "inp"}, B = {d = "outp", g = "inn"}, s = "tail"}

@@ -2,11 +2,11 @@
 name       = "pair_hvp_input"
 kind       = "pair"
 device     = "sg13_hv_pmos"
-w          = 20.0
+w          = 10.0
 l          = 5.0
-fingers    = 4
-multiplier = {A = 4, B = 4}
-pattern    = ["ABBA", "BAAB"]
+fingers    = 2
+multiplier = {A = 8, B = 8}
+pattern    = ["ABBAABBA", "BAABBAAB"]
 dummies    = 1
 ring       = "nwell"
 nets       = {A = {d = "outp", g = "inp"}, B = {d = "outn", g = "inn"}, s = "tail", body = "tail"}
