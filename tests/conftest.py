@@ -2,6 +2,7 @@
 # conftest.py                shared fixtures of the licmatch tests
 # ----------------------------------------------------------------------------
 
+import json
 import shutil
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import pytest
 
 from licmatch.build import build
 from licmatch.record import load
-from licmatch.tech import default_tech
+from licmatch.tech import LAYER_PROPERTIES, TECH_JSON, Tech, default_tech, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -46,6 +47,30 @@ def klayout():
 @pytest.fixture(scope="session")
 def xschem():
     return require("xschem")
+
+
+# ---- kit copies --------------------------------------------------------------
+
+def kit_copy(tmp_path):
+    root = tmp_path / "kit"
+    for relative in (TECH_JSON, LAYER_PROPERTIES):
+        target = root / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(pdk_root() / relative, target)
+    return root
+
+
+def kit_with(tmp_path, key, value):
+    """Kit data from a copy with one techParams entry set, or removed when value is None."""
+    root = kit_copy(tmp_path)
+    path = root / TECH_JSON
+    data = json.loads(path.read_text())
+    if value is None:
+        del data["techParams"][key]
+    else:
+        data["techParams"][key] = value
+    path.write_text(json.dumps(data))
+    return Tech(root)
 
 
 def build_all(paths, tech, out):
