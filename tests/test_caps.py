@@ -31,7 +31,7 @@ def test_arrays_pass_their_checks(tech, tmp_path, path):
     record, gds, _ = built(path, tech, tmp_path)
     verdicts = checks.run(record, gds, tech)
     ring = ["ring"] if record.ring != "none" else []
-    assert [v.check for v in verdicts] == ["centroid", "neighbours", "size"] + ring
+    assert [v.check for v in verdicts] == ["centroid", "neighbours", "size", "dummies"] + ring
     assert all(v.passed for v in verdicts), [v.line(record.name) for v in verdicts]
 
 

@@ -166,3 +166,31 @@ def test_shorts_are_not_judged_without_the_devices():
     assert verdict.detail.startswith("not judged, the record's devices are not found: B has 0")
     assert labels_of("tail,vss") == {"tail", "vss"}
     assert labels_of(None) == set()
+
+
+# ---- MIM arrays --------------------------------------------------------------------
+
+def test_mim_corner_dummy_deleted_fails(tech, tmp_path):
+    path = CASES / "cap_1to4.toml"
+    gds = build(load(path, tech), tech, tmp_path)["gds"]
+    assert verdicts(path, gds, tech)["dummies"].passed
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cells()[0]
+    mim = layout.find_layer(*tech.layer("MIM"))
+    corner = min(cell.shapes(mim).each(), key=lambda s: (s.box.right, s.box.top))
+    cell.shapes(mim).erase(corner)
+    layout.write(str(gds))
+    verdict = verdicts(path, gds, tech)["dummies"]
+    assert not verdict.passed
+    assert "column 0 row 0 holds no plate, the record gives dummy" in verdict.detail
+
+
+def test_mim_array_with_one_ring_too_many_fails(tech, tmp_path):
+    path = CASES / "cap_1to4.toml"
+    wider = tmp_path / "cap_1to4.toml"
+    wider.write_text(path.read_text().replace("dummies    = 1", "dummies    = 2"))
+    gds = build(load(wider, tech), tech, tmp_path)["gds"]
+    verdict = verdicts(path, gds, tech)["dummies"]
+    assert not verdict.passed
+    assert "stand in 9 columns and 6 rows, the record gives 7 and 4" in verdict.detail

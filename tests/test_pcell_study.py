@@ -4,7 +4,6 @@
 
 import importlib.util
 import math
-import shutil
 from pathlib import Path
 
 import pytest

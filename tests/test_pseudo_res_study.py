@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import shutil
 import sys
 from pathlib import Path
 

@@ -4,7 +4,6 @@
 
 import math
 import re
-import shutil
 import sys
 
 import pytest

@@ -325,7 +325,6 @@ def read_plates(record, gds, tech):
     """Every MIM plate with the nets of its top and bottom plate, and the MIM region."""
     path = gds
     layout, cell = read_layout(gds, record.name)
-    require_labels(layout, cell, tech, LABELS.values(), path)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     regions = {}
     for name in LAYERS:
@@ -337,6 +336,7 @@ def read_plates(record, gds, tech):
     for name in ("MIM", "Vmim"):
         if regions[name].is_empty():
             raise CheckError(f"{path}: layer {name} {tech.layer(name)} has no shapes")
+    require_labels(layout, cell, tech, LABELS.values(), path)
     for name in ("MIM", "TopMetal1", "TopMetal2", "Metal5", "Metal4", "Metal3"):
         l2n.connect(regions[name])
     chain = [("MIM", "Vmim"), ("Vmim", "TopMetal1"), ("TopMetal1", "TopVia2"),

@@ -402,7 +402,6 @@ def read_bodies(record, gds, tech):
     """Every rppd body (poly under SalBlock, pSD and EXTBlock) with its head nets."""
     path = Path(gds)
     layout, cell = read_layout(path, record.name)
-    require_labels(layout, cell, tech, LABELS.values(), path)
 
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
@@ -415,6 +414,7 @@ def read_bodies(record, gds, tech):
     for name in ("GatPoly", "SalBlock"):
         if regions[name].is_empty():
             raise CheckError(f"{path}: layer {name} {tech.layer(name)} has no shapes")
+    require_labels(layout, cell, tech, LABELS.values(), path)
     salblock = regions["SalBlock"]
     # the kit's PCell draws the body on PolyRes alone, this module on GatPoly as well
     poly = regions["GatPoly"] | regions["PolyRes"]

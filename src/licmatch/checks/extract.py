@@ -95,7 +95,6 @@ class Extraction:
         self.cell = cell
         self.path = path
         self.tech = tech
-        require_labels(self.layout, cell, tech, LABELS.values(), path)
 
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, cell, []))
         self.regions = {}
@@ -163,6 +162,7 @@ class Extraction:
 
     def fingers(self):
         self.require(["Activ", "GatPoly"])
+        require_labels(self.layout, self.cell, self.tech, LABELS.values(), self.path)
         diffusions = list(self.regions["Activ"].merged().each())
         result = []
         for polygon in self.gate_area.merged().each():
