@@ -438,8 +438,9 @@ The two paths and the coupling capacitor need about the same MIM count
 the two paths were taken.
 The Miller capacitor is the largest single capacitor. A half circuit's
 transconductance of about 84 uS with a feedback factor near 1/112 needs
-about 9 pF for a 13 kHz corner. The area estimate of 106,000 um2 is well
-over the 60,000 um2 of the stretch row, which stays unmet.
+about 9 pF for a 13 kHz corner. The area estimate of about 104,600 um2
+(``python3 blocks/lna/sizing.py``) is well over the 60,000 um2 of the stretch
+row, which stays unmet.
 
 The pseudo-resistors are thick-oxide devices, although the plan names
 sg13_lv_pmos (the plan, section 7.1). The pseudo-resistor study (section 5)

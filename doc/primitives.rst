@@ -86,6 +86,12 @@ key            condition
 ``w``, ``l``   a MOS finger (``w / fingers``) under the kit's minimum width, an rppd
                segment (``l / fingers``) under its minimum length, or either of them
                off the 5 nm grid
+``w``, ``l``   a value above the kit's maximum (10 um for every MOS device, and the
+               kit's own maxima for an rppd segment and a MIM plate)
+``fingers``    a MOS unit of more than the kit's 100 fingers
+``l``          a MIM plate too short for the two TopMetal2 straps that a row with
+               dummies or empty slots needs (6.18 um is the shortest)
+``nets``       a MIM row that would hold more than two top-plate nets
 ``device``     a device that does not fit the kind (table 1.1)
 ``ring``       a ring that does not fit the device (table 1.9)
 ``fingers``    a MIM unit with more than one finger
@@ -102,7 +108,9 @@ key            condition
 =============  ========================================================================
 
 The rules of a pseudo-resistor record are given in section 1.8. The command
-``licmatch build`` also refuses two records of one cell name.
+``licmatch build`` also refuses two records of one cell name. Every cell is drawn
+before any view is written, and an error while drawing is printed as one line
+with a non-zero exit, so no view of a failed build is left behind.
 
 1.3 Nets and pins
 -----------------
@@ -351,6 +359,49 @@ key            condition
                parallel, or a net named as an inner node of an element
 ``nets.KEY``   a net named outside a letter, such as ``body``
 =============  ========================================================================
+
+1.9 Geometry checks
+-------------------
+
+``licmatch check RECORD GDS`` reads a built cell back and prints one line for
+each verdict, which ``make check`` runs on every record. The expected sets,
+unit counts and dummies come from the record, so a cell in which nothing is
+found fails. A cell whose labels are not on the text layers that the checks
+read (Metal1.text 8/25 and Metal3.text 30/25, or TopMetal2.text 134/25 and
+Metal3.text for a MIM array) is refused with the layers named, and so is a cell
+without the device layers of its kind. The verdicts are listed in the table
+below.
+
+Table 1.11. Geometry checks
+
+==============  ==============  ==============================================================
+verdict         kinds           passes when
+==============  ==============  ==============================================================
+``centroid``    every kind      every letter's width-weighted centre is within 5 nm of the
+                                common centre in x and y (a pseudo-resistor's letters side by
+                                side are compared in y, and each element's stages about its
+                                own diffusion)
+``neighbours``  every kind      every active finger, body or plate has the same kind of
+                                neighbour on both sides along its row, and above and below in
+                                a 2-D map
+``dummies``     every kind      each row holds ``dummies`` times ``fingers`` dummy fingers at
+                                both ends, a 2-D map has ``dummies`` full dummy rows below and
+                                above, and a MIM map has its dummy rings and empty slots in
+                                place
+``shorts``      MOS, pseudo     no extracted net carries two labels, judged only once every
+                                device of the record is found
+``size``        MIM             every plate, dummies included, is a rectangle of exactly
+                                ``w`` by ``l``
+``ring``        every ringed    one polygon with one hole on Activ and Metal1 around every
+                record          device, contacts no more than 2 um apart on every side, on
+                                the record's body net (and ``iso`` net), one verdict for each
+                                pseudo-resistor element
+==============  ==============  ==============================================================
+
+A shorted net is named by both of its labels, and its fingers are still
+counted under the letter whose nets they carry, so a dummy deleted next to an
+active finger is reported as the missing dummy and the short it leaves, not as
+a pair with no fingers.
 
 2. Mirror ratio
 ===============

@@ -141,11 +141,23 @@ def test_row_without_its_dummies_fails_and_an_exact_one_passes():
     assert dummy_rows(record(0), row("AB")).passed
 
 
-def test_short_dummy_row_of_a_map_fails():
-    fingers = row("xxxx", 0, 0) + row("xABx", 2000, 1) + row("xBAx", 4000, 2) + row("xxx", 6000, 3)
+@pytest.mark.parametrize("below, above, where", [
+    ("xxxx", "xxx", "y 6.000 um"),
+    ("xxx", "xxxx", "y 0.000 um"),
+])
+def test_short_dummy_row_of_a_map_fails_below_or_above(below, above, where):
+    fingers = row(below, 0, 0) + row("xABx", 2000, 1) + row("xBAx", 4000, 2) + row(above, 6000, 3)
     verdict = dummy_rows(record(1, ("AB", "BA")), fingers)
     assert not verdict.passed
-    assert "has 3 fingers, a row of units 4" in verdict.detail
+    assert f"the dummy row at {where} has 3 fingers, a row of units 4" in verdict.detail
+
+
+def test_dummy_row_between_rows_of_units_fails():
+    fingers = (row("xxxx", 0, 0) + row("xABx", 2000, 1) + row("xxxx", 3000, 4)
+               + row("xBAx", 4000, 2) + row("xxxx", 6000, 3))
+    verdict = dummy_rows(record(1, ("AB", "BA")), fingers)
+    assert not verdict.passed
+    assert "a dummy row at y 3.000 um stands between rows of units" in verdict.detail
 
 
 def test_no_fingers_fail():
