@@ -74,15 +74,15 @@ Units share their source diffusions. A dummy's diffusion next to the row keeps t
 
 `signoff/primitives.toml` lists every record in `tests/cases/` as a cell and includes the locked `signoff/primitives.limits.toml`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
 
-The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, once on the 8-core machine and once under `taskset -c 0,1`, and both runs ended in SIGNOFF PASS for the primitives configuration (50 cells, 14 specification rows, 3 faults).
+The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, once on the 8-core machine and once under `taskset -c 0,1`, and both runs ended in SIGNOFF PASS for the primitives configuration (50 cells, 14 specification rows, 3 faults) with 956 tests passed and none skipped. The 8-core run was the slower of the two, because the shared machine was busier then.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) | budget on 2 cores |
 |---|---|---|---|
-| `make test`, environment set-up and the PCell study included | 76 s | 74 s | 8 min |
-| build of every view | 1 s | 1 s | 4 min |
-| `make check` | 12 s | 12 s | |
-| `signoff run signoff/primitives.toml` | 42 s | 51 s | 10 min |
-| whole `.ci/run` | 130 s | 138 s | 60 min |
+| `make test`, environment set-up and the PCell study included | 117 s | 98 s | 8 min |
+| build of every view | 2 s | 1 s | 4 min |
+| `make check` | 17 s | 15 s | |
+| `signoff run signoff/primitives.toml` | 56 s | 70 s | 10 min |
+| whole `.ci/run` | 193 s | 184 s | 60 min |
 
 The largest MIM array, `cap_1to100` (169 units with its dummy ring), was also extracted alone with `parasitics = "rc"` under `signoff run --only pex`, in 1.5 s on 8 cores and 1.4 s on 2 cores. The amplifier's MIM count is about 1014 units with dummies (the amplifier sizing document, section 4), so its extraction is expected to take seconds, not the minutes the plan allowed for.
 
