@@ -6,15 +6,16 @@ BASE_PYTHON ?= $(firstword $(wildcard $(PYTHON_EXE)) $(shell command -v python3.
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 RECORDS     := $(wildcard tests/cases/*.toml) $(wildcard blocks/lna/records/*.toml)
-CONFIGS     := signoff/primitives.toml
+CONFIGS     := signoff/primitives.toml signoff/lna.toml
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LICMATCH    := $(PYTHON) -m licmatch
 
 # a copy of the project (sign-off plants its faults in one) runs its own sources
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all install sizing views symbols check signoff test clean
+.PHONY: all install sizing views schematics symbols check signoff test clean
 
-all: views check signoff
+all: views schematics check signoff
 
 # ---- environment -------------------------------------------------------------
 
@@ -37,6 +38,20 @@ sizing: install
 views: install
 	$(LICMATCH) build $(RECORDS) -o build
 
+# ---- block schematics --------------------------------------------------------
+
+# xschem writes the OTA's instances; the records' subcircuits are appended to it
+schematics: views
+	mkdir -p build/xschem $(HOME)/.xschem
+	rm -f build/xschem/lna_ota.spice
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/symbols' \
+	    -o build/xschem blocks/lna/lna_ota.sch
+	test -s build/xschem/lna_ota.spice
+	{ grep -v '^\.end$$' build/xschem/lna_ota.spice; \
+	  for cell in $$(awk '/^x_/ {print $$NF}' build/xschem/lna_ota.spice | sort -u); do \
+	      cat build/spice/$$cell.spice || exit 1; done; } > build/spice/lna_ota.spice
+
 # checks read the built cells as they are, so a damaged GDS is not rebuilt here
 check: install
 	@status=0; for record in $(RECORDS); do \
@@ -51,7 +66,7 @@ symbols: views
 
 # ---- sign-off and tests ------------------------------------------------------
 
-signoff: views
+signoff: views schematics
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: install

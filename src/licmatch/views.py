@@ -35,7 +35,11 @@ SYMBOL_HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 
 
 def symbol(record):
-    """A box symbol, pins on the left then the right, in subcircuit order."""
+    """A box symbol, pins on the left then the right, in subcircuit order.
+
+    The symbol is a primitive, so xschem writes its instance line only and a block's
+    netlist takes the subcircuit from the record's own SPICE view.
+    """
     pins = record.pins()
     left = pins[: (len(pins) + 1) // 2]
     right = pins[len(left):]
@@ -46,7 +50,7 @@ def symbol(record):
     lines = [
         SYMBOL_HEADER,
         "G {}",
-        "K {type=subcircuit",
+        "K {type=primitive",
         'format="@name @pinlist @symname"',
         'template="name=x1"',
         "}",
