@@ -6,6 +6,10 @@
 * measured by double injection at the outputs, the two common-mode loops by
 * their return ratio at an inner node (current injected, closed and with the
 * loop's sensing gates held at AC ground). Xol is driven open-loop for the gain.
+*
+* The unwrapped phase of each loop is taken to start between -270 and 90
+* degrees, so a loop of positive feedback at low frequency prints a negative
+* margin.
 
 .param cunit = 74.6f
 
@@ -97,6 +101,7 @@ let ti = ia/(1 - ia)
 let t = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph = tph - 360*(tph[0] gt 90)
 meas ac fc_diff_hz when tdb=0
 meas ac ph_diff find tph when tdb=0
 let pm_diff_deg = 180 + ph_diff
@@ -114,6 +119,7 @@ ac dec 20 1m 100meg
 let t = v(xdut.s_d)/ac4.zcl - 1
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph = tph - 360*(tph[0] gt 90)
 meas ac fc_cm1_hz when tdb=0
 meas ac ph_cm1 find tph when tdb=0
 let pm_cm1_deg = 180 + ph_cm1
@@ -132,6 +138,7 @@ ac dec 20 1m 100meg
 let t = v(xdut.vcm2)/ac6.zcl - 1
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph = tph - 360*(tph[0] gt 90)
 meas ac fc_cm2_hz when tdb=0
 meas ac ph_cm2 find tph when tdb=0
 let pm_cm2_deg = 180 + ph_cm2
