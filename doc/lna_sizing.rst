@@ -4,7 +4,8 @@ licmatch amplifier sizing
 
 The devices of the neural recording amplifier (``lna``) are sized from tables
 that ngspice writes from the kit's PSP models for the four MOS devices of
-IHP SG13G2 at the three corners of the ``lna`` specification. The input stage
+IHP SG13G2 at the three corners of the ``lna`` specification and one
+crossing. The input stage
 is the current-reuse stage of the plan (section 7.1), with sg13_hv_nmos and
 sg13_hv_pmos input devices at 2 uA each per half circuit. Its noise advantage
 over an NMOS-only stage at the same current is measured in section 3 and
@@ -30,9 +31,11 @@ current densities are 15 points spaced logarithmically from 1 nA/um to
 10 uA/um. A density that a length does not reach below a gate-source voltage
 of 1.5 V is left out, so the tables hold 63 to 75 rows each.
 
-The corners are listed below. They are the corners of
+The corners are listed below. The first three are the corners of
 ``signoff/lna.limits.toml``, with the MOS sections of ``cornerMOSlv.lib`` and
-``cornerMOShv.lib``.
+``cornerMOShv.lib``. ``ss_cold_low`` is the crossing of the slow models at
+0 C with the low supply, where the thick-oxide thresholds are highest, and is
+the fourth column of the sizing's budgets (section 4.3).
 
 ============  ===========  ===========  ==========
 corner        MOS section  temperature  supply
@@ -40,6 +43,7 @@ corner        MOS section  temperature  supply
 tt            mos_tt       27 C         1.2 V
 ss_hot_low    mos_ss       85 C         1.08 V
 ff_cold_high  mos_ff       0 C          1.32 V
+ss_cold_low   mos_ss       0 C          1.08 V
 ============  ===========  ===========  ==========
 
 1.2 Method
@@ -79,7 +83,7 @@ columns. The gate current noise is not in the noise columns, because it
 depends on the source impedance.
 
 At 0.3 V the long devices leave saturation at the highest densities. The
-column ``vdsat`` marks these rows (98 of 837 rows have ``vdsat`` at or above
+column ``vdsat`` marks these rows (125 of 1117 rows have ``vdsat`` at or above
 0.3 V), and their gamma and gm/gds are linear-region values.
 
 1.3 Columns
@@ -108,8 +112,8 @@ column               unit     meaning
 1.4 Files and generation
 ------------------------
 
-The tables are the twelve files ``blocks/lna/tables/<device>_<corner>.csv``,
-837 rows and 101 kB in all. Each begins with comment lines that name the
+The tables are the sixteen files ``blocks/lna/tables/<device>_<corner>.csv``,
+1117 rows and 135 kB in all. Each begins with comment lines that name the
 generator and its command, the model section, the bias and the units. They
 are written by the command below, which runs at most three ngspice processes
 at a time, one thread each, every job in its own run folder under
@@ -120,9 +124,11 @@ at a time, one thread each, every job in its own run folder under
 
    build/venv/bin/python blocks/lna/tables.py
 
-A full generation took 1.0 to 1.5 s on the shared 8-core machine and 1.4 to
-2.1 s wall time in four runs under ``taskset -c 0,1``, the spread following
-the load of the machine. Repeated generations gave byte-identical files.
+A full generation of the sixteen tables took 1.7 to 2.0 s on the shared
+8-core machine and 2.2 to 2.6 s wall time in four runs under
+``taskset -c 0,1``, the spread following the load of the machine. Repeated
+generations gave byte-identical files, and the twelve tables of the first
+three corners were unchanged when ``ss_cold_low`` was added.
 
 1.5 Reach of gm/ID
 ------------------
@@ -174,7 +180,7 @@ outside the table raises ``ValueError``.
 1.7 Test
 --------
 
-``tests/test_lna_tables.py`` loads all twelve tables and checks their first
+``tests/test_lna_tables.py`` loads all sixteen tables and checks their first
 line, their lengths, their size and that only the thin-oxide devices carry
 gate current. It regenerates ``sg13_lv_nmos`` at tt and ``sg13_hv_pmos`` at
 ss_hot_low into a temporary folder and compares every column with the
@@ -373,7 +379,7 @@ The test files took the wall times below in four runs each of
 ============================  =====  ==============
 test file                     tests  time
 ============================  =====  ==============
-tests/test_lna_tables.py      28     0.9 to 1.6 s
+tests/test_lna_tables.py      32     0.9 to 1.2 s
 tests/test_current_reuse.py   5      1.2 to 1.8 s
 tests/test_lna_figures.py     7      0.3 to 0.4 s
 ============================  =====  ==============
@@ -383,8 +389,9 @@ tests/test_lna_figures.py     7      0.3 to 0.4 s
 
 ``blocks/lna/sizing.py`` chooses the amplifier's devices from the tables of
 section 1 and the pseudo-resistor table that the study of section 5 writes,
-and prints every budget of the plan (section 7.2) at the three corners beside
-its limit. ``make sizing`` (that is,
+and prints every budget of the plan (section 7.2) beside its limit, at the
+three corners of the specification and at the ``ss_cold_low`` crossing.
+``make sizing`` (that is,
 ``build/venv/bin/python blocks/lna/sizing.py --write``) also rewrites the
 records in ``blocks/lna/records`` and the schematic parameters in
 ``blocks/lna/lna_params.spice``. Both are generated files and say so, and a
@@ -404,11 +411,43 @@ pseudo-resistors shaped by their gate node. The integrated noise runs from
 1 Hz to 10 kHz. NEF uses the noise of the whole band, up to the noise
 bandwidth of a first-order roll-off at the low-pass corner, with that
 corner as the bandwidth (second review, case 5). The open-loop gain is
-gm over gds of the current-reuse stage times that of a class-A stage with an
-sg13_hv_nmos driver, whose gate sits near 0.5 V so that both input devices
-stay saturated. The low-pass corner is the loop's crossing with a Miller
-capacitor of whole MIM units, and the offset takes the kit's Pelgrom
-coefficients from ``sg13g2_moshv_mismatch.lib``.
+gm over gds of the current-reuse stage times that of the second stage, a
+pair of sg13_hv_nmos drivers at 0.4 uA a side on their own tail, whose gates
+sit near 0.5 V so that both input devices stay saturated, with sg13_lv_pmos
+loads. The driver and load sizes are those of the OTA's records (section
+4.2). The low-pass corner is the loop's crossing with a Miller capacitor of
+whole MIM units, and the offset takes the kit's Pelgrom coefficients from
+``sg13g2_moshv_mismatch.lib``.
+
+The gate levels come from replicas, which the sizing simulates with one
+ngspice operating point at each column (one thread, run folders under
+``build/sizing``). The replica stack is listed below. Each replica runs at
+the density of its input device (25 nA/um for the NMOS, 10 nA/um for the
+PMOS), and each stands on a self-cascode device whose drop sets the tail
+voltage.
+
+==========  ============  =========  ===========================================
+device      model         W/L (um)   connection
+==========  ============  =========  ===========================================
+NMOS        sg13_hv_nmos  4/5        diode on ``vgn``, bulk on vss, 100 nA from
+replica                              vdd
+NMOS        sg13_hv_nmos  0.7/10     under the replica, gate on ``vgn``
+bottom
+PMOS        sg13_hv_pmos  10/2       diode on ``vbp``, bulk on its source,
+replica                              100 nA sunk at ``vbp``
+PMOS top    sg13_hv_pmos  4/10       from vdd to the replica, gate on ``vbp``
+==========  ============  =========  ===========================================
+
+The kit tables have the bulk on the source, but the input NMOS has its bulk
+on vss. At a fixed current its gate-source voltage therefore rises by
+(n - 1) V\ :sub:`SB`, where n is the slope factor. The sizing takes n as
+1 / (U\ :sub:`T` gm/ID\ :sub:`max`), from the highest gm/ID of the device's
+length in the table, which is the weak-inversion value and an upper bound,
+because n falls towards strong inversion. The input source, which is the
+NMOS tail voltage h, then follows from h = V(vgn) - V\ :sub:`GS` -
+(n - 1) h, that is h = (V(vgn) - V\ :sub:`GS`) / n with V\ :sub:`GS` from the
+table. The input PMOS has its bulk on its source, so its tail voltage is
+V\ :sub:`DD` - V(vbp) - V\ :sub:`SG` with the table's V\ :sub:`SG`.
 
 4.2 Choices
 -----------
@@ -424,7 +463,8 @@ part                choice
 ==================  ======================================================
 input NMOS          sg13_hv_nmos 80/5 um (400 um2) at 2 uA
 input PMOS          sg13_hv_pmos 200/2 um (400 um2) at 2 uA
-second stage        sg13_hv_nmos driver 4/1 um, sg13_lv_pmos load 2/5 um
+second stage        sg13_hv_nmos drivers 32/1 um, sg13_lv_pmos loads
+                    16/5 um, 0.4 uA a side
 PMOS gates          two capacitive paths of ratio 100
 Miller capacitor    120 MIM units a side
 pseudo-resistors    two sg13_hv_pmos stages of 0.3/10 um, replica-biased
@@ -439,16 +479,49 @@ the two paths were taken.
 The Miller capacitor is the largest single capacitor. A half circuit's
 transconductance of about 84 uS with a feedback factor near 1/112 needs
 about 9 pF for a 13 kHz corner. The area estimate of about 104,600 um2
-(``python3 blocks/lna/sizing.py``) is well over the 60,000 um2 of the stretch
-row, which stays unmet.
+(``build/venv/bin/python blocks/lna/sizing.py``) is well over the
+60,000 um2 of the stretch row, which stays unmet. It allows 3000 um2 for
+everything but the input pairs and the MIM arrays, while the drawn bias,
+second-stage and common-mode cells of the table below take 13,480 um2 (the
+``area_um2`` figures of ``signoff run signoff/primitives.toml``).
 
-The pseudo-resistors are thick-oxide devices, although the plan names
-sg13_lv_pmos (the plan, section 7.1). The pseudo-resistor study (section 5)
-shows that no thin-oxide element, plain or replica-biased, holds 1.93 TOhm at
-ss 85 C, because the junction of its diffusions caps it near 1 TOhm, and
-that its gate current shifts a floating gate node by up to 433 mV. The
-replica-biased thick-oxide element gives 10.2 to 13.1 TOhm at every corner
-and the fast and hot crossing.
+The matched sets of the OTA other than the input pairs are written from one
+table of the bias plan in the sizing, listed below. The reference of 100 nA
+at ``ibias`` is copied to both tails, the second-stage tail and the
+replicas. The NMOS tail is a fixed 3 uA and a 1 uA part slaved to the
+first-stage common-mode loop. A mirror's first letter is its diode, on the
+gate net, and every MOS set has one dummy at each end of its rows and a
+dummy row above and below a map.
+
+==============  =========  ============  ============  =====================  ==========================================
+record          kind       device        unit (um)     units                  nets
+==============  =========  ============  ============  =====================  ==========================================
+lna_bias_p      mirror     sg13_hv_pmos  2.5/2, ng 2   A 2, B 80, C 2, D 2    g ibias, B tail_p, C vbn, D vgn, s vdd
+lna_bias_n      mirror     sg13_hv_nmos  1/2, ng 2     A 2, B 60, C 16, D 2   g vbn, B tail_n, C t2, D vbp, s vss
+lna_cm2_tail    pair       sg13_hv_nmos  0.5/2, ng 1   A 2, B 2               A ta, B tb, both gates vbn, s vss
+lna_tail_s      mirror     sg13_hv_nmos  0.6/1, ng 2   A 2, B 20              g vcm1, B tail_n, s vss
+lna_cm1_mirror  mirror     sg13_hv_pmos  2.5/2, ng 2   A 2, B 2               g s_d, B vcm1, s vdd
+lna_drv         pair       sg13_hv_nmos  8/1, ng 2     A 4, B 4               A outp from o1n, B outn from o1p, s t2
+lna_load        mirror     sg13_lv_pmos  1/5, ng 2     A 2, B 16, C 16        g vcm2, B outp, C outn, s vdd
+lna_cm2_a       pair       sg13_lv_nmos  0.5/2, ng 1   A 2, B 2               A vcmd from outp, B vcm2 from vgn, s ta
+lna_cm2_b       pair       sg13_lv_nmos  0.5/2, ng 1   A 2, B 2               A vcmd from outn, B vcm2 from vgn, s tb
+lna_cc_p        cap_array  cap_cmim      7/7           A 120                  A top o1n, bottom outp
+lna_cc_n        cap_array  cap_cmim      7/7           A 120                  A top o1p, bottom outn
+==============  =========  ============  ============  =====================  ==========================================
+
+The multi-letter mirrors are drawn as maps that turn into themselves through
+180 degrees, with the diode at the centre: ``lna_bias_p`` as two rows of 43
+(20 B, C A D, 20 B and that row reversed), ``lna_bias_n`` as four rows of 20
+with C spread through B, ``lna_tail_s`` as two rows of 11 and ``lna_load``
+as two rows of ``BCBCBCBCACBCBCBCB``. The pairs are ``ABBA`` rows, and
+``lna_drv`` is ``ABBA`` over ``BAAB``. Each Miller array is an 11 by 11 map
+with a dummy at its centre, inside a ring of dummy units. Every set was drawn
+as given. All eleven cells pass ``make check`` and are clean in DRC and LVS
+under ``signoff run signoff/primitives.toml``, whose DRC includes the kit's
+latch-up distance for the PMOS rows (LU.a). The NMOS rows are not checked
+there. The centre of ``lna_bias_n``, the farthest from its ring, lies
+14.6 um from the ring's outer edge (the cell is 29.2 um tall), against the
+20 um of LU.b.
 
 4.3 Budgets
 -----------
@@ -456,26 +529,50 @@ and the fast and hot crossing.
 The budgets of the chosen design are listed below, from
 ``build/venv/bin/python blocks/lna/sizing.py``. Every budget holds.
 
-==================================  ======  =======  ==========  ============  ====================
-budget                              unit    tt       ss_hot_low  ff_cold_high  limit
-==================================  ======  =======  ==========  ============  ====================
-total current                       uA      5.7      5.7         5.7           6 or less
-open-loop gain                      dB      93.0     92.1        93.2          75 or more
-closed-loop gain error              dB      0.022    0.024       0.022         0.3 or less
-feedback factor, NMOS path          1/      112.4    110.7       114.3
-input-referred noise                uVrms   3.74     4.46        3.46          6 at ss_hot_low
-gate DC shift                       mV      0.000    0.000       0.000         20 or less
-pseudo-resistance                   TOhm    13.1     12.6        11.8          1.93 at ss_hot_low
-high-pass corner                    Hz      0.163    0.155       0.201         0.2 at tt, 1 at all
-low-pass corner                     kHz     13.3     10.3        15.9          12 at tt, 8 at all
-low-pass corner against tt          1       1.00     0.78        1.20
-phase margin                        deg     89.4     89.4        89.3          60 or more
-output swing a side                 mV      310      165         442           150 or more
-NMOS tail headroom                  mV      152      171         173           100 or more
-PMOS tail headroom                  mV      294      214         428           100 or more
-offset, 3 sigma                     mV      0.87     0.87        0.86          3 or less
-NEF                                 1       3.47     3.71        3.36          3 (stretch)
-==================================  ======  =======  ==========  ============  ====================
+==================================  ======  =======  ==========  ============  ===========  =========================
+budget                              unit    tt       ss_hot_low  ff_cold_high  ss_cold_low  limit
+==================================  ======  =======  ==========  ============  ===========  =========================
+total current                       uA      5.7      5.7         5.7           5.7          6 or less
+open-loop gain                      dB      96.6     95.8        96.8          96.4         75 or more
+closed-loop gain error              dB      0.014    0.016       0.014         0.015        0.3 or less
+feedback factor, NMOS path          1/      112.4    110.7       114.3         111.4
+feedback factor, PMOS path          1/      112.0    110.8       113.6         110.9
+input-referred noise                uVrms   3.74     4.46        3.46          \-           6 at ss_hot_low
+gate DC shift                       mV      0.000    0.000       0.000         \-           20 or less, three corners
+pseudo-resistance                   TOhm    13.1     12.6        11.8          \-           1.93 at ss_hot_low
+high-pass corner                    Hz      0.163    0.155       0.201         \-           0.2 at tt, 1 at three
+low-pass corner                     kHz     13.3     10.3        15.9          13.0         12 at tt, 8 at all
+low-pass corner against tt          1       1.00     0.78        1.20          0.98
+phase margin                        deg     89.5     89.5        89.4          89.5         60 or more
+output swing a side                 mV      365      225         495           254          150 or more
+output swing, replica common mode   mV      318      173         480           139
+NMOS gate level                     V       0.767    0.772       0.735         0.835
+NMOS replica drop                   mV      150      165         143           147
+NMOS input body effect              mV      55.8     66.6        50.9          54.8
+NMOS tail headroom                  mV      144      157         137           140          100 or more
+PMOS gate level                     V       0.434    0.327       0.580         0.235
+PMOS replica drop                   mV      160      187         148           152
+PMOS tail headroom                  mV      160      187         148           151          100 or more
+offset, 3 sigma                     mV      0.87     0.87        0.86          0.86         3 or less
+NEF                                 1       3.47     3.71        3.36          \-           3 (stretch)
+==================================  ======  =======  ==========  ============  ===========  =========================
+
+Both tails keep more than 100 mV at every column. The NMOS tail is lowest at
+ff_cold_high (137 mV) and the PMOS tail at ff_cold_high (148 mV). Without the
+body-effect term the NMOS figure would be V(vgn) - V\ :sub:`GS`, 51 to 67 mV
+higher. The pseudo-resistor table holds no ss 0 C row (section 5.8), so the
+rows that depend on the element (noise, gate shift, resistance, high-pass
+corner and NEF) are printed as a dash at ``ss_cold_low`` and their limits
+are held at the three corners of the specification. The element noise is
+1.1 to 4.6 % of the integrated noise at those corners, so it cannot be left
+out.
+
+The output common-mode loop holds the outputs at the NMOS replica level
+rather than at the planned 0.72 V. The row ``output swing a side`` keeps the
+plan's 0.72 V, and the row below it takes V(vgn) instead. At ss_cold_low,
+where V(vgn) is 0.835 V, the load leaves 139 mV above the common mode,
+under the 150 mV of the swing budget. This row has no limit in the sizing
+and is an open item of the bias plan.
 
 At the fast and hot crossing (ff 85 C, cap bcs) the high-pass corner is
 0.232 Hz against the 1 Hz row. The low-pass corner falls to 0.78 of its tt
@@ -501,6 +598,46 @@ input device misses the noise budget, a weak pseudo-resistor misses at
 ss_hot_low, and a plain thin-oxide element misses at the fast and hot
 crossing. A missing or garbled pseudo-resistor table, a missing device table
 and a missing kit file each fail.
+
+The tail headroom is tested as follows. The hand calculation of the body
+effect is at tt for sg13_hv_nmos at 5 um, where gm/ID peaks at 27.8495 /V.
+With U\ :sub:`T` = 25.865 mV at 300.15 K, n = 1 / (0.025865 x 27.8495) =
+1.38826, and a source 150 mV above the bulk raises V\ :sub:`GS` by
+0.38826 x 150 mV = 58.24 mV. A gate at 0.767 V over the table's 0.56778 V
+then gives h = 0.19922 V / 1.38826 = 143.5 mV. Replica levels that leave
+99.9 mV on either tail miss at each of the four columns, and levels that
+leave 100.1 mV hold. In a second simulation each input device alone at
+2 uA, with its gate at the simulated replica level and its drain at 0.5 V,
+gives the tail voltages below.
+
+============  ===============  ==============  ===============  ==============
+column        NMOS tail, sim   NMOS, sizing    PMOS tail, sim   PMOS, sizing
+============  ===============  ==============  ===============  ==============
+tt            150.7 mV         143.6 mV        160.7 mV         160.1 mV
+ss_hot_low    165.1 mV         156.7 mV        187.2 mV         186.6 mV
+ff_cold_high  143.9 mV         137.2 mV        148.2 mV         147.8 mV
+ss_cold_low   147.5 mV         140.4 mV        151.9 mV         151.3 mV
+============  ===============  ==============  ===============  ==============
+
+The test requires the simulated NMOS tail to lie 0 to 15 mV above the
+sizing's figure and the PMOS tail within 5 mV. The simulated rise of the
+NMOS gate-source voltage over the table's value is 44 to 58 mV, and the
+body-effect term at the simulated source is 20 to 21 % above it, under the
+30 % that the test allows. The slope factor takes the highest gm/ID of a
+table in either order of its rows. A replica run without one of its levels,
+with a garbled level or without ngspice on the path fails, and so does a
+design without replica levels and a column without an element value.
+
+The OTA's sets are checked against the bias plan. The mirror ratios give
+the 4 uA PMOS tail, 3 uA and 1 uA for the NMOS tail, the 0.8 uA second-stage
+tail and 0.4 uA in each load. Every set is written with the pins of its
+nets, every mirror map turns into itself with the diode at its centre, and
+the centre of every MOS map lies within the kit's latch-up distance of its
+ring by the drawn-size estimate that the sizing takes for the input maps. A Miller capacitor count
+that differs from the sizing's and an 8 um driver unit under a kit maximum
+of 4 um each fail. The test file (124 tests) took 2.7 to 2.9 s in four runs
+under ``taskset -c 0,1 build/venv/bin/python -m pytest -q
+tests/test_sizing.py``.
 
 5. Pseudo-resistor study
 ========================

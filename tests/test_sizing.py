@@ -6,29 +6,39 @@ import math
 import re
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, kit_with
-from licmatch.record import load
+from licmatch.record import RecordError, load
 
 sys.path.insert(0, str(ROOT / "blocks" / "lna"))
 
 import sizing  # noqa: E402
 import tables  # noqa: E402
 
-TT, SS, FF = sizing.CORNERS
+TT, SS, FF = sizing.CORNERS[:3]
 PSEUDO = {"tt": 20e12, "ss_hot_low": 5e12, "ff_cold_high": 8e12, "ff_hot": 4e12}
 GATE = {"tt": 1e-16, "ss_hot_low": 1e-16, "ff_cold_high": 1e-16}
 KT4 = 4 * sizing.BOLTZMANN
 
 
-def design(paths="two paths"):
+MILLER = 120
+
+
+def design(levels=None, paths="two paths"):
     n = sizing.Device("input_n", "sg13_hv_nmos", 80, 5, 2e-6)
     p = sizing.Device("input_p", "sg13_hv_pmos", 200, 2, 2e-6)
     driver, load = sizing.second_stage()
-    chosen = sizing.Design(n, p, driver, load, paths, miller_units=100)
+    chosen = sizing.Design(n, p, driver, load, paths, miller_units=MILLER,
+                           replica=dict(levels or {}))
     chosen.pseudo, chosen.pseudo_gate_current = dict(PSEUDO), dict(GATE)
     return chosen
+
+
+@pytest.fixture(scope="module")
+def levels(tmp_path_factory, ngspice):
+    return sizing.replica_levels(tmp_path_factory.mktemp("replica"))
 
 
 def pseudo_table(path, rows):
@@ -60,9 +70,9 @@ def test_transconductance_against_a_second_simulation(tmp_path):
     assert point["gm_id"] * device.current == pytest.approx(gm, rel=0.05)
 
 
-def test_white_noise_density_by_hand():
+def test_white_noise_density_by_hand(levels):
     # 4kT gamma / gm of each device, weighted by its share of the transconductance
-    chosen = design()
+    chosen = design(levels)
     figures = sizing.analyse(chosen, TT)
     n, p = chosen.input_n.point(TT), chosen.input_p.point(TT)
     kt4 = KT4 * TT.temperature
@@ -83,8 +93,8 @@ def test_flicker_integral_by_hand():
         1e-12 * (1 - 1e-4), rel=1e-9)
 
 
-def test_high_and_low_pass_corners_by_hand():
-    chosen = design()
+def test_high_and_low_pass_corners_by_hand(levels):
+    chosen = design(levels)
     figures = sizing.analyse(chosen, TT)
     unit = sizing.mim_unit("cap_typ")
     assert figures.high_pass == pytest.approx(1 / (2 * math.pi * PSEUDO["tt"] * unit), rel=1e-6)
@@ -95,20 +105,20 @@ def test_high_and_low_pass_corners_by_hand():
     beta_n = unit / (101 * unit + gate_n)
     beta_p = unit / (101 * unit + gate_p)
     gm_n, gm_p = n["gm_id"] * 2e-6, p["gm_id"] * 2e-6
-    hand = (gm_n * beta_n + gm_p * beta_p) / (2 * math.pi * 100 * unit)
+    hand = (gm_n * beta_n + gm_p * beta_p) / (2 * math.pi * MILLER * unit)
     assert figures.low_pass == pytest.approx(hand, rel=1e-6)
     assert 1 / figures.beta_n == pytest.approx(101 + gate_n / unit, rel=1e-6)
 
 
-def test_pseudo_resistance_and_gate_shift_by_hand():
-    figures = sizing.analyse(design(), SS)
+def test_pseudo_resistance_and_gate_shift_by_hand(levels):
+    figures = sizing.analyse(design(levels), SS)
     assert figures.pseudo == PSEUDO["ss_hot_low"]
     # thick-oxide inputs draw no gate current, so the shift is the element's own current
     assert figures.gate_shift == pytest.approx(GATE["ss_hot_low"] * PSEUDO["ss_hot_low"], rel=1e-9)
 
 
-def test_offset_from_the_kit_coefficients_by_hand():
-    figures = sizing.analyse(design(), TT)
+def test_offset_from_the_kit_coefficients_by_hand(levels):
+    figures = sizing.analyse(design(levels), TT)
     threshold_n, _ = sizing.pelgrom("sg13_hv_nmos")
     threshold_p, _ = sizing.pelgrom("sg13_hv_pmos")
     assert (threshold_n, threshold_p) == (0.007, 0.0045)
@@ -120,8 +130,8 @@ def test_offset_from_the_kit_coefficients_by_hand():
     assert low <= figures.offset_3sigma <= 1.1 * low
 
 
-def test_current_is_the_sum_of_the_budgets():
-    assert sizing.analyse(design(), TT).current == pytest.approx(5.7e-6)
+def test_current_is_the_sum_of_the_budgets(levels):
+    assert sizing.analyse(design(levels), TT).current == pytest.approx(5.7e-6)
 
 
 # ---- budgets and their limits ------------------------------------------------------
@@ -137,19 +147,148 @@ def test_a_value_just_past_each_limit_is_flagged(budget):
         assert not budget.holds(budget.low * 0.999)
 
 
-def test_a_small_input_device_misses_the_noise_budget():
-    chosen = design()
+def test_a_small_input_device_misses_the_noise_budget(levels):
+    chosen = design(levels)
     chosen.input_n = sizing.Device("input_n", "sg13_hv_nmos", 8, 5, 2e-6)
     chosen.input_p = sizing.Device("input_p", "sg13_hv_pmos", 20, 2, 2e-6)
     _, misses = sizing.evaluate(chosen)
     assert ("input-referred noise", "ss_hot_low") in [(m[0], m[1]) for m in misses]
 
 
-def test_a_weak_pseudo_resistor_misses_at_ss_hot_low():
-    chosen = design()
+def test_a_weak_pseudo_resistor_misses_at_ss_hot_low(levels):
+    chosen = design(levels)
     chosen.pseudo["ss_hot_low"] = 1.9e12
     _, misses = sizing.evaluate(chosen)
     assert ("pseudo-resistance", "ss_hot_low") in [(m[0], m[1]) for m in misses]
+
+
+# ---- tail headroom from the replica stack ----------------------------------------------
+
+def test_body_effect_by_hand():
+    # sg13_hv_nmos at l = 5 um and tt peaks at gm/ID 27.8495 /V; U_T = k 300.15 K / q
+    # = 25.865 mV, so n = 1 / (0.025865 x 27.8495) = 1.38826, and 150 mV of source
+    # above the bulk raises VGS by 0.38826 x 150 mV = 58.24 mV
+    table = tables.load("sg13_hv_nmos", "tt")
+    slope = sizing.slope_factor(table, 5.0, TT)
+    assert slope == pytest.approx(1.38826, rel=1e-5)
+    assert sizing.body_effect(slope, 0.150) == pytest.approx(0.05824, rel=1e-3)
+    assert sizing.body_effect(slope, 0.0) == 0
+
+
+def test_tail_headroom_by_hand():
+    # a gate at 0.767 V over the table's VGS of 0.56778 V leaves (0.767 - 0.56778) / n
+    fixed = {name: sizing.Levels(0.767, 0.150, 0.434, 0.160) for name in sizing.CORNER_NAMES}
+    figures = sizing.analyse(design(fixed), TT)
+    assert figures.headroom_tail_n == pytest.approx((0.767 - 0.56778) / 1.38826, rel=1e-4)
+    assert figures.body_n == pytest.approx(0.38826 * figures.headroom_tail_n, rel=1e-4)
+    # the PMOS bulk is on its source, so its table VSG of 0.605862 V holds as it is
+    assert figures.headroom_tail_p == pytest.approx(1.2 - 0.434 - 0.605862, abs=1e-6)
+
+
+def test_slope_factor_takes_the_highest_gm_id_in_either_order():
+    for ratios in ((25.0, 20.0), (20.0, 25.0)):
+        table = tables.Table("sg13_hv_nmos", "tt", {"l_um": np.array([5.0, 5.0]),
+                                                    "id_per_w": np.array([1e-9, 1e-8]),
+                                                    "gm_id": np.array(ratios)})
+        assert sizing.slope_factor(table, 5.0, TT) == pytest.approx(
+            1 / (25.0 * sizing.thermal_voltage(TT)))
+
+
+def headroom_levels(chosen, corner, tail_n, tail_p):
+    """Replica levels that leave the given tail voltages at one corner."""
+    n, p = chosen.input_n.point(corner), chosen.input_p.point(corner)
+    slope = sizing.slope_factor(chosen.input_n.table(corner), chosen.input_n.l, corner)
+    return sizing.Levels(n["vgs"] + slope * tail_n, 0.15, corner.supply - p["vgs"] - tail_p, 0.15)
+
+
+@pytest.mark.parametrize("corner", sizing.CORNERS, ids=lambda c: c.name)
+@pytest.mark.parametrize("tail", ["NMOS", "PMOS"])
+def test_a_tail_just_under_the_headroom_limit_misses(levels, corner, tail):
+    for volts, missed in ((0.0999, True), (0.1001, False)):
+        chosen = design(levels)
+        tails = (volts, 0.15) if tail == "NMOS" else (0.15, volts)
+        chosen.replica[corner.name] = headroom_levels(chosen, corner, *tails)
+        figures, misses = sizing.evaluate(chosen)
+        assert getattr(figures[corner.name], f"headroom_tail_{tail[0].lower()}") == \
+            pytest.approx(volts, abs=1e-9)
+        found = [m for m in misses if m[:2] == (f"{tail} tail headroom", corner.name)]
+        assert bool(found) == missed, (volts, misses)
+
+
+@pytest.mark.usefixtures("ngspice")
+def test_tail_headroom_against_a_second_simulation(levels, tmp_path):
+    # each input device alone at 2 uA, its gate at the replica level and its drain at
+    # 0.5 V; the weak-inversion body effect keeps the NMOS figure a little low
+    chosen = design(levels)
+    for corner in sizing.CORNERS:
+        figures = sizing.analyse(chosen, corner)
+        level = levels[corner.name]
+        deck = (tables.header("sg13_hv_nmos", corner.name, "input devices at the replica levels")
+                + f"vdd vdd 0 {corner.supply}\nvo o 0 0.5\n"
+                + f"vgn gn 0 {level.gate_n}\nvgp gp 0 {level.gate_p}\n"
+                + "in sn 0 2u\nxn o gn sn 0 sg13_hv_nmos w=80u l=5u ng=1 m=1\n"
+                + "ip vdd sp 2u\nxp o gp sp sp sg13_hv_pmos w=200u l=2u ng=1 m=1\n"
+                + ".control\nset num_threads=1\nop\nprint v(sn) v(sp)\nquit\n.endc\n.end\n")
+        log = tables.run_ngspice(deck, tmp_path / corner.name, "inputs")
+        found = dict(re.findall(r"^v\((\w+)\) = (\S+)$", log, re.M))
+        tail_n, tail_p = float(found["sn"]), corner.supply - float(found["sp"])
+        assert 0 <= tail_n - figures.headroom_tail_n < 0.015, corner.name
+        assert tail_p == pytest.approx(figures.headroom_tail_p, abs=0.005), corner.name
+
+        # the simulated rise of VGS over the table's lies under the body-effect term
+        slope = sizing.slope_factor(chosen.input_n.table(corner), chosen.input_n.l, corner)
+        rise = level.gate_n - tail_n - chosen.input_n.point(corner)["vgs"]
+        assert rise < sizing.body_effect(slope, tail_n) < 1.3 * rise, corner.name
+
+
+def test_replica_levels_hold_the_drops_of_the_bias_plan(levels):
+    # the self-cascode drops that the tails are planned on, about 150 mV
+    for level in levels.values():
+        assert 0.13 < level.drop_n < 0.19 and 0.13 < level.drop_p < 0.19
+        assert level.gate_n > level.drop_n and level.gate_p > 0
+
+
+def test_replica_output_without_a_level_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "run_ngspice",
+                        lambda text, folder, name: "v(vgn) = 7.6e-01\nv(xrn) = 1.5e-01\n"
+                                                   "v(vbp) = garbled\n")
+    with pytest.raises(sizing.SizingError, match=r"no value of v\(vbp\)"):
+        sizing.replica_levels(tmp_path)
+    monkeypatch.setattr(tables, "run_ngspice", lambda text, folder, name: "")
+    with pytest.raises(sizing.SizingError, match=r"no value of v\(vgn\)"):
+        sizing.replica_levels(tmp_path)
+
+
+def test_replica_levels_without_ngspice_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="ngspice is not installed"):
+        sizing.replica_levels(tmp_path)
+
+
+def test_a_design_without_replica_levels_fails():
+    with pytest.raises(sizing.SizingError, match="no replica levels at tt"):
+        sizing.analyse(design(), TT)
+
+
+def test_a_corner_without_an_element_value_is_a_miss(levels):
+    chosen = design(levels)
+    del chosen.pseudo["ff_cold_high"]
+    _, misses = sizing.evaluate(chosen)
+    found = {(m[0], m[1]) for m in misses if math.isnan(m[2])}
+    assert ("gate DC shift", "ff_cold_high") in found
+    assert ("high-pass corner, spec corners", "ff_cold_high") in found
+
+
+def test_the_budget_table_prints_four_columns(levels):
+    chosen = design(levels)
+    figures, misses = sizing.evaluate(chosen)
+    text = sizing.table_text(chosen, figures, misses)
+    assert text.splitlines()[0].split()[2:6] == list(sizing.CORNER_NAMES)
+    row = next(line for line in text.splitlines() if line.startswith("NMOS tail headroom"))
+    assert row.split()[4:] == [f"{getattr(figures[name], 'headroom_tail_n') * 1e3:.4g}"
+                               for name in sizing.CORNER_NAMES] + [">=", "100"]
+    row = next(line for line in text.splitlines() if line.startswith("pseudo-resistance"))
+    assert row.split()[5] == "-"
 
 
 # ---- inputs that must fail ---------------------------------------------------------
@@ -195,10 +334,10 @@ def test_command_fails_on_a_missing_table(tmp_path, capsys):
 # ---- the chosen design ---------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def chosen():
+def chosen(levels):
     pseudo = sizing.pseudo_element("replica_hv", sizing.PSEUDO_LENGTH)
     bias, _ = sizing.pseudo_element(sizing.BIAS_ELEMENT, sizing.PSEUDO_LENGTH)
-    (best, figures, misses, _), _ = sizing.choose((*pseudo, bias))
+    (best, figures, misses, _), _ = sizing.choose((*pseudo, bias), levels)
     return best, figures, misses
 
 
@@ -216,10 +355,10 @@ def test_committed_records_and_parameters_are_current(chosen):
     assert sizing.PARAMETERS.read_text() == sizing.parameters(best, figures)
 
 
-def test_plain_thin_oxide_elements_miss_at_the_crossing():
+def test_plain_thin_oxide_elements_miss_at_the_crossing(levels):
     # the second review's case: a plain stack holds the extreme corners less well than
     # it fails at ff 85 C, which the sizing must refuse
-    chosen_design = design()
+    chosen_design = design(levels)
     chosen_design.pseudo, chosen_design.pseudo_gate_current = sizing.pseudo_element("plain_lv", 10)
     _, misses = sizing.evaluate(chosen_design)
     assert ("high-pass corner at ff 85 C", "ff_hot") in [(m[0], m[1]) for m in misses]
@@ -230,10 +369,13 @@ def test_plain_thin_oxide_elements_miss_at_the_crossing():
 INPUTS = (("lna_in_n", "input_n"), ("lna_in_p", "input_p"))
 
 
-def written(chosen_design, tech, folder):
-    """Every record written for a design, loaded with the kit data given."""
+def written(chosen_design, tech, folder, names=None):
+    """The records written for a design, every one or those named, loaded with the kit
+    data given."""
     loaded = {}
     for name, text in sizing.records(chosen_design, tech).items():
+        if names is not None and name not in names:
+            continue
         path = folder / f"{name}.toml"
         path.write_text(text)
         loaded[name] = load(path, tech)
@@ -281,10 +423,17 @@ def test_every_candidate_input_pair_is_written_within_the_kit_maxima(tech, tmp_p
 
 def test_a_narrower_kit_unit_gives_more_units(tmp_path):
     tech = kit_with(tmp_path, "nmosHV_maxW", "4u")
-    records = written(design(), tech, tmp_path)
+    records = written(design(), tech, tmp_path, names=("lna_in_n",))
     record = records["lna_in_n"]
     assert record.w == 4.0 and record.multiplier == {"A": 20, "B": 20}
     assert_gate_area_a_side(record, design().input_n)
+
+
+def test_an_ota_set_over_a_narrower_kit_unit_is_refused(tmp_path):
+    # the bias plan's sets keep their units, so the loader refuses the 8 um driver
+    tech = kit_with(tmp_path, "nmosHV_maxW", "4u")
+    with pytest.raises(RecordError, match="lna_drv.toml: w: 8.0 um is over the kit maximum"):
+        written(design(), tech, tmp_path, names=("lna_drv",))
 
 
 def test_a_device_longer_than_the_kit_maximum_fails(tech):
@@ -334,3 +483,85 @@ def test_every_map_shares_one_centroid(tech, tmp_path, units):
                         f"fingers = 2\nmultiplier = {{A = {units}, B = {units}}}\n"
                         f"pattern = {pattern!r}\n".replace("'", '"'))
         load(path, tech)
+
+
+# ---- the OTA's matched sets ------------------------------------------------------------
+
+SETS = sizing.matched_sets()
+
+
+def ratio(name, letter, reference="A"):
+    entry = SETS[name]
+    return entry.units[letter] / entry.units[reference]
+
+
+def test_the_bias_plan_gives_the_stage_currents():
+    # ibias into the PMOS diode, which feeds the NMOS diode and both replicas
+    reference = sizing.REFERENCE
+    assert ratio("lna_bias_p", "B") * reference == pytest.approx(2 * sizing.FIRST_STAGE)
+    assert ratio("lna_bias_p", "C") * reference == pytest.approx(100e-9)
+    assert ratio("lna_bias_p", "D") * reference == pytest.approx(100e-9)
+    nmos = ratio("lna_bias_p", "C") * reference
+    assert ratio("lna_bias_n", "C") * nmos == pytest.approx(2 * sizing.SECOND_STAGE)
+    assert ratio("lna_bias_n", "D") * nmos == pytest.approx(100e-9)
+
+    # 3 uA fixed and 1 uA slaved to a 100 nA diode make the NMOS tail of both inputs
+    assert ratio("lna_bias_n", "B") * nmos + ratio("lna_tail_s", "B") * 100e-9 == \
+        pytest.approx(2 * sizing.FIRST_STAGE)
+
+    # the output loop's tails, 0.5 um units against the 1 um diode units of equal l
+    tail, diode = SETS["lna_cm2_tail"], SETS["lna_bias_n"]
+    assert (tail.device, tail.l) == (diode.device, diode.l)
+    each = tail.units["A"] * tail.w / (diode.units["A"] * diode.w) * nmos
+    assert each == pytest.approx(50e-9)
+    # at balance half of each tail reaches the load diode, which the loads copy
+    assert ratio("lna_load", "B") * each == pytest.approx(sizing.SECOND_STAGE)
+    assert ratio("lna_load", "C") == ratio("lna_load", "B")
+
+
+def test_the_second_stage_of_the_sizing_is_the_drawn_one():
+    driver, load = sizing.second_stage()
+    assert (driver.model, driver.w, driver.l) == ("sg13_hv_nmos", 32.0, 1.0)
+    assert (load.model, load.w, load.l) == ("sg13_lv_pmos", 16.0, 5.0)
+
+
+@pytest.mark.parametrize("name", sorted(SETS))
+def test_every_set_is_written_with_its_nets(name, tech, tmp_path):
+    entry = SETS[name]
+    path = tmp_path / f"{name}.toml"
+    path.write_text(sizing.set_text(entry))
+    record = load(path, tech)
+    assert record.multiplier == entry.units and record.dummies == 1
+    named = {net for key, value in entry.nets.items()
+             for net in (value.values() if isinstance(value, dict) else [value])}
+    assert set(record.pins()) == named | {record.body}
+    if entry.kind == "mirror":
+        assert record.net("A", "d") == entry.nets["g"]
+
+
+@pytest.mark.parametrize("name", [name for name in sorted(SETS) if SETS[name].device != "cap_cmim"])
+def test_every_set_keeps_its_centre_within_the_latch_up_distance(name, tech):
+    entry = SETS[name]
+    polarity = "p" if "pmos" in entry.device else "n"
+    reach = tech.rule(sizing.LATCH_UP[polarity])
+    rows, columns = len(entry.pattern), len(entry.pattern[0])
+    width = (columns + 2) * entry.fingers * (entry.l + sizing.FINGER_SPACE)
+    height = (rows + 2) * (entry.w / entry.fingers + sizing.ROW_SPACE)
+    assert min(width, height) / 2 <= reach
+
+
+@pytest.mark.parametrize("name", [n for n in sorted(SETS) if SETS[n].kind == "mirror"])
+def test_every_mirror_map_turns_into_itself(name):
+    pattern = SETS[name].pattern
+    assert [row[::-1] for row in reversed(pattern)] == pattern
+    rows, columns = len(pattern), len(pattern[0])
+    centre = {pattern[row][column] for row in ((rows - 1) // 2, rows // 2)
+              for column in ((columns - 1) // 2, columns // 2)}
+    assert "A" in centre
+
+
+def test_a_miller_capacitor_unlike_the_sizing_fails(tech):
+    chosen_design = design()
+    chosen_design.miller_units = MILLER + 1
+    with pytest.raises(sizing.SizingError, match="lna_cc_p holds 120 MIM units"):
+        sizing.records(chosen_design, tech)

@@ -6,6 +6,7 @@
 import argparse
 import math
 import re
+import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -37,6 +38,7 @@ HIGH_PASS_TT = 0.2          # Hz
 LOW_PASS_TT = 12e3          # Hz
 SWING = 0.150               # V a side at 1.08 V
 OFFSET_3SIGMA = 3e-3
+TAIL_HEADROOM = 0.100       # V across each tail device
 LOAD = 1e-12                # on each output
 PHASE_MARGIN = 60.0
 
@@ -50,6 +52,7 @@ NMOS_GATE = 0.72            # V
 PMOS_GATE = 0.30            # V
 
 MIM_UNIT_UM = 7.0
+REFERENCE = 100e-9          # ibias, sunk from the block
 # measured here: cap_1to100 (169 units with its dummy ring) extracted with rc in 1.5 s
 EXTRACTION_S_PER_UNIT = 1.5 / 169
 
@@ -66,11 +69,103 @@ CORNERS = (
     Corner("tt", 300.15, 1.20, "cap_typ"),
     Corner("ss_hot_low", 358.15, 1.08, "cap_wcs"),
     Corner("ff_cold_high", 273.15, 1.32, "cap_bcs"),
+    Corner("ss_cold_low", 273.15, 1.08, "cap_wcs"),
 )
+CORNER_NAMES = tuple(corner.name for corner in CORNERS)
+
+# the specification's corners; the pseudo-resistor table has no ss 0 C row
+SPEC_CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
 
 
 class SizingError(Exception):
     pass
+
+
+# ---- OTA bias plan ------------------------------------------------------------------
+
+# One record for each matched set of the OTA. Units are counted a letter, a mirror's
+# first letter is its diode, and nets are written letter.terminal=net or shared=net.
+OTA_SETS = (
+    # record            kind         device         w    l  ng  units            ring, then nets
+    ("lna_bias_p",     "mirror",    "sg13_hv_pmos", 2.5, 2, 2, "A2 B80 C2 D2",  "nwell",
+     "g=ibias B.d=tail_p C.d=vbn D.d=vgn s=vdd"),
+    ("lna_bias_n",     "mirror",    "sg13_hv_nmos", 1.0, 2, 2, "A2 B60 C16 D2", "substrate",
+     "g=vbn B.d=tail_n C.d=t2 D.d=vbp s=vss"),
+    ("lna_cm2_tail",   "pair",      "sg13_hv_nmos", 0.5, 2, 1, "A2 B2",         "substrate",
+     "A.d=ta A.g=vbn B.d=tb B.g=vbn s=vss"),
+    ("lna_tail_s",     "mirror",    "sg13_hv_nmos", 0.6, 1, 2, "A2 B20",        "substrate",
+     "g=vcm1 B.d=tail_n s=vss"),
+    ("lna_cm1_mirror", "mirror",    "sg13_hv_pmos", 2.5, 2, 2, "A2 B2",         "nwell",
+     "g=s_d B.d=vcm1 s=vdd"),
+    ("lna_drv",        "pair",      "sg13_hv_nmos", 8.0, 1, 2, "A4 B4",         "substrate",
+     "A.d=outp A.g=o1n B.d=outn B.g=o1p s=t2"),
+    ("lna_load",       "mirror",    "sg13_lv_pmos", 1.0, 5, 2, "A2 B16 C16",    "nwell",
+     "g=vcm2 B.d=outp C.d=outn s=vdd"),
+    ("lna_cm2_a",      "pair",      "sg13_lv_nmos", 0.5, 2, 1, "A2 B2",         "substrate",
+     "A.d=vcmd A.g=outp B.d=vcm2 B.g=vgn s=ta"),
+    ("lna_cm2_b",      "pair",      "sg13_lv_nmos", 0.5, 2, 1, "A2 B2",         "substrate",
+     "A.d=vcmd A.g=outn B.d=vcm2 B.g=vgn s=tb"),
+    ("lna_cc_p",       "cap_array", "cap_cmim",     7.0, 7, 1, "A120",          "none",
+     "A.t=o1n A.b=outp"),
+    ("lna_cc_n",       "cap_array", "cap_cmim",     7.0, 7, 1, "A120",          "none",
+     "A.t=o1p A.b=outn"),
+)
+
+
+def turned(upper):
+    """A map of the rows above its centre and, below it, the same rows turned through
+    180 degrees, so every letter placed in pairs shares the centre."""
+    return upper + [row[::-1] for row in reversed(upper)]
+
+
+# Maps, bottom row first. A mirror's reference letter sits at the centre, and the rows
+# are long and few so that the centre stays within the kit's latch-up distance of the ring.
+OTA_MAPS = {
+    "lna_bias_p":     turned(["B" * 20 + "CAD" + "B" * 20]),
+    "lna_bias_n":     turned(["BBCBBBBCBBBBCBBBBCBB",
+                              "BCBBCBBBBADBBBBCBBCB"]),
+    "lna_cm2_tail":   ["ABBA"],
+    "lna_tail_s":     turned(["BBBBBABBBBB"]),
+    "lna_cm1_mirror": ["BAAB"],
+    "lna_drv":        ["ABBA", "BAAB"],
+    "lna_load":       turned(["BCBCBCBCACBCBCBCB"]),
+    "lna_cm2_a":      ["ABBA"],
+    "lna_cm2_b":      ["ABBA"],
+    "lna_cc_p":       ["A" * 11] * 5 + ["A" * 5 + "." + "A" * 5] + ["A" * 11] * 5,
+    "lna_cc_n":       ["A" * 11] * 5 + ["A" * 5 + "." + "A" * 5] + ["A" * 11] * 5,
+}
+
+
+@dataclass(frozen=True)
+class MatchedSet:
+    name: str
+    kind: str
+    device: str
+    w: float
+    l: float
+    fingers: int
+    units: dict
+    ring: str
+    nets: dict
+    pattern: list
+
+
+def matched_sets():
+    """The OTA's sets by record name, with their units and nets read from the table."""
+    sets = {}
+    for name, kind, device, w, l, fingers, units, ring, nets in OTA_SETS:
+        counts = {word[0]: int(word[1:]) for word in units.split()}
+        table = {}
+        for word in nets.split():
+            key, net = word.split("=")
+            if "." in key:
+                letter, terminal = key.split(".")
+                table.setdefault(letter, {})[terminal] = net
+            else:
+                table[key] = net
+        sets[name] = MatchedSet(name, kind, device, w, l, fingers, counts, ring, table,
+                                OTA_MAPS[name])
+    return sets
 
 
 # ---- kit data read at run time -----------------------------------------------------
@@ -129,9 +224,11 @@ class Device:
     l: float                # um
     current: float          # A
 
+    def table(self, corner):
+        return tables.load(self.model, corner.name)
+
     def point(self, corner):
-        table = tables.load(self.model, corner.name)
-        return tables.at_density(table, self.l, self.current / self.w)
+        return tables.at_density(self.table(corner), self.l, self.current / self.w)
 
     @property
     def area(self):
@@ -148,13 +245,85 @@ class Design:
     paths: str                          # "two paths" or "coupling capacitor"
     coupling_units: int = 0
     miller_units: int = 0
-    pseudo: dict = field(default_factory=dict)   # corner -> element resistance (Ohm)
+    # corner -> element resistance (Ohm); an empty table leaves the element out
+    pseudo: dict = field(default_factory=dict)
     pseudo_bias: dict = field(default_factory=dict)   # corner -> PMOS gate bias element (Ohm)
     pseudo_gate_current: dict = field(default_factory=dict)   # corner -> A into the gate
+    replica: dict = field(default_factory=dict)   # corner -> Levels of the replica stack
 
 
 def thermal_voltage(corner):
     return BOLTZMANN * corner.temperature / CHARGE
+
+
+# ---- replica levels ----------------------------------------------------------------------
+
+RUNS = ROOT / "build" / "sizing"
+
+# The NMOS gate level (and the output common mode) is an input NMOS replica with its
+# bulk on vss over a self-cascode bottom device, and vbp is vdd less a PMOS replica
+# with its bulk on its source and the drop of its top device.
+REPLICA_DECK = """\
+vdd  vdd 0 {supply}
+irn  vdd vgn {current}
+xrn  vgn vgn xrn 0   sg13_hv_nmos w=4u   l=5u  ng=1 m=1
+xrnb xrn vgn 0   0   sg13_hv_nmos w=0.7u l=10u ng=1 m=1
+xrpb xrp vbp vdd vdd sg13_hv_pmos w=4u   l=10u ng=1 m=1
+xrp  vbp vbp xrp xrp sg13_hv_pmos w=10u  l=2u  ng=1 m=1
+irp  vbp 0 {current}
+.control
+set num_threads=1
+op
+print v(vgn) v(xrn) v(vbp) v(xrp)
+quit
+.endc
+.end
+"""
+REPLICA_NODES = ("vgn", "xrn", "vbp", "xrp")
+
+
+@dataclass(frozen=True)
+class Levels:
+    gate_n: float           # V, vgn
+    drop_n: float           # V, across the NMOS self-cascode bottom device
+    gate_p: float           # V, vbp
+    drop_p: float           # V, across the PMOS top device
+
+
+def replica_levels(runs=RUNS, corners=CORNERS):
+    """Operating point of the replica stack, one ngspice run a corner."""
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not installed, so the replica stack cannot run")
+    levels = {}
+    for corner in corners:
+        deck = tables.header("sg13_hv_nmos", corner.name, f"replica stack at {corner.name}")
+        deck += REPLICA_DECK.format(supply=corner.supply, current=REFERENCE)
+        log = tables.run_ngspice(deck, Path(runs) / corner.name, "replica")
+        found = dict(re.findall(r"^v\((\w+)\) = (\S+)$", log, re.M))
+        values = {}
+        for node in REPLICA_NODES:
+            try:
+                values[node] = float(found[node])
+            except (KeyError, ValueError):
+                raise SizingError(f"replica stack at {corner.name}: no value of v({node}) "
+                                  f"in {Path(runs) / corner.name / 'replica.log'}") from None
+        levels[corner.name] = Levels(values["vgn"], values["xrn"], values["vbp"],
+                                     corner.supply - values["xrp"])
+    return levels
+
+
+def slope_factor(table, length, corner):
+    """Weak-inversion slope factor n of a device, from its highest gm/ID at one length."""
+    return 1 / (thermal_voltage(corner) * table.at_length(length)["gm_id"].max())
+
+
+def body_effect(slope, source):
+    """Rise of VGS at a fixed current with the source above the bulk, (n - 1) VSB.
+
+    n falls from weak towards strong inversion, so the weak-inversion value gives an
+    upper bound of the rise.
+    """
+    return (slope - 1) * source
 
 
 # ---- analysis --------------------------------------------------------------------------
@@ -171,7 +340,7 @@ class Figures:
     beta_p: float = 0.0
     attenuation_n: float = 0.0          # input to gate
     attenuation_p: float = 0.0
-    noise: float = 0.0                  # Vrms, input-referred, differential
+    noise: float = None                 # Vrms, input-referred, differential
     noise_white: float = 0.0            # V/sqrt(Hz) at the input, differential
     open_loop_db: float = 0.0
     gain_db: float = 0.0
@@ -180,15 +349,21 @@ class Figures:
     low_pass_tt: float = 0.0
     second_pole: float = 0.0
     phase_margin: float = 0.0
-    high_pass: float = 0.0
-    pseudo: float = 0.0
-    gate_shift: float = 0.0
+    high_pass: float = None             # None where the element table has no row
+    pseudo: float = None
+    gate_shift: float = None
     swing: float = 0.0
+    swing_replica: float = 0.0
     offset_3sigma: float = 0.0
     current: float = 0.0
+    gate_n: float = 0.0                 # V, from the replica stack
+    gate_p: float = 0.0
+    drop_n: float = 0.0
+    drop_p: float = 0.0
+    body_n: float = 0.0                 # V, VGS rise of the input NMOS over its table value
     headroom_tail_n: float = 0.0
     headroom_tail_p: float = 0.0
-    nef: float = 0.0
+    nef: float = None
 
 
 def flicker_integral(psd_1hz, psd_10hz, band):
@@ -251,7 +426,10 @@ def analyse(design, corner, root=None):
                 power += gate * gm ** 2
         return power / effective ** 2
 
-    f.noise = math.sqrt(2 * half_power(NOISE_BAND))
+    # an element table without this corner leaves its noise term unknown there
+    unknown = any(values and corner.name not in values
+                  for values in (design.pseudo, design.pseudo_bias))
+    f.noise = None if unknown else math.sqrt(2 * half_power(NOISE_BAND))
     white_half = (white_n * f.gm_n ** 2 + white_p * f.gm_p ** 2) / effective ** 2
     f.noise_white = math.sqrt(2 * white_half)
 
@@ -286,10 +464,25 @@ def analyse(design, corner, root=None):
             design.pseudo_gate_current.get(corner.name, 0.0)
         f.gate_shift = gate_current * resistance
 
-    # output swing at the low supply, and tail headroom
+    # tail headroom from the replica levels
+    levels = design.replica.get(corner.name)
+    if levels is None:
+        raise SizingError(f"no replica levels at {corner.name}")
+    f.gate_n, f.drop_n = levels.gate_n, levels.drop_n
+    f.gate_p, f.drop_p = levels.gate_p, levels.drop_p
+
+    # The input NMOS bulk is on vss, so its VGS rises by (n - 1) times its own source
+    # voltage, which is the headroom h: h = vgn - VGS - (n - 1) h.
+    slope = slope_factor(design.input_n.table(corner), design.input_n.l, corner)
+    f.headroom_tail_n = (levels.gate_n - n["vgs"]) / slope
+    f.body_n = body_effect(slope, f.headroom_tail_n)
+    # the PMOS input has its bulk on its source, as the tables have
+    f.headroom_tail_p = corner.supply - levels.gate_p - p["vgs"]
+
+    # output swing about the planned common mode, and about the replica's, which the
+    # output common-mode loop follows
     f.swing = min(NMOS_GATE - d["vdsat"], corner.supply - NMOS_GATE - l["vdsat"])
-    f.headroom_tail_n = NMOS_GATE - n["vgs"]
-    f.headroom_tail_p = corner.supply - (PMOS_GATE + p["vgs"])
+    f.swing_replica = min(levels.gate_n - d["vdsat"], corner.supply - levels.gate_n - l["vdsat"])
 
     # offset from the kit's Pelgrom coefficients, both pairs weighted by their gm
     def pair_offset(device, point):
@@ -304,8 +497,9 @@ def analyse(design, corner, root=None):
 
     # NEF from the noise of the whole band, a first-order roll-off's noise bandwidth
     f.current = 2 * FIRST_STAGE + 2 * SECOND_STAGE + COMMON_MODE + BIAS
-    whole = math.sqrt(2 * half_power((NOISE_BAND[0], math.pi / 2 * f.low_pass)))
-    f.nef = nef(whole, f.current, f.low_pass, corner.temperature)
+    if not unknown:
+        whole = math.sqrt(2 * half_power((NOISE_BAND[0], math.pi / 2 * f.low_pass)))
+        f.nef = nef(whole, f.current, f.low_pass, corner.temperature)
     return f
 
 
@@ -319,7 +513,7 @@ class Budget:
     read: object
     low: float = None
     high: float = None
-    corners: tuple = ("tt", "ss_hot_low", "ff_cold_high")
+    corners: tuple = CORNER_NAMES
 
     def holds(self, value):
         if self.low is not None and value < self.low:
@@ -346,20 +540,28 @@ BUDGETS = (
     Budget("input-referred noise", "uVrms", 1e6, lambda f: f.noise, high=NOISE_BUDGET,
            corners=("ss_hot_low",)),
     Budget("input-referred noise, all corners", "uVrms", 1e6, lambda f: f.noise),
-    Budget("gate DC shift", "mV", 1e3, lambda f: f.gate_shift, high=GATE_SHIFT),
+    Budget("gate DC shift", "mV", 1e3, lambda f: f.gate_shift, high=GATE_SHIFT,
+           corners=SPEC_CORNERS),
     Budget("pseudo-resistance", "TOhm", 1e-12, lambda f: f.pseudo, low=PSEUDO_MINIMUM,
            corners=("ss_hot_low",)),
     Budget("high-pass corner", "Hz", 1, lambda f: f.high_pass, high=HIGH_PASS_TT,
            corners=("tt",)),
-    Budget("high-pass corner, all corners", "Hz", 1, lambda f: f.high_pass, high=1.0),
+    Budget("high-pass corner, spec corners", "Hz", 1, lambda f: f.high_pass, high=1.0,
+           corners=SPEC_CORNERS),
     Budget("low-pass corner", "kHz", 1e-3, lambda f: f.low_pass, low=LOW_PASS_TT,
            corners=("tt",)),
     Budget("low-pass corner, all corners", "kHz", 1e-3, lambda f: f.low_pass, low=8e3),
     Budget("low-pass corner against tt", "", 1, lambda f: f.low_pass / f.low_pass_tt),
     Budget("phase margin", "deg", 1, lambda f: f.phase_margin, low=PHASE_MARGIN),
     Budget("output swing a side", "mV", 1e3, lambda f: f.swing, low=SWING),
-    Budget("NMOS tail headroom", "mV", 1e3, lambda f: f.headroom_tail_n, low=0.1),
-    Budget("PMOS tail headroom", "mV", 1e3, lambda f: f.headroom_tail_p, low=0.1),
+    Budget("output swing, replica common mode", "mV", 1e3, lambda f: f.swing_replica),
+    Budget("NMOS gate level", "V", 1, lambda f: f.gate_n),
+    Budget("NMOS replica drop", "mV", 1e3, lambda f: f.drop_n),
+    Budget("NMOS input body effect", "mV", 1e3, lambda f: f.body_n),
+    Budget("NMOS tail headroom", "mV", 1e3, lambda f: f.headroom_tail_n, low=TAIL_HEADROOM),
+    Budget("PMOS gate level", "V", 1, lambda f: f.gate_p),
+    Budget("PMOS replica drop", "mV", 1e3, lambda f: f.drop_p),
+    Budget("PMOS tail headroom", "mV", 1e3, lambda f: f.headroom_tail_p, low=TAIL_HEADROOM),
     Budget("offset, 3 sigma", "mV", 1e3, lambda f: f.offset_3sigma, high=OFFSET_3SIGMA),
     Budget("NEF", "", 1, lambda f: f.nef),
 )
@@ -378,29 +580,39 @@ def evaluate(design, root=None):
             continue
         for name in budget.corners:
             value = budget.read(figures[name])
-            if not budget.holds(value):
+            if value is None:
+                misses.append((budget.name, name, math.nan))
+            elif not budget.holds(value):
                 misses.append((budget.name, name, value * budget.scale))
     return figures, misses
 
 
 def table_text(design, figures, misses):
-    lines = [f"{'budget':34} {'unit':6} {'tt':>10} {'ss_hot_low':>11} {'ff_cold_high':>12}  limit"]
+    widths = [max(10, len(name) + 1) for name in CORNER_NAMES]
+    lines = [f"{'budget':34} {'unit':6} "
+             + " ".join(f"{name:>{width}}" for name, width in zip(CORNER_NAMES, widths))
+             + "  limit"]
     for budget in BUDGETS:
         cells = []
-        for corner in CORNERS:
-            value = budget.read(figures[corner.name]) * budget.scale
+        for corner in CORNER_NAMES:
+            value = budget.read(figures[corner])
+            if value is None:
+                cells.append("-")
+                continue
             mark = ""
             if budget.low is not None or budget.high is not None:
-                if corner.name in budget.corners and not budget.holds(value / budget.scale):
+                if corner in budget.corners and not budget.holds(value):
                     mark = "!"
-            cells.append(f"{value:.4g}{mark}")
-        where = "" if len(budget.corners) == 3 else f" at {', '.join(budget.corners)}"
-        lines.append(f"{budget.name:34} {budget.unit:6} {cells[0]:>10} {cells[1]:>11} "
-                     f"{cells[2]:>12}  {budget.limit()}{where}")
+            cells.append(f"{value * budget.scale:.4g}{mark}")
+        where = "" if budget.corners == CORNER_NAMES else f" at {', '.join(budget.corners)}"
+        lines.append((f"{budget.name:34} {budget.unit:6} "
+                      + " ".join(f"{cell:>{width}}" for cell, width in zip(cells, widths))
+                      + f"  {budget.limit()}{where}").rstrip())
     lines.append("")
     if misses:
         for name, corner, value in misses:
-            lines.append(f"missed: {name} at {corner}: {value:.4g}")
+            text = "no value" if math.isnan(value) else f"{value:.4g}"
+            lines.append(f"missed: {name} at {corner}: {text}")
     else:
         lines.append("every budget holds")
     return "\n".join(lines)
@@ -441,7 +653,7 @@ def pseudo_element(variant, length, path=PSEUDO_TABLE):
         if fields[0] == variant and math.isclose(row_length, length):
             resistance[fields[2]] = r_ohm
             current[fields[2]] = abs(ig_a)
-    missing = [c for c in [c.name for c in CORNERS] + [CROSSING] if c not in resistance]
+    missing = [c for c in SPEC_CORNERS + (CROSSING,) if c not in resistance]
     if missing:
         raise SizingError(f"{path}: no {variant} element of {length} um at {', '.join(missing)}")
     return resistance, current
@@ -471,16 +683,17 @@ OTHER_AREA = 3000
 def second_stage():
     # a thick-oxide driver keeps the first stage's output near 0.5 V, where both
     # input devices stay saturated; a thin-oxide driver would pull it to 0.2 V
-    driver = Device("driver", "sg13_hv_nmos", 4.0, 1.0, SECOND_STAGE)
-    load = Device("load", "sg13_lv_pmos", 2.0, 5.0, SECOND_STAGE)
-    return driver, load
+    sets = matched_sets()
+    driver, load = sets["lna_drv"], sets["lna_load"]
+    return (Device("driver", driver.device, driver.w * driver.units["A"], driver.l, SECOND_STAGE),
+            Device("load", load.device, load.w * load.units["B"], load.l, SECOND_STAGE))
 
 
-def candidate(n, p, paths, pseudo, root=None):
+def candidate(n, p, paths, pseudo, levels, root=None):
     input_n = Device("input_n", n[0], n[2] / n[1], n[1], FIRST_STAGE)
     input_p = Device("input_p", p[0], p[2] / p[1], p[1], FIRST_STAGE)
     driver, load = second_stage()
-    design = Design(input_n, input_p, driver, load, paths)
+    design = Design(input_n, input_p, driver, load, paths, replica=levels)
     design.pseudo, design.pseudo_gate_current = pseudo[0], pseudo[1]
     if len(pseudo) > 2:
         design.pseudo_bias = pseudo[2]
@@ -519,13 +732,13 @@ def area_estimate(design):
     return drawn_units(design) * MIM_UNIT_AREA + 2 * PAIR_OVERHEAD * gates + OTHER_AREA
 
 
-def choose(pseudo, root=None):
+def choose(pseudo, levels, root=None):
     """The smallest drawn area that holds every budget with the noise at 90 % of its own."""
     results = []
     for paths in ("two paths", "coupling capacitor"):
         for n in INPUT_CANDIDATES["n"]:
             for p in INPUT_CANDIDATES["p"]:
-                design = candidate(n, p, paths, pseudo, root)
+                design = candidate(n, p, paths, pseudo, levels, root)
                 figures, misses = evaluate(design, root)
                 noise = figures["ss_hot_low"].noise
                 results.append((design, figures, misses, noise))
@@ -631,13 +844,11 @@ def records(design, tech=None):
             raise SizingError(str(error)) from None
         rows, columns = pair_shape(units, fingers * (device.l + FINGER_SPACE),
                                    unit_w / fingers + ROW_SPACE, reach)
-        pattern = ", ".join(f'"{row}"' for row in pair_pattern(rows, columns))
-        if len(pattern) > 80:
-            pattern = "\n" + "".join(f'    "{row}",\n' for row in pair_pattern(rows, columns))
+        pattern = toml_pattern(pair_pattern(rows, columns))
         texts[key] = banner + (
             f'name       = "{key}"\nkind       = "pair"\ndevice     = "{device.model}"\n'
             f"w          = {unit_w:g}\nl          = {device.l:g}\nfingers    = {fingers}\n"
-            f"multiplier = {{A = {units}, B = {units}}}\npattern    = [{pattern}]\n"
+            f"multiplier = {{A = {units}, B = {units}}}\npattern    = {pattern}\n"
             f'dummies    = 1\nring       = "{ring}"\nnets       = {nets}\n')
     paths = ["n", "p"] if design.paths == "two paths" else ["n"]
     for path in paths:
@@ -666,7 +877,53 @@ def records(design, tech=None):
     texts["lna_pr_p"] = banner + 'name       = "lna_pr_p"\n' + element + (
         'nets       = {A = {a = "gp_p", b = "vbp", g = "vbp"}, '
         'B = {a = "gp_n", b = "vbp", g = "vbp"}}\n')
+
+    # the OTA's own sets, from its bias plan
+    sets = matched_sets()
+    for name in ("lna_cc_p", "lna_cc_n"):
+        if sets[name].units["A"] != design.miller_units:
+            raise SizingError(f"{name} holds {sets[name].units['A']} MIM units, the sizing "
+                              f"chose {design.miller_units} for the Miller capacitor")
+    for entry in sets.values():
+        texts[entry.name] = banner + set_text(entry)
     return texts
+
+
+def toml_pattern(rows):
+    if len(rows) == 1:
+        return f'"{rows[0]}"'
+    inline = ", ".join(f'"{row}"' for row in rows)
+    if len(inline) > 80:
+        return "[\n" + "".join(f'    "{row}",\n' for row in rows) + "]"
+    return f"[{inline}]"
+
+
+def toml_nets(nets):
+    parts = []
+    for key, value in nets.items():
+        if isinstance(value, dict):
+            inner = ", ".join(f'{terminal} = "{net}"' for terminal, net in value.items())
+            parts.append(f"{key} = {{{inner}}}")
+        else:
+            parts.append(f'{key} = "{value}"')
+    return "{" + ", ".join(parts) + "}"
+
+
+def set_text(entry):
+    units = ", ".join(f"{letter} = {count}" for letter, count in entry.units.items())
+    lines = [f'name       = "{entry.name}"',
+             f'kind       = "{entry.kind}"',
+             f'device     = "{entry.device}"',
+             f"w          = {entry.w:g}",
+             f"l          = {entry.l:g}"]
+    if entry.kind != "cap_array":
+        lines.append(f"fingers    = {entry.fingers}")
+    lines += [f"multiplier = {{{units}}}",
+              f"pattern    = {toml_pattern(entry.pattern)}",
+              "dummies    = 1",
+              f'ring       = "{entry.ring}"',
+              f"nets       = {toml_nets(entry.nets)}"]
+    return "\n".join(lines) + "\n"
 
 
 def _hundred_to_one():
@@ -741,7 +998,8 @@ def main(argv=None):
         pseudo = pseudo_element(arguments.pseudo, arguments.pseudo_length, arguments.pseudo_table)
         bias, _ = pseudo_element(BIAS_ELEMENT, arguments.pseudo_length, arguments.pseudo_table)
         pseudo = (*pseudo, bias)
-        (design, figures, misses, _), results = choose(pseudo)
+        levels = replica_levels()
+        (design, figures, misses, _), results = choose(pseudo, levels)
         texts = records(design)
     except (SizingError, tables.TableError, TechError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)

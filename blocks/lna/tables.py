@@ -36,6 +36,7 @@ CORNERS = {
     "tt":           ("mos_tt", 27, 1.2),
     "ss_hot_low":   ("mos_ss", 85, 1.08),
     "ff_cold_high": ("mos_ff", 0,  1.32),
+    "ss_cold_low":  ("mos_ss", 0,  1.08),
 }
 LENGTHS_UM = (0.5, 1.0, 2.0, 5.0, 10.0)
 DENSITIES = np.logspace(-9, -5, 15)
