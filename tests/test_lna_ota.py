@@ -3,14 +3,20 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import math
 import os
 import re
+import shutil
 import subprocess
+import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, build_all
 from licmatch import views
+
+sys.path.insert(0, str(ROOT / "blocks" / "lna"))
+import sizing  # noqa: E402
 
 LNA = ROOT / "blocks" / "lna"
 IDEAL = re.compile(r"\{(vsource|isource|vcvs|vccs|ccvs|cccs|bsource|res|capa|ind|switch)"
@@ -34,6 +40,57 @@ def netlist(xschem, tmp_path_factory):
     path = out / "lna_ota.spice"
     assert path.is_file(), result.stderr
     return path.read_text()
+
+
+@pytest.fixture(scope="module")
+def ota(netlist, tech, tmp_path_factory):
+    """The OTA netlist as make writes it: xschem's instances, then the records."""
+    out = tmp_path_factory.mktemp("records")
+    cells = build_all(sorted((LNA / "records").glob("*.toml")), tech, out)
+    used = sorted({line.split()[-1] for line in netlist.splitlines() if line.startswith("x_")})
+    parts = [line for line in netlist.splitlines() if line != ".end"]
+    return "\n".join(parts) + "\n" + "".join(cells[name][1]["spice"].read_text()
+                                             for name in used)
+
+
+def run_offset(ota, folder, seed, mismatch=True):
+    """One sample of the committed offset bench at tt, as signoff lays it out."""
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice")
+    section = "mos_tt_mismatch" if mismatch else "mos_tt"
+    bench = (LNA / "benches" / "offset.sp").read_text().replace("{vdd}", "1.2")
+    title, rest = bench.split("\n", 1)
+    deck = "\n".join([title, f".lib cornerMOSlv.lib {section}", f".lib cornerMOShv.lib {section}",
+                      ".lib cornerCAP.lib cap_typ", f".option seed={seed}", ".temp 27",
+                      ota, rest])
+    folder.mkdir()
+    shutil.copy(os.path.join(kit, ".spiceinit"), folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = re.findall(r"^vos_mv\s*=\s*(\S+)$", result.stdout, re.M)
+    assert result.returncode == 0 and len(found) == 1, result.stdout[-2000:]
+    return float(found[0])
+
+
+@pytest.mark.usefixtures("ngspice")
+def test_offset_of_40_samples_against_the_sizing(ota, tmp_path):
+    values = [run_offset(ota, tmp_path / f"s{seed}", seed) for seed in range(1, 41)]
+    mean = sum(values) / len(values)
+    spread = 3 * math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    pseudo = sizing.pseudo_element("replica_hv", sizing.PSEUDO_LENGTH)
+    bias, _ = sizing.pseudo_element(sizing.BIAS_ELEMENT, sizing.PSEUDO_LENGTH)
+    (_, figures, _, _), _ = sizing.choose((*pseudo, bias), sizing.replica_levels())
+    estimate = figures["tt"]
+    # Pelgrom of both pairs, the PMOS one referred through gm_p / gm_n; 40 samples
+    # hold the spread to about 11 %, so a factor of 2 either way falls outside
+    ratio = spread / (estimate.offset_3sigma * 1e3)
+    assert 0.7 < ratio < 1.4, (spread, estimate.offset_3sigma, values)
+
+
+@pytest.mark.usefixtures("ngspice")
+def test_offset_without_the_mismatch_section_has_no_spread(ota, tmp_path):
+    values = [run_offset(ota, tmp_path / f"s{seed}", seed, mismatch=False) for seed in (1, 2, 3)]
+    assert max(values) - min(values) < 1e-6
 
 
 def test_netlist_pins_follow_the_symbol(netlist):

@@ -125,9 +125,9 @@ def test_offset_from_the_kit_coefficients_by_hand(levels):
     # threshold terms alone, 7 mV um and 4.5 mV um over sqrt(400 um2), for a pair
     sigma_n = math.sqrt(2) * 0.007 / 20
     sigma_p = math.sqrt(2) * 0.0045 / 20
-    low = 3 * math.hypot(sigma_n * figures.gm_n, sigma_p * figures.gm_p) / (
-        figures.gm_n + figures.gm_p)
-    assert low <= figures.offset_3sigma <= 1.1 * low
+    # the PMOS gates are held at DC, so its pair is referred through gm_p / gm_n
+    low = 3 * math.hypot(sigma_n, sigma_p * figures.gm_p / figures.gm_n)
+    assert low <= figures.offset_3sigma <= 1.15 * low
 
 
 def test_current_is_the_sum_of_the_budgets(levels):

@@ -491,8 +491,10 @@ def analyse(design, corner, root=None):
         sigma_vt = math.sqrt(2) * threshold / area
         sigma_beta = math.sqrt(2) * factor / area
         return math.hypot(sigma_vt, sigma_beta / point["gm_id"])
-    sigma = math.hypot(pair_offset(design.input_n, n) * f.gm_n,
-                       pair_offset(design.input_p, p) * f.gm_p) / (f.gm_n + f.gm_p)
+    # At DC the pseudo-resistors close the loop through the NMOS gates alone and the
+    # PMOS gates sit on vbp, so the PMOS pair's offset is referred through gm_n only.
+    sigma = math.hypot(pair_offset(design.input_n, n),
+                       pair_offset(design.input_p, p) * f.gm_p / f.gm_n)
     f.offset_3sigma = 3 * sigma
 
     # NEF from the noise of the whole band, a first-order roll-off's noise bandwidth
