@@ -45,7 +45,7 @@ schematics: views
 	mkdir -p build/xschem $(HOME)/.xschem
 	rm -f build/xschem/lna_ota.spice
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/symbols' \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/symbols:$(CURDIR)/blocks/lna' \
 	    -o build/xschem blocks/lna/lna_ota.sch
 	test -s build/xschem/lna_ota.spice
 	{ grep -v '^\.end$$' build/xschem/lna_ota.spice; \

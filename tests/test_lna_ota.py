@@ -33,7 +33,8 @@ def netlist(xschem, tmp_path_factory):
     out = tmp_path_factory.mktemp("xschem")
     os.makedirs(os.path.expanduser("~/.xschem"), exist_ok=True)
     rcfile = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/xschem/xschemrc")
-    tcl = f"set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{ROOT}/symbols"
+    tcl = (f"set top_is_subckt 1; set undo_type memory; "
+           f"append XSCHEM_LIBRARY_PATH :{ROOT}/symbols:{LNA}")
     result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile, "--tcl", tcl,
                              "-o", str(out), str(LNA / "lna_ota.sch")],
                             capture_output=True, text=True, timeout=120)
@@ -94,7 +95,7 @@ def test_offset_without_the_mismatch_section_has_no_spread(ota, tmp_path):
 
 
 def test_netlist_pins_follow_the_symbol(netlist):
-    symbol = (ROOT / "symbols" / "lna_ota.sym").read_text()
+    symbol = (LNA / "lna_ota.sym").read_text()
     assert views.spice_pins(netlist, "lna_ota") == views.symbol_pins(symbol) == schematic.PINS
 
 

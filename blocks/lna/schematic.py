@@ -148,7 +148,7 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true",
                         help="compare the committed files with what would be written")
     args = parser.parse_args(argv)
-    outputs = {HERE / "lna_ota.sch": schematic(), SYMBOLS / "lna_ota.sym": symbol("lna_ota", PINS)}
+    outputs = {HERE / "lna_ota.sch": schematic(), HERE / "lna_ota.sym": symbol("lna_ota", PINS)}
     if args.check:
         stale = [str(path) for path, text in outputs.items()
                  if not path.is_file() or path.read_text() != text]

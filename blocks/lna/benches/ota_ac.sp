@@ -13,6 +13,9 @@
 
 .param cunit = 74.6f
 
+* The default gmin left ngspice without an operating point at ss 0 C, 1.08 V.
+.option gmin=1e-15
+
 Vdd   vdd   0 {vdd}
 Ibias ibias 0 100n
 Xdut  gn_p gn_n gp_p gp_n outp outn vbp ibias vdd 0 lna_ota
@@ -27,10 +30,10 @@ Cfnp  gn_p fbn {cunit}
 Cfnn  gn_n fbp {cunit}
 Cfpp  gp_p fbn {cunit}
 Cfpn  gp_n fbp {cunit}
-Rnp   gn_p fbn 1e11
-Rnn   gn_n fbp 1e11
-Rpp   gp_p vbp 1e11
-Rpn   gp_n vbp 1e11
+Rnp   gn_p fbn 1
+Rnn   gn_n fbp 1
+Rpp   gp_p vbp 1
+Rpn   gp_n vbp 1
 Clp   fbp 0 1p
 Cln   fbn 0 1p
 
@@ -64,16 +67,24 @@ Cnp   ipd ol_np 1
 Cpp   ipd ol_pp 1
 Cnn   ind2 ol_nn 1
 Cpn   ind2 ol_pn 1
-Rolnp ol_np on 1e11
-Rolnn ol_nn op 1e11
-Rolpp ol_pp vbo 1e11
-Rolpn ol_pn vbo 1e11
+Rolnp ol_np on 1
+Rolnn ol_nn op 1
+Rolpp ol_pp vbo 1
+Rolpn ol_pn vbo 1
 Clop  op 0 1p
 Clon  on 0 1p
 
 .control
 set num_threads=1
 op
+alter @Rnp[resistance]=1e11
+alter @Rnn[resistance]=1e11
+alter @Rpp[resistance]=1e11
+alter @Rpn[resistance]=1e11
+alter @Rolnp[resistance]=1e11
+alter @Rolnn[resistance]=1e11
+alter @Rolpp[resistance]=1e11
+alter @Rolpn[resistance]=1e11
 
 * open-loop gain, input on both pairs
 alter @Vin[acmag]=1
@@ -81,7 +92,7 @@ ac dec 20 1m 100meg
 let a = v(op) - v(on)
 let adb = db(a)
 meas ac gain_db find adb at=1m
-meas ac ugf_hz when adb=0
+meas ac ugf_hz when adb=0 fall=last
 
 * differential loop: voltage, then current injection
 alter @Vin[acmag]=0
@@ -102,8 +113,8 @@ let t = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*(tph[0] gt 90)
-meas ac fc_diff_hz when tdb=0
-meas ac ph_diff find tph when tdb=0
+meas ac fc_diff_hz when tdb=0 fall=last
+meas ac ph_diff find tph when tdb=0 fall=last
 let pm_diff_deg = 180 + ph_diff
 print pm_diff_deg
 
@@ -120,8 +131,8 @@ let t = v(xdut.s_d)/ac4.zcl - 1
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*(tph[0] gt 90)
-meas ac fc_cm1_hz when tdb=0
-meas ac ph_cm1 find tph when tdb=0
+meas ac fc_cm1_hz when tdb=0 fall=last
+meas ac ph_cm1 find tph when tdb=0 fall=last
 let pm_cm1_deg = 180 + ph_cm1
 print pm_cm1_deg
 
@@ -139,8 +150,8 @@ let t = v(xdut.vcm2)/ac6.zcl - 1
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let tph = tph - 360*(tph[0] gt 90)
-meas ac fc_cm2_hz when tdb=0
-meas ac ph_cm2 find tph when tdb=0
+meas ac fc_cm2_hz when tdb=0 fall=last
+meas ac ph_cm2 find tph when tdb=0 fall=last
 let pm_cm2_deg = 180 + ph_cm2
 print pm_cm2_deg
 .endc
