@@ -1,0 +1,218 @@
+=========================================
+licmatch neural recording amplifier (lna)
+=========================================
+
+The amplifier is a fully differential capacitive-feedback stage at 1.2 V
+with a midband gain of 100 around an OTA of its own, ``lna_ota``. This
+datasheet holds the OTA so far. The closed-loop amplifier around it is the
+next step of the work and is listed as not built in ``signoff/pending``.
+
+1. OTA
+======
+
+The OTA has a current-reuse first stage and a second stage of two drivers on
+a shared tail, with Miller compensation. Its DC levels come from replicas of
+the input devices, so that both first-stage tails keep their headroom at every
+corner and crossing (design review record, finding C1). Every current is
+mirrored from the reference at ``ibias``. Every matched set is a licmatch
+record under ``blocks/lna/records``, written by the sizing, and the schematic
+``blocks/lna/lna_ota.sch`` instantiates their symbols. The schematic is
+written by ``blocks/lna/schematic.py`` and netlisted by xschem in batch mode
+with ``make schematics``.
+
+1.1 Pins
+--------
+
+The pins are listed below in the order of the symbol and the subcircuit.
+
+=========  =========  =====================================================
+pin        direction  function
+=========  =========  =====================================================
+``gn_p``   input      NMOS gate of the positive input path (drain ``o1n``)
+``gn_n``   input      NMOS gate of the negative input path (drain ``o1p``)
+``gp_p``   input      PMOS gate of the positive input path
+``gp_n``   input      PMOS gate of the negative input path
+``outp``   output     differential output, driven from ``o1n``
+``outn``   output     differential output, driven from ``o1p``
+``vbp``    output     PMOS gate level for the plain pseudo-resistor elements
+``ibias``  input      reference current, 100 nA sunk from the block
+``vdd``    supply     1.2 V +-10 %
+``vss``    supply     ground
+=========  =========  =====================================================
+
+The amplifier closes the loop from each output to the gates of the other
+path: ``outn`` feeds ``gn_p`` and ``gp_p`` through one feedback unit each,
+and ``outp`` feeds ``gn_n`` and ``gp_n``. At DC the pseudo-resistors tie the
+NMOS gates to those outputs, and the plain elements hold the PMOS gates on
+``vbp``.
+
+1.2 Bias and DC levels
+----------------------
+
+The 100 nA at ``ibias`` flows out of a diode-connected sg13_hv_pmos. The
+same mirror (``lna_bias_p``) feeds the 4 uA PMOS tail, 100 nA into the NMOS
+bias diode at ``vbn`` and 100 nA into the NMOS gate replica. The NMOS mirror
+(``lna_bias_n``) gives the fixed 3 uA of the NMOS tail, the 0.8 uA tail of
+the second stage and 100 nA for the PMOS gate replica, and ``lna_cm2_tail``
+gives the two 50 nA tails of the output common-mode sensing pairs.
+
+The NMOS gate level ``vgn`` is a replica of the input NMOS at its current
+density (sg13_hv_nmos 4/5 um at 100 nA, bulk on ``vss`` as the substrate ring
+of the input pair gives). The replica's source sits on the drain of a
+self-cascode bottom device (0.7/10 um, gate on ``vgn``), about 150 mV above
+``vss``. The output common mode follows ``vgn``, so the NMOS gates sit one
+input gate-source voltage, body effect included, above that drop, and the
+NMOS tail gets the drop as its drain-source voltage. ``vbp`` is made the
+same way below ``vdd`` from a replica of the input PMOS (10/2 um at 100 nA,
+bulk on its source as the pair's body is on ``tail_p``) under a self-cascode
+top device (4/10 um). The drop is at least 4 U_T and 100 mV at every corner
+and crossing of table 1.6.
+
+1.3 First stage and its common-mode loop
+----------------------------------------
+
+The NMOS pair (``lna_in_n``, 80/5 um a side) and the PMOS pair
+(``lna_in_p``, 200/2 um a side, body on ``tail_p``) share their drains at
+``o1n`` and ``o1p`` and carry 2 uA a side. The PMOS tail (4 uA) and 3 uA of
+the NMOS tail are fixed mirrors of ``ibias``. The first-stage loop controls
+the remaining 1 uA of the NMOS tail (``lna_tail_s``). Each first-stage
+output drives a sense self-cascode (sg13_hv_nmos 4/1 um over 1/10 um), whose
+drains join at ``s_d`` into a PMOS diode (``lna_cm1_mirror``) mirrored 1:1
+into the slaved tail's diode at ``vcm1``. The first-stage common mode
+therefore settles at the drivers' gate-source voltage plus a self-cascode
+drop, 0.58 to 0.77 V over the corners and crossings, which keeps the
+second-stage tail out of the triode region.
+
+The loop's range covers a tail difference from -1 uA (slaved part off)
+upwards. With 0.62 uA more or less drawn from the NMOS tail, which is the
+difference that plain mirrors give at ss 0 C, the first-stage common mode
+moves by -70 to +47 mV, the PMOS inputs keep 124 mV or more from their tail
+and the second-stage tail 85 mV or more (bench ``cm_range``, table 1.6).
+
+1.4 Second stage and its common-mode loop
+-----------------------------------------
+
+The drivers (``lna_drv``, sg13_hv_nmos 32/1 um a side in four units) form a
+differential pair on a 0.8 uA tail at ``t2``. The driver on ``o1n`` drives
+``outp`` and the one on ``o1p`` drives ``outn``, each with 120 MIM units of
+Miller capacitance from its gate to its drain (``lna_cc_p``, ``lna_cc_n``,
+about 9 pF). The loads (``lna_load``, sg13_lv_pmos 16/5 um a side) carry
+their gate at ``vcm2``. Two lv NMOS pairs (``lna_cm2_a``, ``lna_cm2_b``)
+compare each output with ``vgn``, and the ``vgn``-side drains join in the
+diode at ``vcm2`` that the loads mirror, so the output common mode follows
+``vgn`` (5 mV above it at tt).
+
+The shared tail limits how hard the drivers pull the outputs down. A class-A
+second stage has a second DC state with the outputs at ``vss``, the NMOS
+gates at ``vss`` through their DC path and the first stage at ``vdd``, which
+ngspice finds from its default start. With the shared tail the loads lift the
+outputs out of that state (design review record, finding D3).
+
+1.5 Matched sets
+----------------
+
+The records of the OTA are listed below. Every MOS record has one dummy unit
+at each end of every row and, for a map, dummy rows above and below.
+
+===================  ============  ==========================  =======================
+record               device        units                       function
+===================  ============  ==========================  =======================
+``lna_in_n``         sg13_hv_nmos  8 + 8 of 10/5 um            NMOS input pair
+``lna_in_p``         sg13_hv_pmos  20 + 20 of 10/2 um          PMOS input pair
+``lna_bias_p``       sg13_hv_pmos  2, 80, 2, 2 of 2.5/2 um     reference, PMOS tail
+``lna_bias_n``       sg13_hv_nmos  2, 60, 16, 2 of 1/2 um      NMOS bias and tails
+``lna_tail_s``       sg13_hv_nmos  2, 20 of 0.6/1 um           slaved NMOS tail
+``lna_cm1_mirror``   sg13_hv_pmos  2, 2 of 2.5/2 um            first-stage loop mirror
+``lna_drv``          sg13_hv_nmos  4 + 4 of 8/1 um             second-stage drivers
+``lna_load``         sg13_lv_pmos  2, 16, 16 of 1/5 um         loads and their diode
+``lna_cm2_a``, ``b`` sg13_lv_nmos  2 + 2 of 0.5/2 um each      output common-mode pairs
+``lna_cm2_tail``     sg13_hv_nmos  2 + 2 of 0.5/2 um           their tails
+``lna_cc_p``, ``n``  cap_cmim      120 of 7/7 um each          Miller capacitors
+===================  ============  ==========================  =======================
+
+The sense self-cascodes, the two replicas and the diode at ``vcmd`` are lone
+kit devices in the schematic.
+
+1.6 Figures
+-----------
+
+The figures are listed below for the three corners of the specification and
+the crossings of ``signoff/lna_crossings.toml``, on the schematic. They were
+printed by ``signoff sim signoff/lna.toml BENCH --corner NAME --schematic``
+(and ``signoff/lna_crossings.toml`` for the crossings), with ``--samples 40``
+for the offset. The passives crossings equal their transistor corners in the
+DC figures, because the OTA holds no resistor and its DC levels do not depend
+on the MIM capacitance.
+
+======================  ======  ======  ======  ======  ======  ======  ======  ======  =========
+figure                  tt      ss hot  ff cold ss 0 C  ss 0 C  ff 85 C ss hot  ff cold limit
+                                1.08 V  1.32 V  1.08 V  1.32 V  1.08 V  bcs     wcs
+======================  ======  ======  ======  ======  ======  ======  ======  ======  =========
+supply current (uA)     5.48    5.48    5.49    5.49    5.49    5.50    5.48    5.49    6 or less
+NMOS tail (mV)          155     169     148     151     152     166     169     148     100 or more
+PMOS tail (mV)          159     184     149     146     150     183     184     149     100 or more
+first-stage CM (mV)     692     681     666     770     769     580     681     666
+output CM (mV)          772     777     740     839     840     679     777     740
+vbp (mV)                435     330     579     240     476     430     330     579
+open-loop gain (dB)     100.7   97.0    101.4   96.4    101.4   99.4    97.0    101.4   75 or more
+differential loop (kHz) 12.7    9.8     15.4    12.3    12.4    12.2    11.9    12.6
+its margin (deg)        85.7    85.8    85.7    85.9    85.8    85.6    85.6    85.8    60 or more
+first-stage loop (kHz)  941     817     1012    973     976     848     827     999
+its margin (deg)        75.1    75.4    74.5    76.4    76.2    73.7    74.9    74.9    60 or more
+output CM loop (kHz)    112     86      134     115     120     99      97      121
+its margin (deg)        102.6   106.1   98.6    105.8   105.6   99.6    100.8   104.3   60 or more
+offset, 3 sigma (mV)    1.62    1.61    1.63    1.64    1.64    1.61    1.61    1.63    6 or less
+offset, sigma (mV)      0.53    0.53    0.53    0.53    0.53    0.53    0.53    0.53    0.30 or more
+PMOS input, -0.62 uA    307     167     466     124     361     272     167     466     100 or more
+second tail, +0.62 uA   88      93      85      93      92      87      93      85      50 or more
+======================  ======  ======  ======  ======  ======  ======  ======  ======  =========
+
+The unity-gain frequency of the open-loop gain is 9.4 to 12.5 MHz. It lies
+above the 1.4 MHz that the first-stage transconductance over the Miller
+capacitance gives, because the right-half-plane zero of the Miller
+capacitors (near 200 kHz) flattens the gain before it crosses 0 dB. The
+differential loop crosses at 9.8 to 15.4 kHz, far below that zero, so it
+keeps 85 degrees.
+
+The offset is referred to the NMOS gates, because at DC the pseudo-resistors
+close the loop through the NMOS gates alone while the PMOS gates sit on
+``vbp``. The sizing's Pelgrom estimate on that basis is 1.82 mV at tt
+(``build/venv/bin/python blocks/lna/sizing.py``), against 1.62 mV from the 40
+samples. ``tests/test_lna_ota.py`` runs the same 40 samples and requires the
+ratio to lie between 0.7 and 1.4, which a factor of 2 either way misses.
+
+1.7 Benches
+-----------
+
+Each bench is a plain ngspice deck in ``blocks/lna/benches`` and prints its
+figures as ``name = value``. The benches are listed below.
+
+=============  =============================================================================
+bench          drive and figures
+=============  =============================================================================
+``op``         OTA in DC unity feedback: ``idd_ua``, ``vds_tail_n_mv``, ``vsd_tail_p_mv``,
+               ``vcm1_mv``, ``vcm_mv``, ``vbp_mv``
+``offset``     the same, over mismatch samples: ``vos_mv`` = 1000 (v(outp) - v(outn))
+``ota_ac``     ``gain_db`` at 1 mHz and ``ugf_hz`` of an open-loop copy; the differential
+               loop in the amplifier's network by double injection at the outputs
+               (``fc_diff_hz``, ``pm_diff_deg``); each common-mode loop by its return ratio
+               at an inner node, ``s_d`` and ``vcm2`` (``fc_cm1_hz``, ``pm_cm1_deg``,
+               ``fc_cm2_hz``, ``pm_cm2_deg``)
+``cm_range``   three OTAs with 0, +0.62 and -0.62 uA drawn from the NMOS tail node:
+               common-mode shifts, tails, ``pin_less_mv`` and ``t2_more_mv``
+=============  =============================================================================
+
+In ``ota_ac`` each gate sees 100 units of input capacitance to AC ground and
+one unit back from the opposite output, with 1 pF on each output and a 1e11
+ohm DC path in place of each pseudo-resistor. A return ratio is taken as
+Z_open / Z_closed - 1 at the injection node, where Z_open is measured with
+the loop's sensing gates held at AC ground through 1 F. The deck sets gmin to
+1e-15, because the default left ngspice without an operating point at ss 0 C
+and 1.08 V.
+
+``tests/test_lna_benches.py`` runs every deck on a behavioural OTA with a
+planted offset, a known two-pole response and two common-mode loops of known
+gain, whose figures are worked out by hand in the test. Every figure is
+printed within 1 % of its hand value, and a swapped sign, a factor of 2, a
+moved pole, a loop of positive feedback and a garbled or missing ngspice
+output each show.
