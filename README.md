@@ -2,7 +2,7 @@
 
 licmatch draws matched analog devices for the IHP SG13G2 process once, in one place, for the analog platform group and the implant programmes it supports. A primitive (a differential pair, a mirror, a MIM array, a pseudo-resistor pair or a guard ring) is described by one parameter record. licmatch reads the record and draws the cell with klayout.db from its own device primitives, with dummies and a guard ring, and writes a SPICE subcircuit and an xschem symbol with identical pins. The neural recording front end (an AC-coupled amplifier, a gm-C spike-band shaper and the blocks of the next release) is built from these primitives.
 
-Pairs and mirrors of thin- and thick-oxide MOS devices, rppd resistor pairs, MIM capacitor ratio arrays and pseudo-resistor pairs are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. The `ring` kind (a guard ring on its own) and the blocks are not built yet. What is not built yet is listed in `signoff/pending`, which CI prints.
+Pairs and mirrors of thin- and thick-oxide MOS devices, rppd resistor pairs, MIM capacitor ratio arrays and pseudo-resistor pairs are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. The amplifier's OTA is a transistor schematic of these primitives, signed off on its schematic. The `ring` kind (a guard ring on its own), the closed-loop amplifier and the other blocks are not built yet. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 1. Set-up and use
 
@@ -10,9 +10,10 @@ Two commands do all the set-up. They create a Python 3.11 environment in `build/
 
 | command | what it does |
 |---|---|
-| `make` | installs the package, builds every record in `tests/cases/` into `build/` and runs `signoff run` on each configuration |
+| `make` | installs the package, builds every record in `tests/cases/` and `blocks/lna/records/` into `build/`, netlists the OTA schematic and runs `signoff run` on each configuration |
 | `make test` | installs the package and runs the tests with pytest |
 | `make sizing` | rewrites the amplifier's records and schematic parameters from the device tables |
+| `make schematics` | netlists `blocks/lna/lna_ota.sch` with xschem in batch mode into `build/spice/lna_ota.spice`, with the records' subcircuits appended |
 
 `make symbols` copies the built xschem symbols into `symbols/`, where they are committed and compared with the built ones by sign-off. One record is built with `build/venv/bin/licmatch build RECORD -o build`.
 
@@ -25,7 +26,7 @@ The tools below must be on the machine. None of them is installed by the project
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | layer table, rule values, device models |
 | KLayout 0.30, Magic, Netgen, ngspice 45 | called by `signoff` |
-| xschem | netlists block schematics; the tests netlist a symbol |
+| xschem | netlists the OTA schematic with the kit's `xschemrc`; the tests netlist a symbol and the OTA |
 | Python 3.11 | the package imports klayout.db and numpy and is tested with pytest; scipy, which the plan names, is not needed so far and is not installed |
 
 Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off.
@@ -72,7 +73,7 @@ Units share their source diffusions. A dummy's diffusion next to the row keeps t
 
 ## 4. Sign-off and CI
 
-`signoff/primitives.toml` lists every record in `tests/cases/` as a cell and includes the locked `signoff/primitives.limits.toml`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
+`signoff/primitives.toml` lists every record in `tests/cases/` and `blocks/lna/records/` as a cell and includes the locked `signoff/primitives.limits.toml`. `signoff/lna.toml` includes the locked `signoff/lna.limits.toml`, lists `lna_ota` and `lna` with no layout yet, and holds the OTA's benches and the project's own rows (tail headroom, open-loop gain, the phase margin of each loop, the first-stage loop's range and the spread of the offset samples). Until a layout exists each row is judged on the schematic as `ROW/schematic`, and the row itself stays open in `signoff/pending`. `signoff/lna_crossings.toml` adds the crossings of the specified ranges and is run outside CI with `signoff sim`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
 
 The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, once on the 8-core machine and once under `taskset -c 0,1`, and both runs ended in SIGNOFF PASS for the primitives configuration (50 cells, 14 specification rows, 3 faults) with 956 tests passed and none skipped. The 8-core run was the slower of the two, because the shared machine was busier then.
 
@@ -97,5 +98,5 @@ The folders are listed below.
 | `tests/cases/` | parameter records written by the project, and `refused/` for the refusal tests |
 | `symbols/` | xschem symbols, written by `make symbols` |
 | `signoff/` | configurations, locked limits copies, `pending` |
-| `blocks/lna/`, `blocks/shaper/` | block descriptions, device tables, sizing, generated records and studies |
-| `doc/` | primitives datasheet, amplifier sizing, design review record |
+| `blocks/lna/`, `blocks/shaper/` | block descriptions, device tables, sizing, generated records, the OTA schematic and its writer, benches and studies |
+| `doc/` | primitives datasheet, amplifier datasheet, amplifier sizing, design review record |

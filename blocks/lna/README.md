@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A replica-biased pseudo-resistor of two series sg13_hv_pmos devices forms the DC path across each NMOS-path feedback capacitor, and plain elements of the same devices hold the PMOS gates at their bias. The plan names sg13_lv_pmos devices here, but no thin-oxide element holds the pseudo-resistance budget at 85 C (design review record, finding D2). The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a class-A Miller-compensated second stage and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gates sit near 0.72 V and the PMOS gates near 0.3 V, and the output common mode follows a replica of the NMOS gate level.
+The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A replica-biased pseudo-resistor of two series sg13_hv_pmos devices forms the DC path across each NMOS-path feedback capacitor, and plain elements of the same devices hold the PMOS gates at their bias. The plan names sg13_lv_pmos devices here, but no thin-oxide element holds the pseudo-resistance budget at 85 C (design review record, finding D2). The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a Miller-compensated second stage of two drivers on a shared tail, and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gate level and the output common mode follow a replica of the input NMOS over a self-cascode drop, and the PMOS gate level `vbp` a replica of the input PMOS below vdd, so both first-stage tails keep about 150 mV (0.67 to 0.84 V at the NMOS gates, 0.24 to 0.58 V at the PMOS gates over the corners and crossings).
 
-The block is not built yet. Its limits are the locked `lna` specification, and the OTA is also drawn as its own cell `lna_ota` for the offset bench.
+The OTA is a transistor schematic, `lna_ota.sch` (written by `schematic.py`), signed off on its schematic with `signoff/lna.toml` and described in the amplifier datasheet. The closed-loop amplifier around it is not built yet. Its limits are the locked `lna` specification.
 
 ## 2. Pins
 
