@@ -577,3 +577,86 @@ pseudo-resistors are therefore two-stage sg13_hv_pmos elements of 0.3/10 um,
 replica-biased, which give 10.2 to 13.1 TOhm at every corner and at the fast
 and hot crossing. The PMOS gates are held at their bias by plain elements of
 the same size, whose corner sees the whole capacitance of the PMOS path.
+
+4.3 D3, the OTA's second stage and its second DC state
+------------------------------------------------------
+
+The plan gives the OTA a class-A common-source second stage (the plan,
+section 7.1). Drawn that way, with the NMOS gates tied to the outputs as the
+pseudo-resistors tie them at DC, the OTA has a second DC state: both outputs
+at ``vss``, the NMOS gates at ``vss`` with them, the NMOS pair off and the
+PMOS pair pulling the first stage up to ``vdd``, which keeps the drivers on.
+ngspice found this state from its default start in the ``op`` bench at tt.
+Neither common-mode loop can leave it, because the first-stage loop acts on
+the NMOS tail of a pair that is off, and the loads of the output loop carry
+at most twice their current against drivers with 0.7 V of overdrive. A PMOS
+clamp from each first-stage output to ``vss`` and a device that steals the
+PMOS tail current while the first stage sits high were tried and did not
+leave it either.
+
+The drivers therefore form a differential pair on a shared 0.8 uA tail. They
+can sink no more than that tail, so the loads lift the outputs and the NMOS
+gates with them, and the OTA settles at its operating point from the default
+start at every corner and crossing. The first stage's output common mode now
+sits a driver gate-source voltage plus the tail's drop above ``vss``, so the
+first-stage loop senses it with self-cascodes of driver replicas over their
+own drop. The pair and its tail take the 0.8 uA that the plan gives the
+second stage. The sizing now takes the drawn drivers (32/1 um a side) and
+loads (16/5 um a side).
+
+5. Review of the changed amplifier
+==================================
+
+The review of the changed amplifier (Design review of the plan, section
+"Review of the changed amplifier") found four faults. Their state is listed
+in the table below.
+
+.. list-table:: Findings of the review of the changed amplifier
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - With the NMOS bulk on the substrate the NMOS tail has 115 to 133 mV at
+       the three corners and 61 mV at ss 0 C, 1.08 V, and the sizing leaves
+       out body effect.
+     - high
+     - The NMOS gate level and the output common mode follow a replica of the
+       input NMOS (bulk on ``vss``) over a self-cascode drop, and ``vbp`` a
+       replica of the input PMOS below ``vdd`` (amplifier datasheet, section
+       1.2). The sizing prints the tails with body effect and the ss 0 C,
+       1.08 V column.
+     - ``op`` on the OTA schematic: NMOS tail 148 to 169 mV, PMOS tail 146 to
+       184 mV at the three corners and the five crossings of
+       ``signoff/lna_crossings.toml`` (amplifier datasheet, table 1.6). Rows
+       ``tail_n_headroom`` and ``tail_p_headroom`` at 100 mV in
+       ``signoff/lna.toml``, met on the schematic. ``tests/test_sizing.py``
+       holds the headroom just past 100 mV. ``ac`` and ``noise`` at that
+       crossing come with the amplifier (``signoff/pending``).
+   * - C2
+     - The pseudo-resistor rectifies the 125 mV LFP swing and shifts the NMOS
+       gate level by up to 38.7 mV.
+     - high
+     - Not built yet: the element made symmetric under the swing.
+     - Open, with the amplifier schematic (``lna:spec:gate_shift*`` in
+       ``signoff/pending``).
+   * - C3
+     - From an unpowered state the gate nodes charge through femtoamperes,
+       so the amplifier has no gain for 50 minutes to 3.6 hours.
+     - high
+     - Not built yet: a power-on reset of the pseudo-resistors. The OTA alone
+       settles at its operating point from ngspice's default start (finding
+       D3).
+     - Open, with the amplifier's ``startup`` bench.
+   * - C4
+     - A degenerated transconductor cannot tune the shaper far enough by its
+       current.
+     - medium
+     - Not built yet: tuning on switched MIM units or a transconductor whose
+       gm follows its current.
+     - Open, with the shaper (``shaper:spec:low_corner`` and
+       ``high_corner`` in ``signoff/pending``).
