@@ -87,20 +87,22 @@ The loop's range covers a tail difference from -1 uA (slaved part off)
 upwards. With 0.62 uA more or less drawn from the NMOS tail, which is the
 difference that plain mirrors give at ss 0 C, the first-stage common mode
 moves by -70 to +47 mV, the PMOS inputs keep 124 mV or more from their tail
-and the second-stage tail 85 mV or more (bench ``cm_range``, table 1.6).
+and the second-stage tail 101 mV or more (bench ``cm_range``, table 1.6).
 
 1.4 Second stage and its common-mode loop
 -----------------------------------------
 
-The drivers (``lna_drv``, sg13_hv_nmos 32/1 um a side in four units) form a
-differential pair on a 0.8 uA tail at ``t2``. The driver on ``o1n`` drives
+The drivers (``lna_drv``, sg13_hv_nmos 64/1 um a side in eight units) form a
+differential pair on a 0.8 uA tail at ``t2``. They run at half the current
+density of the sense devices, so the tail keeps about 150 mV. The driver on ``o1n`` drives
 ``outp`` and the one on ``o1p`` drives ``outn``, each with 120 MIM units of
 Miller capacitance from its gate to its drain (``lna_cc_p``, ``lna_cc_n``,
 about 9 pF). The loads (``lna_load``, sg13_lv_pmos 16/5 um a side) carry
-their gate at ``vcm2``. Two lv NMOS pairs (``lna_cm2_a``, ``lna_cm2_b``)
+their gate at ``vcm2``. Two lv NMOS pairs (``lna_cm2_a``, ``lna_cm2_b``,
+long 0.15/10 um devices in moderate inversion, for a wide input range)
 compare each output with ``vgn``, and the ``vgn``-side drains join in the
 diode at ``vcm2`` that the loads mirror, so the output common mode follows
-``vgn`` (5 mV above it at tt).
+``vgn`` (7 mV above it at tt).
 
 The shared tail limits how hard the drivers pull the outputs down. A class-A
 second stage has a second DC state with the outputs at ``vss``, the NMOS
@@ -125,7 +127,7 @@ record               device        units                       function
 ``lna_cm1_mirror``   sg13_hv_pmos  2, 2 of 2.5/2 um            first-stage loop mirror
 ``lna_drv``          sg13_hv_nmos  4 + 4 of 8/1 um             second-stage drivers
 ``lna_load``         sg13_lv_pmos  2, 16, 16 of 1/5 um         loads and their diode
-``lna_cm2_a``, ``b`` sg13_lv_nmos  2 + 2 of 0.5/2 um each      output common-mode pairs
+``lna_cm2_a``, ``b`` sg13_lv_nmos  2 + 2 of 0.15/10 um each     output common-mode pairs
 ``lna_cm2_tail``     sg13_hv_nmos  2 + 2 of 0.5/2 um           their tails
 ``lna_cc_p``, ``n``  cap_cmim      120 of 7/7 um each          Miller capacitors
 ===================  ============  ==========================  =======================
@@ -148,26 +150,30 @@ on the MIM capacitance.
 figure                  tt      ss hot  ff cold ss 0 C  ss 0 C  ff 85 C ss hot  ff cold limit
                                 1.08 V  1.32 V  1.08 V  1.32 V  1.08 V  bcs     wcs
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  =========
-supply current (uA)     5.48    5.48    5.49    5.49    5.49    5.50    5.48    5.49    6 or less
-NMOS tail (mV)          155     169     148     151     152     166     169     148     100 or more
+supply current (uA)     5.49    5.48    5.49    5.49    5.49    5.49    5.48    5.49    6 or less
+NMOS tail (mV)          156     169     150     152     153     166     169     150     100 or more
 PMOS tail (mV)          159     184     149     146     150     183     184     149     100 or more
-first-stage CM (mV)     692     681     666     770     769     580     681     666
-output CM (mV)          772     777     740     839     840     679     777     740
+first-stage CM (mV)     692     681     665     769     768     580     681     665
+output CM (mV)          774     778     742     840     841     680     778     742
 vbp (mV)                435     330     579     240     476     430     330     579
-open-loop gain (dB)     100.7   97.0    101.4   96.4    101.4   99.4    97.0    101.4   75 or more
+open-loop gain (dB)     100.8   97.1    101.6   96.6    101.6   99.5    97.1    101.6   75 or more
 differential loop (kHz) 12.7    9.8     15.4    12.3    12.4    12.2    11.9    12.6
-its margin (deg)        85.7    85.8    85.7    85.9    85.8    85.6    85.6    85.8    60 or more
-first-stage loop (kHz)  941     817     1012    973     976     848     827     999
-its margin (deg)        75.1    75.4    74.5    76.4    76.2    73.7    74.9    74.9    60 or more
-output CM loop (kHz)    112     86      134     115     120     99      97      121
-its margin (deg)        102.6   106.1   98.6    105.8   105.6   99.6    100.8   104.3   60 or more
+its margin (deg)        85.8    85.8    85.8    86.0    85.9    85.7    85.7    85.9    60 or more
+first-stage loop (kHz)  863     751     930     887     889     782     761     917
+its margin (deg)        74.9    75.0    74.4    76.2    76.0    73.5    74.7    74.8    60 or more
+output CM loop (kHz)    64      49      77      61      63      60      58      66
+its margin (deg)        99.7    101.8   97.1    102.0   102.0   97.3    98.1    101.2   60 or more
 offset, 3 sigma (mV)    1.62    1.61    1.63    1.64    1.64    1.61    1.61    1.63    6 or less
 offset, sigma (mV)      0.53    0.53    0.53    0.53    0.53    0.53    0.53    0.53    0.30 or more
-PMOS input, -0.62 uA    307     167     466     124     361     272     167     466     100 or more
-second tail, +0.62 uA   88      93      85      93      92      87      93      85      50 or more
+PMOS input, -0.62 uA    307     167     467     124     361     272     167     467     100 or more
+second tail, +0.62 uA   106     114     101     109     108     108     114     101     100 or more
 ======================  ======  ======  ======  ======  ======  ======  ======  ======  =========
 
-The unity-gain frequency of the open-loop gain is 9.4 to 12.5 MHz. It lies
+The last two lines are the PMOS inputs' source-drain voltage and the
+second-stage tail's drain-source voltage, in mV, with the tails 0.62 uA apart
+(bench ``cm_range``).
+
+The unity-gain frequency of the open-loop gain is 8.9 to 11.8 MHz. It lies
 above the 1.4 MHz that the first-stage transconductance over the Miller
 capacitance gives, because the right-half-plane zero of the Miller
 capacitors (near 200 kHz) flattens the gain before it crosses 0 dB. The

@@ -521,7 +521,7 @@ def test_the_bias_plan_gives_the_stage_currents():
 
 def test_the_second_stage_of_the_sizing_is_the_drawn_one():
     driver, load = sizing.second_stage()
-    assert (driver.model, driver.w, driver.l) == ("sg13_hv_nmos", 32.0, 1.0)
+    assert (driver.model, driver.w, driver.l) == ("sg13_hv_nmos", 64.0, 1.0)
     assert (load.model, load.w, load.l) == ("sg13_lv_pmos", 16.0, 5.0)
 
 

@@ -97,13 +97,13 @@ OTA_SETS = (
      "g=vcm1 B.d=tail_n s=vss"),
     ("lna_cm1_mirror", "mirror",    "sg13_hv_pmos", 2.5, 2, 2, "A2 B2",         "nwell",
      "g=s_d B.d=vcm1 s=vdd"),
-    ("lna_drv",        "pair",      "sg13_hv_nmos", 8.0, 1, 2, "A4 B4",         "substrate",
+    ("lna_drv",        "pair",      "sg13_hv_nmos", 8.0, 1, 2, "A8 B8",         "substrate",
      "A.d=outp A.g=o1n B.d=outn B.g=o1p s=t2"),
     ("lna_load",       "mirror",    "sg13_lv_pmos", 1.0, 5, 2, "A2 B16 C16",    "nwell",
      "g=vcm2 B.d=outp C.d=outn s=vdd"),
-    ("lna_cm2_a",      "pair",      "sg13_lv_nmos", 0.5, 2, 1, "A2 B2",         "substrate",
+    ("lna_cm2_a",      "pair",      "sg13_lv_nmos", 0.15, 10, 1, "A2 B2",       "substrate",
      "A.d=vcmd A.g=outp B.d=vcm2 B.g=vgn s=ta"),
-    ("lna_cm2_b",      "pair",      "sg13_lv_nmos", 0.5, 2, 1, "A2 B2",         "substrate",
+    ("lna_cm2_b",      "pair",      "sg13_lv_nmos", 0.15, 10, 1, "A2 B2",       "substrate",
      "A.d=vcmd A.g=outn B.d=vcm2 B.g=vgn s=tb"),
     ("lna_cc_p",       "cap_array", "cap_cmim",     7.0, 7, 1, "A120",          "none",
      "A.t=o1n A.b=outp"),
@@ -127,7 +127,7 @@ OTA_MAPS = {
     "lna_cm2_tail":   ["ABBA"],
     "lna_tail_s":     turned(["BBBBBABBBBB"]),
     "lna_cm1_mirror": ["BAAB"],
-    "lna_drv":        ["ABBA", "BAAB"],
+    "lna_drv":        ["ABBAABBA", "BAABBAAB"],
     "lna_load":       turned(["BCBCBCBCACBCBCBCB"]),
     "lna_cm2_a":      ["ABBA"],
     "lna_cm2_b":      ["ABBA"],
@@ -683,8 +683,8 @@ OTHER_AREA = 3000
 
 
 def second_stage():
-    # a thick-oxide driver keeps the first stage's output near 0.5 V, where both
-    # input devices stay saturated; a thin-oxide driver would pull it to 0.2 V
+    # thick-oxide drivers at half the density of the first-stage loop's sense devices,
+    # so the second-stage tail keeps about 150 mV below the first stage's output
     sets = matched_sets()
     driver, load = sets["lna_drv"], sets["lna_load"]
     return (Device("driver", driver.device, driver.w * driver.units["A"], driver.l, SECOND_STAGE),
