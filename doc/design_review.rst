@@ -601,7 +601,7 @@ start at every corner and crossing. The first stage's output common mode now
 sits a driver gate-source voltage plus the tail's drop above ``vss``, so the
 first-stage loop senses it with self-cascodes of driver replicas over their
 own drop. The pair and its tail take the 0.8 uA that the plan gives the
-second stage. The sizing now takes the drawn drivers (32/1 um a side) and
+second stage. The sizing now takes the drawn drivers (64/1 um a side) and
 loads (16/5 um a side).
 
 5. Review of the changed amplifier

@@ -413,11 +413,14 @@ bandwidth of a first-order roll-off at the low-pass corner, with that
 corner as the bandwidth (second review, case 5). The open-loop gain is
 gm over gds of the current-reuse stage times that of the second stage, a
 pair of sg13_hv_nmos drivers at 0.4 uA a side on their own tail, whose gates
-sit near 0.5 V so that both input devices stay saturated, with sg13_lv_pmos
-loads. The driver and load sizes are those of the OTA's records (section
+sit 0.58 to 0.77 V above vss so that both input devices stay saturated, with
+sg13_lv_pmos loads. The driver and load sizes are those of the OTA's records (section
 4.2). The low-pass corner is the loop's crossing with a Miller capacitor of
 whole MIM units, and the offset takes the kit's Pelgrom coefficients from
-``sg13g2_moshv_mismatch.lib``.
+``sg13g2_moshv_mismatch.lib``. The offset is referred to the NMOS gates,
+because at DC the pseudo-resistors close the loop through them alone and the
+PMOS gates sit on ``vbp``, so the PMOS pair's share is weighted by
+gm_p / gm_n.
 
 The gate levels come from replicas, which the sizing simulates with one
 ngspice operating point at each column (one thread, run folders under
@@ -463,7 +466,7 @@ part                choice
 ==================  ======================================================
 input NMOS          sg13_hv_nmos 80/5 um (400 um2) at 2 uA
 input PMOS          sg13_hv_pmos 200/2 um (400 um2) at 2 uA
-second stage        sg13_hv_nmos drivers 32/1 um, sg13_lv_pmos loads
+second stage        sg13_hv_nmos drivers 64/1 um, sg13_lv_pmos loads
                     16/5 um, 0.4 uA a side
 PMOS gates          two capacitive paths of ratio 100
 Miller capacitor    120 MIM units a side
@@ -501,10 +504,10 @@ lna_bias_n      mirror     sg13_hv_nmos  1/2, ng 2     A 2, B 60, C 16, D 2   g 
 lna_cm2_tail    pair       sg13_hv_nmos  0.5/2, ng 1   A 2, B 2               A ta, B tb, both gates vbn, s vss
 lna_tail_s      mirror     sg13_hv_nmos  0.6/1, ng 2   A 2, B 20              g vcm1, B tail_n, s vss
 lna_cm1_mirror  mirror     sg13_hv_pmos  2.5/2, ng 2   A 2, B 2               g s_d, B vcm1, s vdd
-lna_drv         pair       sg13_hv_nmos  8/1, ng 2     A 4, B 4               A outp from o1n, B outn from o1p, s t2
+lna_drv         pair       sg13_hv_nmos  8/1, ng 2     A 8, B 8               A outp from o1n, B outn from o1p, s t2
 lna_load        mirror     sg13_lv_pmos  1/5, ng 2     A 2, B 16, C 16        g vcm2, B outp, C outn, s vdd
-lna_cm2_a       pair       sg13_lv_nmos  0.5/2, ng 1   A 2, B 2               A vcmd from outp, B vcm2 from vgn, s ta
-lna_cm2_b       pair       sg13_lv_nmos  0.5/2, ng 1   A 2, B 2               A vcmd from outn, B vcm2 from vgn, s tb
+lna_cm2_a       pair       sg13_lv_nmos  0.15/10, ng 1 A 2, B 2               A vcmd from outp, B vcm2 from vgn, s ta
+lna_cm2_b       pair       sg13_lv_nmos  0.15/10, ng 1 A 2, B 2               A vcmd from outn, B vcm2 from vgn, s tb
 lna_cc_p        cap_array  cap_cmim      7/7           A 120                  A top o1n, bottom outp
 lna_cc_n        cap_array  cap_cmim      7/7           A 120                  A top o1p, bottom outn
 ==============  =========  ============  ============  =====================  ==========================================
@@ -514,7 +517,7 @@ The multi-letter mirrors are drawn as maps that turn into themselves through
 (20 B, C A D, 20 B and that row reversed), ``lna_bias_n`` as four rows of 20
 with C spread through B, ``lna_tail_s`` as two rows of 11 and ``lna_load``
 as two rows of ``BCBCBCBCACBCBCBCB``. The pairs are ``ABBA`` rows, and
-``lna_drv`` is ``ABBA`` over ``BAAB``. Each Miller array is an 11 by 11 map
+``lna_drv`` is ``ABBAABBA`` over ``BAABBAAB``. Each Miller array is an 11 by 11 map
 with a dummy at its centre, inside a ring of dummy units. Every set was drawn
 as given. All eleven cells pass ``make check`` and are clean in DRC and LVS
 under ``signoff run signoff/primitives.toml``, whose DRC includes the kit's
@@ -533,7 +536,7 @@ The budgets of the chosen design are listed below, from
 budget                              unit    tt       ss_hot_low  ff_cold_high  ss_cold_low  limit
 ==================================  ======  =======  ==========  ============  ===========  =========================
 total current                       uA      5.7      5.7         5.7           5.7          6 or less
-open-loop gain                      dB      96.6     95.8        96.8          96.4         75 or more
+open-loop gain                      dB      97.0     96.2        97.2          96.9         75 or more
 closed-loop gain error              dB      0.014    0.016       0.014         0.015        0.3 or less
 feedback factor, NMOS path          1/      112.4    110.7       114.3         111.4
 feedback factor, PMOS path          1/      112.0    110.8       113.6         110.9
@@ -553,7 +556,7 @@ NMOS tail headroom                  mV      144      157         137           1
 PMOS gate level                     V       0.434    0.327       0.580         0.235
 PMOS replica drop                   mV      160      187         148           152
 PMOS tail headroom                  mV      160      187         148           151          100 or more
-offset, 3 sigma                     mV      0.87     0.87        0.86          0.86         3 or less
+offset, 3 sigma                     mV      1.82     1.80        1.83          1.83         3 or less
 NEF                                 1       3.47     3.71        3.36          \-           3 (stretch)
 ==================================  ======  =======  ==========  ============  ===========  =========================
 
