@@ -24,7 +24,16 @@ FIGURES = {
     "offset": ("vos_mv",),
     "ota_ac": ("gain_db", "ugf_hz", "fc_diff_hz", "pm_diff_deg", "fc_cm1_hz",
                "pm_cm1_deg", "fc_cm2_hz", "pm_cm2_deg"),
+    "cm_range": ("dcm1_more_mv", "dcm1_less_mv", "tail_n_more_mv", "tail_n_less_mv",
+                 "tail_p_more_mv", "tail_p_less_mv", "pin_less_mv", "t2_more_mv"),
+    "swing": ("swing_mv", "cm_shift_mv", "cm_ripple_mv"),
 }
+
+# figures that are zero on the linear reference, held to an absolute bound in mV
+ZERO_MV = 0.01
+TAIL_STEP = 0.62e-6         # drawn from or added to the NMOS tail by cm_range
+TAIL_RESISTANCE = 100e3     # behind each tail source of the reference
+SWING_PEAK = 2.5e-3 / 2     # each input's peak in swing.sp
 
 # ngspice goes on after many netlist faults, ignoring the line with a warning
 PROBLEM = re.compile(r"\berror\b|\bwarning\b|fatal|singular|not a valid|ignored|"
@@ -205,10 +214,32 @@ def hand(p):
         "pm_cm1_deg":    pm_cm1,
         "fc_cm2_hz":     fc_cm2,
         "pm_cm2_deg":    pm_cm2,
+        # the reference's tails sit behind 100 kOhm and its first stage ignores them
+        "dcm1_more_mv":   0.0,
+        "dcm1_less_mv":   0.0,
+        "tail_n_more_mv": (p["v_tail_n"] - TAIL_STEP * TAIL_RESISTANCE) * 1e3,
+        "tail_n_less_mv": (p["v_tail_n"] + TAIL_STEP * TAIL_RESISTANCE) * 1e3,
+        "tail_p_more_mv": p["vsd_tail_p"] * 1e3,
+        "tail_p_less_mv": p["vsd_tail_p"] * 1e3,
+        "pin_less_mv":    (VDD - p["vsd_tail_p"] - p["v_first"]) * 1e3,
+        "t2_more_mv":     p["v_tail2"] * 1e3,
+        # inverting capacitive gain of 100 with the loop gain of the reference at 10 Hz
+        "swing_mv":      SWING_PEAK * C_INPUT / C_FEEDBACK * closed_at(gain * beta, first,
+                                                                       out_closed, 10) * 1e3,
+        "cm_shift_mv":   0.0,
+        "cm_ripple_mv":  0.0,
     }
 
 
+def closed_at(loop_gain, first, second, frequency):
+    """|T / (1 + T)| at one frequency for T = loop_gain / ((1 + s/first)(1 + s/second))."""
+    t = loop_gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    return abs(t / (1 + t))
+
+
 def close(value, expected):
+    if expected == 0:
+        return abs(value) <= ZERO_MV
     return abs(value - expected) <= TOLERANCE * abs(expected)
 
 
@@ -318,6 +349,13 @@ DECK_FAULTS = {
                         "pm_diff_deg"),
     "one_output_held": ("ota_ac", ("alter @Rk3[resistance]=1m", "alter @Rk3[resistance]=1e15"),
                         "fc_cm2_hz"),
+    "step_doubled":    ("cm_range", ("Idp   xp.tail_n 0 dc 0.62u", "Idp   xp.tail_n 0 dc 1.24u"),
+                        "tail_n_more_mv"),
+    "step_sense":      ("cm_range", ("Idm   0 xm.tail_n dc 0.62u", "Idm   xm.tail_n 0 dc 0.62u"),
+                        "tail_n_less_mv"),
+    "tone_doubled":    ("swing", (".param amp   = 2.5m", ".param amp   = 5m"), "swing_mv"),
+    "swing_from_one":  ("swing", ("let swing_mv = vd_pp/4*1e3", "let swing_mv = vd_pp/2*1e3"),
+                        "swing_mv"),
 }
 
 

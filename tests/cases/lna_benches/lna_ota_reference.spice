@@ -18,6 +18,7 @@
 .param v_bias_p    = 0.435
 .param v_sense     = 0.6
 .param v_load      = 0.5
+.param v_tail2     = 0.15
 
 * ---- differential path ----------------------------------------------------------
 
@@ -53,6 +54,8 @@ vtp      vdd     tp_ref   {vsd_tail_p}
 rtp      tp_ref  tail_p   100e3
 vbias    bp_ref  vss      {v_bias_p}
 rbp      bp_ref  vbp      10e3
+vt2      t2_ref  vss      {v_tail2}
+rt2      t2_ref  t2       100e3
 
 * input pairs
 * The offset sits in series with gn_p, so the pair sees v(gn_p) + offset.
