@@ -660,3 +660,75 @@ in the table below.
        gm follows its current.
      - Open, with the shaper (``shaper:spec:low_corner`` and
        ``high_corner`` in ``signoff/pending``).
+
+6. Review of the OTA
+====================
+
+The OTA's changes from the plan (the second stage, the replica DC levels and
+the first-stage loop) were reviewed by one reviewer who had no part in them,
+with the requirements, the plan, the earlier review records and the OTA's
+netlist. Each finding below was shown with a short ngspice run on the kit's
+models. The reviewer found these held: both first-stage tails at every corner
+and crossing and over 40 mismatch samples (126 mV or more), the supply
+current (5.79 uA at most over 40 samples), every loop's margin at the corners
+and crossings, with the tails 0.62 uA apart and over mismatch samples (69.8
+degrees or more), the gain and low-pass corner of the closed loop (9.35 kHz
+in the worst case), the noise (4.29 uVrms at ss_hot_low) and the
+differential THD at +-150 mV a side (0.24 %). The findings and their state
+are listed in the table below.
+
+.. list-table:: Findings of the review of the OTA
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - With the NMOS gates tied straight to the outputs the differential
+       loop has -75 degrees of margin at 2.9 MHz, because the OTA is
+       compensated for a feedback factor near 1/101. A reset that shorts the
+       pseudo-resistors through 1 kOhm or 1 MOhm leaves the amplifier
+       oscillating, and it holds the gates at a wrong level when released:
+       no gain at tt and ss 0 C.
+     - high
+     - For the amplifier's reset: each switch 10 MOhm or more, held for
+       five time constants with the 7.5 pF gate (about 0.4 ms at 10 MOhm),
+       or the gates reset to their bias levels in place of the outputs. The
+       review's runs with 10 MOhm and 100 MOhm gave 39.9 dB within 4 ms at
+       five corners.
+     - Open, with the amplifier's reset and its ``startup`` bench. The
+       ``op`` and ``offset`` benches read a DC point of that connection,
+       which stays a valid operating point.
+   * - F2
+     - The output common mode rectified the 125 mV swing a side: +17.8 mV
+       at tt and +10.5 mV at ss_hot_low, with 41 mVpp of ripple, because the
+       output common-mode pairs rested off balance and saturated under the
+       swing. The NMOS gates follow the shift.
+     - medium
+     - The second-stage tail now keeps its current (F3), and the sensing
+       pairs are long 0.15/10 um devices in moderate inversion. The shift
+       is now 2.6 to 8.5 mV and the ripple 6.5 to 22.8 mVpp over the corners
+       and crossings (bench ``swing`` of ``signoff/lna_crossings.toml``).
+     - Mended in part. The remaining shift goes into the amplifier's
+       gate-shift budget with the pseudo-resistor's own term (C2), with the
+       amplifier's ``op`` and ``lfp`` benches.
+   * - F3
+     - The second-stage tail had 127 to 143 mV against a saturation voltage
+       of 98 to 129 mV and left saturation with the tails 0.62 uA apart
+       (84.5 to 92.2 mV) and over mismatch samples (84 mV).
+     - medium
+     - The drivers run at half the current density of the first-stage
+       loop's sense devices (64/1 um a side), which adds about 20 mV to the
+       tail at the same first-stage level.
+     - Row ``cm1_range_tail2`` of ``signoff/lna.toml``: 101 mV or more with
+       the tails 0.62 uA apart at the three corners and five crossings. The
+       mismatch samples were not run again after the change.
+   * - F4
+     - ``ota_ac`` found no operating point at ss 0 C and printed no margins.
+     - low
+     - The deck sets gmin to 1e-15.
+     - ``ota_ac`` at the five crossings prints every figure (amplifier
+       datasheet, table 1.6).

@@ -34,3 +34,8 @@ The nearest well junction in the kit, the isolation box's NWell-to-substrate dio
 ## 5. Noise figures
 
 `irn_uvrms` stays integrated from 1 Hz to 10 kHz. NEF and PEF are computed from the output noise integrated over the whole band of the amplifier, up to the top of the AC sweep, divided by the midband gain, and from the -3 dB bandwidth of that same response. The input-referred spectrum is not integrated for them, because it rises outside the band. A 30 kHz bandwidth with 6 uVrms up to 10 kHz would otherwise print NEF 2.7 where the whole band gives 3.2.
+
+## 6. Reset
+
+The OTA is compensated for the amplifier's feedback factor of about 1/101 and oscillates with its NMOS gates tied straight to its outputs (design review record, finding F1). A reset that shorts the pseudo-resistors must therefore keep 10 MOhm or more in each switch and be held for five time constants with the 7.5 pF gate, or reset the gates to their bias levels in place of the outputs.
+
