@@ -665,10 +665,9 @@ in the table below.
 ====================
 
 The OTA's changes from the plan (the second stage, the replica DC levels and
-the first-stage loop) were reviewed by one reviewer who had no part in them,
-with the requirements, the plan, the earlier review records and the OTA's
-netlist. Each finding below was shown with a short ngspice run on the kit's
-models. The reviewer found these held: both first-stage tails at every corner
+the first-stage loop) went to one review that had no part in them, given the
+requirements, the plan, the earlier review records and the OTA's netlist. Each finding below was shown with a short ngspice run on the kit's
+models. These held in that review: both first-stage tails at every corner
 and crossing and over 40 mismatch samples (126 mV or more), the supply
 current (5.79 uA at most over 40 samples), every loop's margin at the corners
 and crossings, with the tails 0.62 uA apart and over mismatch samples (69.8

@@ -218,7 +218,7 @@ and 1.08 V.
 
 ``tests/test_lna_benches.py`` runs every deck on a behavioural OTA with a
 planted offset, a known two-pole response and two common-mode loops of known
-gain, whose figures are worked out by hand in the test. Every figure is
+gain, whose figures the test works out from their formulas. Every figure is
 printed within 1 % of its hand value, and a swapped sign, a factor of 2, a
 moved pole, a loop of positive feedback and a garbled or missing ngspice
 output each show.

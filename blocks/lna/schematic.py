@@ -9,6 +9,8 @@ import re
 import sys
 from pathlib import Path
 
+from licmatch.views import box_symbol
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 SYMBOLS = ROOT / "symbols"
@@ -72,35 +74,6 @@ def kit_symbol(model):
     return Path(root) / KIT_SYMBOLS / f"{model}.sym"
 
 
-def symbol(name, pins):
-    """A box symbol with pins on the left then the right, in subcircuit order."""
-    left = pins[: (len(pins) + 1) // 2]
-    right = pins[len(left):]
-    height = 20 * max(len(left), len(right)) + 20
-    width = 160
-    top = -height // 2
-    lines = [
-        HEADER, "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"',
-        'template="name=x1"', "}", "V {}", "S {}", "E {}",
-        f"P 4 5 {-width // 2} {top} {width // 2} {top} {width // 2} {-top} {-width // 2} "
-        f"{-top} {-width // 2} {top} {{}}",
-    ]
-    for side, names in ((-1, left), (1, right)):
-        edge = side * (width // 2)
-        end = side * (width // 2 + 20)
-        for k, pin in enumerate(names):
-            y = top + 20 + 20 * k
-            lines.append(f"L 7 {min(edge, end)} {y} {max(edge, end)} {y} {{}}")
-            lines.append(f"B 5 {end - 2.5} {y - 2.5} {end + 2.5} {y + 2.5} "
-                         f"{{name={pin} dir=inout}}")
-            anchor = 0 if side < 0 else 1
-            x = edge + 5 if side < 0 else edge - 5
-            lines.append(f"T {{{pin}}} {x} {y - 6} 0 {anchor} 0.2 0.2 {{}}")
-    lines.append(f"T {{@symname}} 0 {top - 20} 0 0 0.3 0.3 {{hcenter=true}}")
-    lines.append(f"T {{@name}} 0 {-top + 5} 0 0 0.25 0.25 {{hcenter=true}}")
-    return "\n".join(lines) + "\n"
-
-
 # ---- schematic -----------------------------------------------------------------
 
 def schematic():
@@ -148,7 +121,7 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true",
                         help="compare the committed files with what would be written")
     args = parser.parse_args(argv)
-    outputs = {HERE / "lna_ota.sch": schematic(), HERE / "lna_ota.sym": symbol("lna_ota", PINS)}
+    outputs = {HERE / "lna_ota.sch": schematic(), HERE / "lna_ota.sym": box_symbol(PINS, "subcircuit", 160)}
     if args.check:
         stale = [str(path) for path, text in outputs.items()
                  if not path.is_file() or path.read_text() != text]

@@ -40,17 +40,20 @@ def symbol(record):
     The symbol is a primitive, so xschem writes its instance line only and a block's
     netlist takes the subcircuit from the record's own SPICE view.
     """
-    pins = record.pins()
+    return box_symbol(record.pins(), "primitive", 120)
+
+
+def box_symbol(pins, kind, width):
+    """A box symbol of the given xschem type, pins on the left then the right."""
     left = pins[: (len(pins) + 1) // 2]
     right = pins[len(left):]
     rows = max(len(left), len(right))
     height = 20 * rows + 20
-    width = 120
     top = -height // 2
     lines = [
         SYMBOL_HEADER,
         "G {}",
-        "K {type=primitive",
+        f"K {{type={kind}",
         'format="@name @pinlist @symname"',
         'template="name=x1"',
         "}",
