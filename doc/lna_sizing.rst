@@ -481,7 +481,7 @@ The two paths and the coupling capacitor need about the same MIM count
 the two paths were taken.
 The Miller capacitor is the largest single capacitor. A half circuit's
 transconductance of about 84 uS with a feedback factor near 1/112 needs
-about 9 pF for a 13 kHz corner. The area estimate of about 104,600 um2
+about 9 pF for a 13 kHz corner. The area estimate of about 117,600 um2
 (``build/venv/bin/python blocks/lna/sizing.py``) is well over the
 60,000 um2 of the stretch row, which stays unmet. It allows 3000 um2 for
 everything but the input pairs and the MIM arrays, while the drawn bias,

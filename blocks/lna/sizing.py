@@ -676,10 +676,12 @@ COUPLING_RATIO = 10         # coupling capacitor against the PMOS gate capacitan
 
 # drawn area, from the cells of the primitives library: a MIM unit of 7 um with its
 # share of spacing and straps (cap_1to100), and a 2-D input pair against its gate area
-# (pair_hvn_input and pair_hvp_input, 3900 and 4000 um2 for 800 um2 of gate)
+# (pair_hvn_input and pair_hvp_input, 3900 and 4000 um2 for 800 um2 of gate), and the
+# OTA's bias, second-stage and common-mode cells with both pseudo-resistor pairs
+# (16,040 um2 in the area figures of signoff run signoff/primitives.toml)
 MIM_UNIT_AREA = 92.3
 PAIR_OVERHEAD = 5.0
-OTHER_AREA = 3000
+OTHER_AREA = 16040
 
 
 def second_stage():
