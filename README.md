@@ -75,15 +75,17 @@ Units share their source diffusions. A dummy's diffusion next to the row keeps t
 
 `signoff/primitives.toml` lists every record in `tests/cases/` and `blocks/lna/records/` as a cell and includes the locked `signoff/primitives.limits.toml`. `signoff/lna.toml` includes the locked `signoff/lna.limits.toml`, lists `lna_ota` and `lna` with no layout yet, and holds the OTA's benches and the project's own rows (tail headroom, open-loop gain, the phase margin of each loop, the first-stage loop's range and the spread of the offset samples). Until a layout exists each row is judged on the schematic as `ROW/schematic`, and the row itself stays open in `signoff/pending`. `signoff/lna_crossings.toml` adds the crossings of the specified ranges and is run outside CI with `signoff sim`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
 
-The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, once on the 8-core machine and once under `taskset -c 0,1`, and both runs ended in SIGNOFF PASS for the primitives configuration (50 cells, 14 specification rows, 3 faults) with 956 tests passed and none skipped. The 8-core run was the slower of the two, because the shared machine was busier then.
+The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, once on the 8-core machine and once under `taskset -c 0,1`. Both runs passed 1180 tests with none skipped, ended in SIGNOFF PASS for the primitives configuration (61 cells, 14 specification rows, 3 faults) and in SIGNOFF OPEN for `lna`, whose open rows are all on `signoff/pending`.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) | budget on 2 cores |
 |---|---|---|---|
-| `make test`, environment set-up and the PCell study included | 117 s | 98 s | 8 min |
-| build of every view | 2 s | 1 s | 4 min |
-| `make check` | 17 s | 15 s | |
-| `signoff run signoff/primitives.toml` | 56 s | 70 s | 10 min |
-| whole `.ci/run` | 193 s | 184 s | 60 min |
+| `make test`, environment set-up and the PCell study included | 90 s | 90 s | 8 min |
+| build of every view | 1 s | 1 s | 4 min |
+| `make schematics` | 1 s | 1 s | |
+| `make check` | 13 s | 12 s | |
+| `signoff run signoff/primitives.toml` | 39 s | 57 s | 10 min |
+| `signoff run signoff/lna.toml`, OTA on its schematic with 40 offset samples | 7 s | 15 s | 30 min |
+| whole `.ci/run` | 151 s | 176 s | 60 min |
 
 The largest MIM array, `cap_1to100` (169 units with its dummy ring), was also extracted alone with `parasitics = "rc"` under `signoff run --only pex`, in 1.5 s on 8 cores and 1.4 s on 2 cores. The amplifier's MIM count is about 1014 units with dummies (the amplifier sizing document, section 4), so its extraction is expected to take seconds, not the minutes the plan allowed for.
 
