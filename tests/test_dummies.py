@@ -86,11 +86,16 @@ def test_dummy_row_of_a_map_deleted_fails(tech, tmp_path):
     assert "0 dummy rows below the map, the record gives 1" in verdict.detail
 
 
+def built_with_two_dummies(path, tech, folder):
+    """The cell of a one-dummy record drawn with two dummies, checked against the record."""
+    wider = folder / path.name
+    wider.write_text(path.read_text().replace("dummies    = 1", "dummies    = 2"))
+    return build(load(wider, tech), tech, folder)["gds"]
+
+
 def test_cell_with_more_dummies_than_its_record_fails(tech, tmp_path):
     path = CASES / "pair_n_abba_tail.toml"
-    wider = tmp_path / "pair_n_abba_tail.toml"
-    wider.write_text(path.read_text().replace("dummies    = 1", "dummies    = 2"))
-    gds = build(load(wider, tech), tech, tmp_path)["gds"]
+    gds = built_with_two_dummies(path, tech, tmp_path)
     verdict = verdicts(path, gds, tech)["dummies"]
     assert not verdict.passed
     assert "4 dummy fingers at its left end" in verdict.detail
@@ -200,9 +205,7 @@ def test_mim_corner_dummy_deleted_fails(tech, tmp_path):
 
 def test_mim_array_with_one_ring_too_many_fails(tech, tmp_path):
     path = CASES / "cap_1to4.toml"
-    wider = tmp_path / "cap_1to4.toml"
-    wider.write_text(path.read_text().replace("dummies    = 1", "dummies    = 2"))
-    gds = build(load(wider, tech), tech, tmp_path)["gds"]
+    gds = built_with_two_dummies(path, tech, tmp_path)
     verdict = verdicts(path, gds, tech)["dummies"]
     assert not verdict.passed
     assert "stand in 9 columns and 6 rows, the record gives 7 and 4" in verdict.detail

@@ -7,9 +7,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .checks.extract import CheckError, Extraction, Finger, read_layout, require_labels
+from .checks.extract import CheckError, Finger, read_layout, require_labels
 from .checks.matching import Verdict, centroid
-from .checks.ring import ring
+from .checks.ring import ring_around
 from .dimensions import (
     DUMMY, EMPTY, MIM_EDGE, MIM_RING_MARGIN, MIM_SPINE_PITCH, PLATE_GAP, STRAP, STRAP_PITCH,
     TOP_OFFSET, TOP_SPINE_GAP, TOP_STRAP, VMIM_SPACE,
@@ -385,10 +385,7 @@ def check(record, gds, tech):
     verdicts = [centroid(record, plates), neighbours(record, plates), sizes(record, plates),
                 dummy_rings(record, plates)]
     if record.ring != "none":
-        extraction = Extraction(gds, tech, record.name)
-        # the ring must hold the MIM plates, which have no gate area
-        extraction.gate_area = region
-        verdicts.append(ring(record, extraction))
+        verdicts.append(ring_around(record, gds, tech, region))
     return verdicts
 
 

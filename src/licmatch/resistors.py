@@ -8,9 +8,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .checks.extract import CheckError, Extraction, Finger, read_layout, require_labels
+from .checks.extract import CheckError, Finger, read_layout, require_labels
 from .checks.matching import centroid, dummy_rows, neighbours
-from .checks.ring import ring
+from .checks.ring import ring_around
 from .dimensions import (
     DUMMY, EDGE_CLEARANCE, PIN_SIZE, RING_CENTRE, RPPD_RING_MARGIN, RPPD_ROW_GAP, RPPD_TAP_GAP,
     RPPD_TRACK_CLEARANCE, SPINE_PITCH, TRACK_PITCH, TRACK_WIDTH,
@@ -496,8 +496,5 @@ def check(record, gds, tech):
     verdicts = [centroid(record, fingers), neighbours(record, fingers),
                 dummy_rows(record, fingers)]
     if record.ring != "none":
-        extraction = Extraction(gds, tech, record.name)
-        # the ring must hold the resistor bodies, which have no gate area
-        extraction.gate_area = region
-        verdicts.append(ring(record, extraction))
+        verdicts.append(ring_around(record, gds, tech, region))
     return verdicts

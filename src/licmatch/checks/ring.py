@@ -4,6 +4,7 @@
 
 import klayout.db as kdb
 
+from .extract import Extraction
 from .matching import Verdict
 
 MAX_GAP_NM = 2000
@@ -121,3 +122,10 @@ def ring(record, extraction, max_gap_nm=MAX_GAP_NM):
             return Verdict("ring", subject, False,
                            detail + f", and {which} is on {net}, the record gives {want}")
     return Verdict("ring", subject, True, detail)
+
+
+def ring_around(record, gds, tech, devices):
+    """The ring verdict of a cell whose devices (resistor bodies, MIM plates) have no gate."""
+    extraction = Extraction(gds, tech, record.name)
+    extraction.gate_area = devices
+    return ring(record, extraction)
