@@ -40,17 +40,27 @@ views: install
 
 # ---- block schematics --------------------------------------------------------
 
-# xschem writes the OTA's instances; the records' subcircuits are appended to it
+# xschem writes each block's instances; the records' subcircuits are appended to it,
+# and the amplifier's OTA is the OTA's own netlist
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; \
+              append XSCHEM_LIBRARY_PATH :$(CURDIR)/symbols:$(CURDIR)/blocks/lna
+
 schematics: views
 	mkdir -p build/xschem $(HOME)/.xschem
-	rm -f build/xschem/lna_ota.spice
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/symbols:$(CURDIR)/blocks/lna' \
-	    -o build/xschem blocks/lna/lna_ota.sch
-	test -s build/xschem/lna_ota.spice
+	rm -f build/xschem/lna_ota.spice build/xschem/lna.spice
+	for block in lna_ota lna; do \
+	    xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' \
+	        -o build/xschem blocks/lna/$$block.sch || exit 1; \
+	    test -s build/xschem/$$block.spice || exit 1; \
+	done
 	{ grep -v '^\.end$$' build/xschem/lna_ota.spice; \
 	  for cell in $$(awk '/^x_/ {print $$NF}' build/xschem/lna_ota.spice | sort -u); do \
 	      cat build/spice/$$cell.spice || exit 1; done; } > build/spice/lna_ota.spice
+	{ sed -n '/^\.subckt lna /,/^\.ends/p' build/xschem/lna.spice | grep .; \
+	  cat build/spice/lna_ota.spice; \
+	  for cell in $$(sed -n '/^\.subckt lna /,/^\.ends/p' build/xschem/lna.spice | \
+	                 awk '/^x_/ {print $$NF}' | sort -u | grep -v '^lna_ota$$'); do \
+	      cat build/spice/$$cell.spice || exit 1; done; } > build/spice/lna.spice
 
 # checks read the built cells as they are, so a damaged GDS is not rebuilt here
 check: install

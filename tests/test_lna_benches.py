@@ -19,7 +19,7 @@ TOLERANCE = 0.01
 TIMEOUT_S = 60
 
 FIGURES = {
-    "op":     ("idd_ua", "vds_tail_n_mv", "vsd_tail_p_mv", "vcm1_mv", "vcm_mv",
+    "ota_op": ("idd_ua", "vds_tail_n_mv", "vsd_tail_p_mv", "vcm1_mv", "vcm_mv",
                "vbp_mv"),
     "offset": ("vos_mv",),
     "ota_ac": ("gain_db", "ugf_hz", "fc_diff_hz", "pm_diff_deg", "fc_cm1_hz",
@@ -294,8 +294,8 @@ def test_offset_sign_is_read(ngspice, tmp_path, offset):
 
 FAULTS = {
     "offset_swapped":      ("offset", {"offset": -2e-3}, ("vos_mv",)),
-    "supply_doubled":      ("op", {"supply": 10e-6}, ("idd_ua",)),
-    "tail_n_doubled":      ("op", {"v_tail_n": 0.31}, ("vds_tail_n_mv",)),
+    "supply_doubled":      ("ota_op", {"supply": 10e-6}, ("idd_ua",)),
+    "tail_n_doubled":      ("ota_op", {"v_tail_n": 0.31}, ("vds_tail_n_mv",)),
     "second_gain_doubled": ("ota_ac", {"gm_second": 2e-3},
                             ("gain_db", "ugf_hz", "fc_diff_hz", "pm_diff_deg")),
     "sense_gain_doubled":  ("ota_ac", {"gm_sense": 20e-6}, ("fc_cm1_hz", "pm_cm1_deg")),
@@ -339,7 +339,7 @@ def test_positive_feedback_loop_has_no_passing_margin(ngspice, tmp_path, loop_na
 DECK_FAULTS = {
     "offset_sign":     ("offset", ("(v(outp) - v(outn))", "(v(outn) - v(outp))"),
                         "vos_mv"),
-    "supply_sign":     ("op",     ("-i(vdd)*1e6", "i(vdd)*1e6"),
+    "supply_sign":     ("ota_op", ("-i(vdd)*1e6", "i(vdd)*1e6"),
                         "idd_ua"),
     "open_loop_node":  ("ota_ac", ("let a = v(op) - v(on)", "let a = v(op) - v(outn)"),
                         "gain_db"),
@@ -394,7 +394,7 @@ def test_netlist_syntax_error_fails(ngspice, tmp_path):
     netlist = REFERENCE.read_text().replace("outp    vss      o1n     o1p   {gm_second/2}",
                                             "outp    vss      o1n   {gm_second/2}")
     with pytest.raises(BenchError):
-        measure(ngspice, "op", netlist, tmp_path)
+        measure(ngspice, "ota_op", netlist, tmp_path)
 
 
 def test_missing_reference_cell_fails(ngspice, tmp_path):

@@ -625,6 +625,7 @@ def table_text(design, figures, misses):
 PSEUDO_TABLE = HERE / "tables" / "pseudo_res.csv"
 PSEUDO_LENGTH = 10.0
 PSEUDO_WIDTH = 0.3
+HALF_STAGES = 4          # stages in each half of an NMOS-path element
 BIAS_ELEMENT = "plain_hv"   # holds the PMOS gates at their bias node
 CROSSING = "ff_hot"         # ff 85 C with cap bcs, where a plain stack falls furthest
 CROSSING_HIGH_PASS = 1.0
@@ -869,18 +870,27 @@ def records(design, tech=None):
                 f'nets       = {{t = "g{path}_{side}", A = {{b = "out{other}"}}, '
                 f'B = {{b = "in{side}"}}}}\n')
 
-    # pseudo-resistors: replica-biased across each NMOS-path feedback unit, and plain
-    # elements that hold the PMOS gates at their bias, whose corner sees every capacitor
-    element = (f'kind       = "pseudo_res"\ndevice     = "sg13_hv_pmos"\n'
-               f"w          = {PSEUDO_WIDTH:g}\nl          = {PSEUDO_LENGTH:g}\nfingers    = 1\n"
-               f"stages     = 2\nmultiplier = {{A = 1, B = 1}}\npattern    = \"AB\"\n"
-               f'dummies    = 1\nring       = "nwell"\n')
-    texts["lna_pr_n"] = banner + 'name       = "lna_pr_n"\n' + element + (
-        'nets       = {A = {a = "gn_p", b = "outn", g = "vpr"}, '
-        'B = {a = "gn_n", b = "outp", g = "vpr"}}\n')
-    texts["lna_pr_p"] = banner + 'name       = "lna_pr_p"\n' + element + (
-        'nets       = {A = {a = "gp_p", b = "vbp", g = "vbp"}, '
-        'B = {a = "gp_n", b = "vbp", g = "vbp"}}\n')
+    # pseudo-resistors: a symmetric plain element across each NMOS-path feedback unit, in
+    # two halves of four stages. In operation the output half has its gates and well on
+    # the output, the gate half its gates on the gate node and its well on the gate
+    # replica vgn, so the element's current stays odd in its voltage under the output
+    # swing. Plain elements hold the PMOS gates at vbp. Every gate is on a net of its own,
+    # which the reset pulls down so that the stages conduct.
+    def element(stages):
+        return (f'kind       = "pseudo_res"\ndevice     = "sg13_hv_pmos"\n'
+                f"w          = {PSEUDO_WIDTH:g}\nl          = {PSEUDO_LENGTH:g}\nfingers    = 1\n"
+                f"stages     = {stages}\nmultiplier = {{A = 1, B = 1}}\npattern    = \"AB\"\n"
+                f'dummies    = 1\nring       = "nwell"\n')
+
+    texts["lna_pr_no"] = banner + 'name       = "lna_pr_no"\n' + element(HALF_STAGES) + (
+        'nets       = {A = {a = "prm_p", b = "outn", g = "gpo_p", w = "outn"}, '
+        'B = {a = "prm_n", b = "outp", g = "gpo_n", w = "outp"}}\n')
+    texts["lna_pr_ng"] = banner + 'name       = "lna_pr_ng"\n' + element(HALF_STAGES) + (
+        'nets       = {A = {a = "gn_p", b = "prm_p", g = "gpg_p", w = "vgn"}, '
+        'B = {a = "gn_n", b = "prm_n", g = "gpg_n", w = "vgn"}}\n')
+    texts["lna_pr_p"] = banner + 'name       = "lna_pr_p"\n' + element(2) + (
+        'nets       = {A = {a = "gp_p", b = "vbp", g = "gpr"}, '
+        'B = {a = "gp_n", b = "vbp", g = "gpr"}}\n')
 
     # the OTA's own sets, from its bias plan
     sets = matched_sets()

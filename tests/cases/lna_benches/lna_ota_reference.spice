@@ -42,7 +42,7 @@
 .param c_load      = 300e-12
 .param gm_load     = 100e-6
 
-.subckt lna_ota gn_p gn_n gp_p gp_n outp outn vbp ibias vdd vss
+.subckt lna_ota gn_p gn_n gp_p gp_n outp outn vbp vgn vbn ibias vdd vss
 
 * supply, bias and tails
 * The bench's 100 nA reference flows from vdd through rbias, so it adds to idd.
@@ -56,6 +56,12 @@ vbias    bp_ref  vss      {v_bias_p}
 rbp      bp_ref  vbp      10e3
 vt2      t2_ref  vss      {v_tail2}
 rt2      t2_ref  t2       100e3
+
+* exported bias levels
+vgn_ref  gn_ref  vss      {v_out}
+rvgn     gn_ref  vgn      100e3
+vbn_ref  bn_ref  vss      0.5
+rvbn     bn_ref  vbn      100e3
 
 * input pairs
 * The offset sits in series with gn_p, so the pair sees v(gn_p) + offset.

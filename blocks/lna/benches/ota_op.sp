@@ -1,11 +1,11 @@
-* op: operating point of the OTA in DC unity feedback
+* ota_op: operating point of the OTA in DC unity feedback
 *
 * The NMOS gates sit on the opposite outputs and the PMOS gates on vbp, which
 * is where the pseudo-resistors hold them in the amplifier.
 
 Vdd   vdd   0 {vdd}
 Ibias ibias 0 100n
-Xdut  outn outp vbp vbp outp outn vbp ibias vdd 0 lna_ota
+Xdut  outn outp vbp vbp outp outn vbp vgn vbn ibias vdd 0 lna_ota
 
 .control
 set num_threads=1
