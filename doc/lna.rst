@@ -4,8 +4,9 @@ licmatch neural recording amplifier (lna)
 
 The amplifier is a fully differential capacitive-feedback stage at 1.2 V
 with a midband gain of 100 around an OTA of its own, ``lna_ota``. This
-datasheet holds the OTA so far. The closed-loop amplifier around it is the
-next step of the work and is listed as not built in ``signoff/pending``.
+datasheet holds the OTA and the benches of the amplifier so far. The
+closed-loop amplifier around the OTA is the next step of the work and is
+listed as not built in ``signoff/pending``.
 
 1. OTA
 ======
@@ -222,3 +223,75 @@ gain, whose figures the test works out from their formulas. Every figure is
 printed within 1 % of its hand value, and a swapped sign, a factor of 2, a
 moved pole, a loop of positive feedback and a garbled or missing ngspice
 output each show.
+
+2. Amplifier benches
+====================
+
+The closed-loop amplifier ``lna`` is signed off with the plain ngspice decks
+in ``blocks/lna/benches`` listed below. Each bench holds the cell with the
+pins ``inp inn outp outn rst ibias vdd vss``, 1 pF on each output, an ideal
+100 nA source from ``ibias`` to ground and ``rst`` at ``vss`` except in
+``startup``. The input is an ideal differential source around 0 V. Every deck
+sets gmin to 1e-15, because the gate nodes of the amplifier have only
+teraohm DC paths, and runs one ngspice thread.
+
+2.1 Drive and figures
+---------------------
+
+The drive, the figures and the settling of each bench are listed below.
+
+===========  ==================================  ===================================  ===========================
+bench        drive                               figures                              settling and fit
+===========  ==================================  ===================================  ===========================
+``ac``       differential AC, 1 uHz to 10 MHz,   ``gain_db`` at 1 kHz, ``fhp_hz``,    none
+             50 points a decade                  ``flp_khz``
+``noise``    ``.noise`` at the differential      ``irn_uvrms`` (1 Hz to 10 kHz),      none
+             output, the input source as         ``nef``, ``pef``
+             input, and ``.op``
+``spike``    biphasic spikes of 50 and 500 uVpp  ``gain50_db``, ``gain500_db``        from the operating point,
+             (two halves of 0.5 ms, 10 us                                             0 to 1.5 ms, 2 us a step
+             edges)
+``lfp``      tones of 0.5 and 5 mVpp at 10 Hz    ``gain05_db``, ``gain5_db``,         1 s (10 cycles), then
+                                                 ``thd5_pct`` (harmonics 2 to 9)      5 cycles, 100 us a step
+``cm``       common-mode AC at 50 and 60 Hz      ``cmrr50_db``, ``cmrr60_db``         none
+``psrr``     AC on ``vdd`` at 50 Hz              ``psrr50_db``                        none
+``startup``  supply ramp of 100 us from 0 V      ``gain_db``, ``gain_error_db``       5 ms from the ramp, then
+             (uic), ``rst`` high to 1 ms, 1 mVpp                                      5 cycles, 5 us a step
+             tone at 1 kHz from 2 ms
+===========  ==================================  ===================================  ===========================
+
+The corners of ``ac`` and ``noise`` are the -3 dB points against the peak of
+the sweep, the last rising and the first falling crossing. A corner outside
+the sweep fails its measure, so no value is printed for it, and in ``noise``
+the efficiency factors are then not printed either. NEF and PEF take the
+output noise integrated over the whole sweep divided by the peak gain, the
+-3 dB bandwidth of the same response, the supply current of the operating
+point and the simulation temperature (amplifier sizing, section 2). The
+input-referred noise is the integral of the input-referred spectrum, because
+ngspice's own total read 1 % high in power on a flat spectrum under a sloped
+gain.
+
+The spike gain is the output peak-to-peak over the input peak-to-peak. The
+tones of ``lfp`` and ``startup`` are fitted over whole cycles with a Hann
+window, so that the slow tail of the high-pass transient drops out. The
+``lfp`` run starts from the operating point, because the high-pass time
+constant runs to minutes at the cold corners. ``gain_error_db`` is the
+``startup`` gain less the ``.ac`` gain at 1 kHz of the same deck, and the
+start-up budget holds it within 1 dB. ``cm`` and ``psrr`` use ``.op`` and
+``.ac`` alone, so that 40 mismatch samples stay fast.
+
+2.2 Tests
+---------
+
+``tests/test_lna_amp_benches.py`` runs every deck on a behavioural amplifier
+(``tests/cases/lna_benches/lna_reference.spice``) with a gain of 100, poles
+at 0.5 Hz and 10 kHz, a cubic term, 100 kOhm of input noise, a common-mode
+conversion that rises to 0.01 above 1 kHz and a supply coupling of 1e-4.
+Every figure is printed within 1 % of the hand value that the test works out
+(0.086 dB for a figure in dB). A doubled gain, exchanged poles, a moved
+corner, a doubled noise, a reset of the wrong sense, a slow reset, a swapped
+edge in a measure and a garbled or missing ngspice output each show. A
+figure planted just past each limit of the specification fails its row and
+one just inside holds it. The file (119 tests) took 10.0 to 10.2 s in two runs
+under ``taskset -c 0 build/venv/bin/python -m pytest -q
+tests/test_lna_amp_benches.py``.

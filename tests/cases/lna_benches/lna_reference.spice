@@ -1,0 +1,69 @@
+* ----------------------------------------------------------------------------
+* lna_reference.spice        behavioural amplifier for the bench tests
+* ----------------------------------------------------------------------------
+*
+* Ideal sources and passives with the pins of lna. Only rnoise is noisy. The
+* tests rewrite the .param lines to plant faults.
+
+* ---- response --------------------------------------------------------------------
+
+.param gain        = 100
+.param f_hp        = 0.5
+.param f_lp        = 10e3
+.param cubic       = -0.32
+.param r_noise     = 100e3
+
+* ---- rejection -------------------------------------------------------------------
+
+.param cm_gain     = 0.01
+.param f_cm        = 1e3
+.param supply_gain = 1e-4
+
+* ---- supply and reset ------------------------------------------------------------
+
+.param supply      = 5.6e-6
+.param v_out       = 0.72
+.param rst_high    = 1
+.param v_rst       = 1.2
+.param reset_loss  = 1e-3
+.param tau_reset   = 50e-6
+.param tau_idle    = 10
+.param r_unit      = 1e6
+
+.subckt lna inp inn outp outn rst ibias vdd vss
+
+* supply and bias
+* The bench's 100 nA reference flows from vdd through rbias, so it adds to idd.
+isupply  vdd     vss      {supply}
+rbias    vdd     ibias    1e6       noisy=0
+
+* input, common-mode conversion and supply coupling
+ediff    vd      vss      inp      inn      1
+rnoise   vd      vdn      {r_noise}
+bcm      cmi     vss      v = (v(inp, vss) + v(inn, vss))/2
+ccm      cmi     cmh      {1/(6.283185307179586*f_cm*r_unit)}
+rcm      cmh     vss      {r_unit}  noisy=0
+bsum     sum     vss      v = v(vdn, vss) + cm_gain*v(cmh, vss) + supply_gain*v(vdd, vss)
+
+* band-pass
+chp      sum     hp       {1/(6.283185307179586*f_hp*r_unit)}
+rhp      hp      vss      {r_unit}  noisy=0
+bamp     amp     vss      v = gain*v(hp, vss)*v(ready, vss)*(1 - (1 - reset_loss)*v(hold, vss))
+rlp      amp     lp       {r_unit}  noisy=0
+clp      lp      vss      {1/(6.283185307179586*f_lp*r_unit)}
+
+* reset
+* ready charges to 1 with tau_idle, or with tau_reset while the reset is
+* asserted, and scales the gain. An asserted reset leaves reset_loss of it.
+* rst_high = 0 turns the reset active low.
+bhold    hold    vss      v = min(max(rst_high*v(rst, vss)/v_rst + (1 - rst_high)*(1 - v(rst, vss)/v_rst), 0), 1)
+bready   vss     ready    i = (1 - v(ready, vss))*(1/tau_idle + v(hold, vss)/tau_reset)
+cready   ready   vss      1
+
+* cubic term and outputs
+bod      od      vss      v = v(lp, vss) + cubic*v(lp, vss)*v(lp, vss)*v(lp, vss)
+vocm     ocm     vss      {v_out}
+eop      outp    ocm      od       vss      0.5
+eon      outn    ocm      od       vss      -0.5
+
+.ends lna
