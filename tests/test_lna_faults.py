@@ -177,7 +177,7 @@ def supply_current(netlist, corner, folder):
     tool = require("ngspice")
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice")
     process = corner["process"]
-    bench = (LNA / "benches" / "op.sp").read_text().replace("{vdd}", repr(corner["vdd"]))
+    bench = (LNA / "benches" / "ota_op.sp").read_text().replace("{vdd}", repr(corner["vdd"]))
     title, rest = bench.split("\n", 1)
     deck = "\n".join([title, f".lib cornerMOSlv.lib mos_{process}",
                       f".lib cornerMOShv.lib mos_{process}",
@@ -185,9 +185,9 @@ def supply_current(netlist, corner, folder):
                       f".temp {corner['temp']}", netlist, rest])
     folder.mkdir(parents=True)
     shutil.copy(os.path.join(kit, ".spiceinit"), folder / ".spiceinit")
-    (folder / "op.sp").write_text(deck)
+    (folder / "ota_op.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([tool, "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run([tool, "-b", "ota_op.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT_S, env=env)
     (folder / "op.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

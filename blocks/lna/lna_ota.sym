@@ -33,16 +33,13 @@ L 7 80 -30 100 -30 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=vgn dir=inout}
 T {vgn} 75 -36 0 1 0.2 0.2 {}
 L 7 80 -10 100 -10 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=vbn dir=inout}
-T {vbn} 75 -16 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=ibias dir=inout}
+T {ibias} 75 -16 0 1 0.2 0.2 {}
 L 7 80 10 100 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=ibias dir=inout}
-T {ibias} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=vdd dir=inout}
+T {vdd} 75 4 0 1 0.2 0.2 {}
 L 7 80 30 100 30 {}
-B 5 97.5 27.5 102.5 32.5 {name=vdd dir=inout}
-T {vdd} 75 24 0 1 0.2 0.2 {}
-L 7 80 50 100 50 {}
-B 5 97.5 47.5 102.5 52.5 {name=vss dir=inout}
-T {vss} 75 44 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=vss dir=inout}
+T {vss} 75 24 0 1 0.2 0.2 {}
 T {@symname} 0 -90 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 75 0 0 0.25 0.25 {hcenter=true}

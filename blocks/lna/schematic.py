@@ -20,7 +20,7 @@ HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 
 # ---- the OTA -----------------------------------------------------------------
 
-PINS = ["gn_p", "gn_n", "gp_p", "gp_n", "outp", "outn", "vbp", "vgn", "vbn", "ibias", "vdd", "vss"]
+PINS = ["gn_p", "gn_n", "gp_p", "gp_n", "outp", "outn", "vbp", "vgn", "ibias", "vdd", "vss"]
 
 # matched sets, each a licmatch record whose pins carry the OTA's net names
 RECORDS = [
@@ -55,30 +55,26 @@ AMP_RECORDS = [
     "lna_pr_no", "lna_pr_ng", "lna_pr_p",
 ]
 
-# In operation each element gate follows its half's outer end (gpo to the output, gpg
-# to the gate node) through a pass switch, and the PMOS-path gates gpr sit on vbp. In
-# reset the NMOS-path gates go to vsw, the gate level of a replica that makes every
-# stage about 0.5 GOhm, so each element is about 4 GOhm and its inner nodes follow.
-# A low-ohmic element would run the OTA in unity feedback, for which it is not
-# compensated. The PMOS gates are tied to vbp and their element gates pulled to vss.
-# Every switch on a gate node or gate net has its well on the net it passes, or on
-# vgn, so that no junction leaks into a gate node.
+# In operation the output half's gates gpo follow the output through a pass switch
+# and the gate half's gates gpg sit on vgn, the replica of the gate node's level,
+# so the element's current stays odd in its voltage under the swing. The PMOS-path
+# gates gpr sit on vbp. In reset every element gate is pulled to vss, so each stage
+# conducts (about 5 MOhm) and the element, its inner nodes and the gate node follow
+# the output within a millisecond. Eight stages keep the OTA, which is compensated
+# for the amplifier's feedback factor, out of the low-ohmic unity feedback in which
+# it peaks. The PMOS gates are tied to vbp. No switch has a diffusion on a gate
+# node: the NMOS pull-downs leak into the output, vgn or vbp through the pass switch.
 AMP_DEVICES = [
     ("MOP",  "sg13_hv_pmos", 0.3, 1,   1, "gpo_p", "rst",  "outn",  "outn"),
-    ("MOR",  "sg13_hv_pmos", 0.3, 10,  1, "vsw",   "rstb", "gpo_p", "outn"),
+    ("MOR",  "sg13_hv_nmos", 0.3, 1,   1, "gpo_p", "rst",  "vss",   "vss"),
     ("MON",  "sg13_hv_pmos", 0.3, 1,   1, "gpo_n", "rst",  "outp",  "outp"),
-    ("MORN", "sg13_hv_pmos", 0.3, 10,  1, "vsw",   "rstb", "gpo_n", "outp"),
-    ("MGP",  "sg13_hv_pmos", 0.3, 1,   1, "gpg_p", "rst",  "gn_p",  "vgn"),
-    ("MGR",  "sg13_hv_pmos", 0.3, 10,  1, "vsw",   "rstb", "gpg_p", "vgn"),
-    ("MGN",  "sg13_hv_pmos", 0.3, 1,   1, "gpg_n", "rst",  "gn_n",  "vgn"),
-    ("MGRN", "sg13_hv_pmos", 0.3, 10,  1, "vsw",   "rstb", "gpg_n", "vgn"),
+    ("MORN", "sg13_hv_nmos", 0.3, 1,   1, "gpo_n", "rst",  "vss",   "vss"),
+    ("MGP",  "sg13_hv_pmos", 0.3, 1,   1, "gpg",   "rst",  "vgn",   "vgn"),
+    ("MGR",  "sg13_hv_nmos", 0.3, 1,   1, "gpg",   "rst",  "vss",   "vss"),
     ("MSPP", "sg13_hv_pmos", 2,   0.5, 1, "gp_p",  "rstb", "vbp",   "vbp"),
     ("MSPN", "sg13_hv_pmos", 2,   0.5, 1, "gp_n",  "rstb", "vbp",   "vbp"),
     ("MPR",  "sg13_hv_nmos", 0.3, 1,   1, "gpr",   "rstb", "vbp",   "vss"),
     ("MPRR", "sg13_hv_nmos", 0.3, 1,   1, "gpr",   "rst",  "vss",   "vss"),
-    # reset level: 38 stage replicas from vgn into a sink mirrored from vbn
-    ("MRD",  "sg13_hv_pmos", 11.4, 10, 38, "vsw",  "vsw",  "vgn",   "vgn"),
-    ("MRS",  "sg13_hv_nmos", 0.3, 10,  1, "vsw",   "vbn",  "vss",   "vss"),
     # inverted reset
     ("MIP",  "sg13_hv_pmos", 1,   0.5, 1, "rstb",  "rst",  "vdd",   "vdd"),
     ("MIN",  "sg13_hv_nmos", 1,   0.5, 1, "rstb",  "rst",  "vss",   "vss"),

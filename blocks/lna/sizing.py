@@ -872,10 +872,10 @@ def records(design, tech=None):
 
     # pseudo-resistors: a symmetric plain element across each NMOS-path feedback unit, in
     # two halves of four stages. In operation the output half has its gates and well on
-    # the output, the gate half its gates on the gate node and its well on the gate
-    # replica vgn, so the element's current stays odd in its voltage under the output
-    # swing. Plain elements hold the PMOS gates at vbp. Every gate is on a net of its own,
-    # which the reset pulls down so that the stages conduct.
+    # the output, the gate half its gates and well on the gate replica vgn, so that the
+    # element's current stays odd in its voltage under the output swing. Plain elements
+    # hold the PMOS gates at vbp. Every gate is on a net of its own, which the reset
+    # pulls down so that the stages conduct.
     def element(stages):
         return (f'kind       = "pseudo_res"\ndevice     = "sg13_hv_pmos"\n'
                 f"w          = {PSEUDO_WIDTH:g}\nl          = {PSEUDO_LENGTH:g}\nfingers    = 1\n"
@@ -886,8 +886,8 @@ def records(design, tech=None):
         'nets       = {A = {a = "prm_p", b = "outn", g = "gpo_p", w = "outn"}, '
         'B = {a = "prm_n", b = "outp", g = "gpo_n", w = "outp"}}\n')
     texts["lna_pr_ng"] = banner + 'name       = "lna_pr_ng"\n' + element(HALF_STAGES) + (
-        'nets       = {A = {a = "gn_p", b = "prm_p", g = "gpg_p", w = "vgn"}, '
-        'B = {a = "gn_n", b = "prm_n", g = "gpg_n", w = "vgn"}}\n')
+        'nets       = {A = {a = "gn_p", b = "prm_p", g = "gpg", w = "vgn"}, '
+        'B = {a = "gn_n", b = "prm_n", g = "gpg", w = "vgn"}}\n')
     texts["lna_pr_p"] = banner + 'name       = "lna_pr_p"\n' + element(2) + (
         'nets       = {A = {a = "gp_p", b = "vbp", g = "gpr"}, '
         'B = {a = "gp_n", b = "vbp", g = "gpr"}}\n')

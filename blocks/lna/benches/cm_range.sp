@@ -11,9 +11,9 @@ Vsup  vdd0 0 {vdd}
 I0    ib0 0 100n
 Ip    ibp 0 100n
 Im    ibm 0 100n
-X0    on0 op0 vb0 vb0 op0 on0 vb0 vg0 vn0 ib0 vdd 0 lna_ota
-Xp    onp opp vbp vbp opp onp vbp vgp vnp ibp vdd 0 lna_ota
-Xm    onm opm vbm vbm opm onm vbm vgm vnm ibm vdd 0 lna_ota
+X0    on0 op0 vb0 vb0 op0 on0 vb0 vg0 ib0 vdd 0 lna_ota
+Xp    onp opp vbp vbp opp onp vbp vgp ibp vdd 0 lna_ota
+Xm    onm opm vbm vbm opm onm vbm vgm ibm vdd 0 lna_ota
 Idp   xp.tail_n 0 dc 0.62u
 Idm   0 xm.tail_n dc 0.62u
 

@@ -5,7 +5,7 @@
 
 Vdd   vdd   0 {vdd}
 Ibias ibias 0 100n
-Xdut  outn outp vbp vbp outp outn vbp vgn vbn ibias vdd 0 lna_ota
+Xdut  outn outp vbp vbp outp outn vbp vgn ibias vdd 0 lna_ota
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@
 
 Vdd   vdd   0 {vdd}
 Ibias ibias 0 100n
-Xdut  gn_p gn_n gp_p gp_n outp outn vbp vgn vbn ibias vdd 0 lna_ota
+Xdut  gn_p gn_n gp_p gp_n outp outn vbp vgn ibias vdd 0 lna_ota
 
 * ---- amplifier network -----------------------------------------------------------
 
@@ -59,7 +59,7 @@ Ck4   k4 0 1
 * ---- open loop ------------------------------------------------------------------------
 
 Iol   ibo 0 100n
-Xol   ol_np ol_nn ol_pp ol_pn op on vbo vgo vno ibo vdd 0 lna_ota
+Xol   ol_np ol_nn ol_pp ol_pn op on vbo vgo ibo vdd 0 lna_ota
 Vin   ind 0 dc 0 ac 0
 Eip   ipd 0 ind 0 0.5
 Ein   ind2 0 ind 0 -0.5

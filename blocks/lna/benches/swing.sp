@@ -16,7 +16,7 @@
 
 Vdd   vdd   0 {vdd}
 Ibias ibias 0 100n
-Xdut  gn_p gn_n gp_p gp_n outp outn vbp vgn vbn ibias vdd 0 lna_ota
+Xdut  gn_p gn_n gp_p gp_n outp outn vbp vgn ibias vdd 0 lna_ota
 
 Vinp  inp 0 dc 0 sin(0 {amp/2} {fin})
 Vinn  inn 0 dc 0 sin(0 {-amp/2} {fin})

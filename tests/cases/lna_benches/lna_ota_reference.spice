@@ -42,7 +42,7 @@
 .param c_load      = 300e-12
 .param gm_load     = 100e-6
 
-.subckt lna_ota gn_p gn_n gp_p gp_n outp outn vbp vgn vbn ibias vdd vss
+.subckt lna_ota gn_p gn_n gp_p gp_n outp outn vbp vgn ibias vdd vss
 
 * supply, bias and tails
 * The bench's 100 nA reference flows from vdd through rbias, so it adds to idd.
@@ -60,8 +60,6 @@ rt2      t2_ref  t2       100e3
 * exported bias levels
 vgn_ref  gn_ref  vss      {v_out}
 rvgn     gn_ref  vgn      100e3
-vbn_ref  bn_ref  vss      0.5
-rvbn     bn_ref  vbn      100e3
 
 * input pairs
 * The offset sits in series with gn_p, so the pair sees v(gn_p) + offset.
