@@ -1174,11 +1174,10 @@ half's diffusions draw from the vgn well (section 6.6).
 
 Every figure of the study comes from tables of one stage device with every
 terminal driven, because a DC sweep of the element with floating inner nodes did
-not converge. The tables are taken at
-the MOS sections and temperatures listed below, which cover the three corners
-of ``signoff/lna.limits.toml`` and every crossing of
-``signoff/lna_crossings.toml``. The element does not depend on the supply or the
-cap section. The switch gates sit at the corner's vdd, and the cap section sets
+not converge. The tables are taken at the MOS sections and temperatures listed
+below, which cover the three corners of ``signoff/lna.limits.toml`` and every
+crossing of ``signoff/lna_crossings.toml``. The element does not depend on the
+supply or the cap section. The switch gates sit at the corner's vdd, and the cap section sets
 the MIM unit of table 5.5 for the high-pass corner.
 
 Table 6.1. Sections
@@ -1436,11 +1435,10 @@ into gn at zero shift is nearly the current drawn from the vgn well with the
 sign reversed, and the element alone shifts gn by 0.56 to 2.24 mV. The current
 into vgn is negative at every section, so over the cycle the gate half's
 diffusions draw more reverse current from the well than they return in forward
-current, and that current reaches gn.
-The switch lowers the shift by its shunt and adds a rectification of its own
-(-1.18 to +0.29 mV with the well on gn). The matched element therefore does not
-hold gn within 0.5 mV at tt 27 C (1.76 mV), which the test of section 6.9
-requires. A well on gn would remove the rectification but would put the well's
+current, and that current reaches gn. The switch lowers the shift by its shunt
+and adds a rectification of its own (-1.18 to +0.29 mV with the well on gn). The
+matched element therefore does not hold gn within 0.5 mV at tt 27 C (1.76 mV),
+which the test of section 6.9 requires. A well on gn would remove the rectification but would put the well's
 junction to the substrate, which the kit's model leaves out, on the gate node
 (section 7.1 of the plan).
 
