@@ -149,4 +149,4 @@ def test_writer_names_a_stale_file(tmp_path, monkeypatch, capsys):
 def test_writer_fails_on_a_missing_symbol(tmp_path, monkeypatch):
     monkeypatch.setattr(schematic, "SYMBOLS", tmp_path)
     with pytest.raises(SystemExit, match="symbol .*lna_bias_p.sym not found"):
-        schematic.schematic()
+        schematic.outputs()

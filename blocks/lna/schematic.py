@@ -87,12 +87,14 @@ PER_ROW = 6
 
 # ---- symbols -------------------------------------------------------------------
 
-def pin_places(path):
+def pin_places(path, text=None):
     """Pin name -> connection point of an xschem symbol, in symbol order."""
-    if not path.is_file():
-        raise SystemExit(f"schematic.py: symbol {path} not found")
+    if text is None:
+        if not path.is_file():
+            raise SystemExit(f"schematic.py: symbol {path} not found")
+        text = path.read_text()
     places = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("B 5 ") and "name=" in line:
             x1, y1, x2, y2 = (float(value) for value in line.split()[2:6])
             name = re.search(r"name=(\S+?)[ }]", line).group(1)
@@ -130,7 +132,7 @@ def schematic(cell, records, devices, pins, symbols):
 
     index = 0
     for name in records:
-        places = pin_places(symbols(name))
+        places = symbols(name)
         x, y = place(index)
         lines.append(f"C {{{name}.sym}} {x} {y} 0 0 {{name=x_{name[4:]}}}")
         labels(x, y, places, {pin: pin for pin in places})
@@ -151,15 +153,22 @@ def schematic(cell, records, devices, pins, symbols):
     return "\n".join(lines) + "\n"
 
 
-def symbol_path(name):
-    return HERE / f"{name}.sym" if name == "lna_ota" else SYMBOLS / f"{name}.sym"
+def ota_symbol():
+    return box_symbol(PINS, "subcircuit", 160)
+
+
+def symbol_pins(name):
+    # the amplifier takes the OTA's symbol as it is written now, not as committed
+    if name == "lna_ota":
+        return pin_places(HERE / "lna_ota.sym", ota_symbol())
+    return pin_places(SYMBOLS / f"{name}.sym")
 
 
 def outputs():
     return {
-        HERE / "lna_ota.sch": schematic("lna_ota", RECORDS, DEVICES, PINS, symbol_path),
-        HERE / "lna_ota.sym": box_symbol(PINS, "subcircuit", 160),
-        HERE / "lna.sch": schematic("lna", AMP_RECORDS, AMP_DEVICES, AMP_PINS, symbol_path),
+        HERE / "lna_ota.sch": schematic("lna_ota", RECORDS, DEVICES, PINS, symbol_pins),
+        HERE / "lna_ota.sym": ota_symbol(),
+        HERE / "lna.sch": schematic("lna", AMP_RECORDS, AMP_DEVICES, AMP_PINS, symbol_pins),
         HERE / "lna.sym": box_symbol(AMP_PINS, "subcircuit", 120),
     }
 

@@ -8,8 +8,10 @@
 * high-pass transient moved THD by 0.7 %. THD takes harmonics 2 to 9. The
 * transient takes at most 100 us a step, 15000 steps or more.
 
-* The gate nodes of lna have only teraohm DC paths.
-.option gmin=1e-15
+* The gate nodes of lna have only teraohm DC paths. Trapezoidal integration
+* lets those nodes drift by millivolts a second at the cold crossings (a PMOS
+* gate rose 8 mV in 1.5 s against 0.34 fA of DC current), so the run uses gear.
+.option gmin=1e-15 method=gear
 
 .param amp_small = 0.25m
 .param amp_large = 2.5m

@@ -2,7 +2,7 @@
 *
 * Every node starts at 0 V. vdd, rst and the reference ramp up in 100 us,
 * rst is held to 300 ms, ten time constants of a gate node on its element in
-* reset (about 4 GOhm on 7.6 pF), and released over 10 us, and a 1 mVpp tone
+* reset, and released over 100 us, and a 1 mVpp tone
 * at 1 kHz starts at 302 ms. The gain is fitted over the five cycles from
 * 305 ms to 310 ms with a Hann window, so the settling time is 305 ms from
 * the start of the ramp. gain_error_db is that gain less the .ac gain at
@@ -14,51 +14,75 @@
 
 Vdd   vdd   0 dc {vdd} pwl(0 0 100u {vdd})
 Ibias ibias 0 dc 100n pwl(0 0 100u 100n)
-Vrst  rst   0 dc 0 pwl(0 0 100u {vdd} 300m {vdd} 300.01m 0)
+Vrst  rst   0 dc 0 pwl(0 0 100u {vdd} 300m {vdd} 300.1m 0)
 Vid   vid   0 dc 0 ac 1 sin(0 0.5m 1k 302m)
 Einp  inp   0 vid 0 0.5
 Einn  inn   0 vid 0 -0.5
 Xdut  inp inn outp outn rst ibias vdd 0 lna
-* DC-only shorts across every pseudo-resistor stage (see op.sp)
-Lgp0 xdut.gn_p sgp0 1e25
+* DC-only shorts across every pseudo-resistor stage (see op.sp) for the .ac. A
+* transient cannot step the 1e25 H inductors, so a switch in series opens them
+* for the transient, which starts from 0 V and needs no operating point.
+.model aidsw sw vt=0.5 vh=0.1 ron=1 roff=1e30
+Vaid  aidctl 0 dc 1 pwl(0 0 1 0)
+Sgp0 xdut.gn_p sgp0a aidctl 0 aidsw
+Lgp0 sgp0a sgp0 1e25
 Vgp0 sgp0 xdut.x_pr_ng.na1 0.25m
-Lgp1 xdut.x_pr_ng.na1 sgp1 1e25
+Sgp1 xdut.x_pr_ng.na1 sgp1a aidctl 0 aidsw
+Lgp1 sgp1a sgp1 1e25
 Vgp1 sgp1 xdut.x_pr_ng.na2 0.25m
-Lgp2 xdut.x_pr_ng.na2 sgp2 1e25
+Sgp2 xdut.x_pr_ng.na2 sgp2a aidctl 0 aidsw
+Lgp2 sgp2a sgp2 1e25
 Vgp2 sgp2 xdut.x_pr_ng.na3 0.25m
-Lgp3 xdut.x_pr_ng.na3 sgp3 1e25
+Sgp3 xdut.x_pr_ng.na3 sgp3a aidctl 0 aidsw
+Lgp3 sgp3a sgp3 1e25
 Vgp3 sgp3 xdut.prm_p 0.25m
-Lgp4 xdut.prm_p sgp4 1e25
+Sgp4 xdut.prm_p sgp4a aidctl 0 aidsw
+Lgp4 sgp4a sgp4 1e25
 Vgp4 sgp4 xdut.x_pr_no.na1 0.25m
-Lgp5 xdut.x_pr_no.na1 sgp5 1e25
+Sgp5 xdut.x_pr_no.na1 sgp5a aidctl 0 aidsw
+Lgp5 sgp5a sgp5 1e25
 Vgp5 sgp5 xdut.x_pr_no.na2 0.25m
-Lgp6 xdut.x_pr_no.na2 sgp6 1e25
+Sgp6 xdut.x_pr_no.na2 sgp6a aidctl 0 aidsw
+Lgp6 sgp6a sgp6 1e25
 Vgp6 sgp6 xdut.x_pr_no.na3 0.25m
-Lgp7 xdut.x_pr_no.na3 sgp7 1e25
+Sgp7 xdut.x_pr_no.na3 sgp7a aidctl 0 aidsw
+Lgp7 sgp7a sgp7 1e25
 Vgp7 sgp7 outn 0.25m
-Lgn0 xdut.gn_n sgn0 1e25
+Sgn0 xdut.gn_n sgn0a aidctl 0 aidsw
+Lgn0 sgn0a sgn0 1e25
 Vgn0 sgn0 xdut.x_pr_ng.nb1 0.25m
-Lgn1 xdut.x_pr_ng.nb1 sgn1 1e25
+Sgn1 xdut.x_pr_ng.nb1 sgn1a aidctl 0 aidsw
+Lgn1 sgn1a sgn1 1e25
 Vgn1 sgn1 xdut.x_pr_ng.nb2 0.25m
-Lgn2 xdut.x_pr_ng.nb2 sgn2 1e25
+Sgn2 xdut.x_pr_ng.nb2 sgn2a aidctl 0 aidsw
+Lgn2 sgn2a sgn2 1e25
 Vgn2 sgn2 xdut.x_pr_ng.nb3 0.25m
-Lgn3 xdut.x_pr_ng.nb3 sgn3 1e25
+Sgn3 xdut.x_pr_ng.nb3 sgn3a aidctl 0 aidsw
+Lgn3 sgn3a sgn3 1e25
 Vgn3 sgn3 xdut.prm_n 0.25m
-Lgn4 xdut.prm_n sgn4 1e25
+Sgn4 xdut.prm_n sgn4a aidctl 0 aidsw
+Lgn4 sgn4a sgn4 1e25
 Vgn4 sgn4 xdut.x_pr_no.nb1 0.25m
-Lgn5 xdut.x_pr_no.nb1 sgn5 1e25
+Sgn5 xdut.x_pr_no.nb1 sgn5a aidctl 0 aidsw
+Lgn5 sgn5a sgn5 1e25
 Vgn5 sgn5 xdut.x_pr_no.nb2 0.25m
-Lgn6 xdut.x_pr_no.nb2 sgn6 1e25
+Sgn6 xdut.x_pr_no.nb2 sgn6a aidctl 0 aidsw
+Lgn6 sgn6a sgn6 1e25
 Vgn6 sgn6 xdut.x_pr_no.nb3 0.25m
-Lgn7 xdut.x_pr_no.nb3 sgn7 1e25
+Sgn7 xdut.x_pr_no.nb3 sgn7a aidctl 0 aidsw
+Lgn7 sgn7a sgn7 1e25
 Vgn7 sgn7 outp 0.25m
-Lpp0 xdut.gp_p spp0 1e25
+Spp0 xdut.gp_p spp0a aidctl 0 aidsw
+Lpp0 spp0a spp0 1e25
 Vpp0 spp0 xdut.x_pr_p.na1 0.25m
-Lpp1 xdut.x_pr_p.na1 spp1 1e25
+Spp1 xdut.x_pr_p.na1 spp1a aidctl 0 aidsw
+Lpp1 spp1a spp1 1e25
 Vpp1 spp1 xdut.vbp 0.25m
-Lpn0 xdut.gp_n spn0 1e25
+Spn0 xdut.gp_n spn0a aidctl 0 aidsw
+Lpn0 spn0a spn0 1e25
 Vpn0 spn0 xdut.x_pr_p.nb1 0.25m
-Lpn1 xdut.x_pr_p.nb1 spn1 1e25
+Spn1 xdut.x_pr_p.nb1 spn1a aidctl 0 aidsw
+Lpn1 spn1a spn1 1e25
 Vpn1 spn1 xdut.vbp 0.25m
 Clp   outp  0 1p
 Cln   outn  0 1p
