@@ -635,23 +635,32 @@ in the table below.
        ``signoff/lna_crossings.toml`` (amplifier datasheet, table 1.6). Rows
        ``tail_n_headroom`` and ``tail_p_headroom`` at 100 mV in
        ``signoff/lna.toml``, met on the schematic. ``tests/test_sizing.py``
-       holds the headroom just past 100 mV. ``ac`` and ``noise`` at that
-       crossing come with the amplifier (``signoff/pending``).
+       holds the headroom just past 100 mV. ``op``, ``ac``, ``noise``,
+       ``lfp`` and ``startup`` of the amplifier at that crossing (amplifier
+       datasheet, table 2.2): tails 153 and 146 mV.
    * - C2
      - The pseudo-resistor rectifies the 125 mV LFP swing and shifts the NMOS
        gate level by up to 38.7 mV.
      - high
-     - Not built yet: the element made symmetric under the swing.
-     - Open, with the amplifier schematic (``lna:spec:gate_shift*`` in
-       ``signoff/pending``).
+     - The element is a plain stack of eight stages in two halves, each
+       referred to its own outer end (gates and well on the output, and on
+       ``vgn`` for the gate half), so its current is odd in its voltage
+       (amplifier datasheet, section 2.2).
+     - The gate-shift study (amplifier sizing, section 6) at every corner
+       and crossing with its 300 s transient at ff 85 C, the row
+       ``gate_shift_swing`` on its command bench, and ``lfp`` at the three
+       corners and five crossings (amplifier datasheet, table 2.2).
    * - C3
      - From an unpowered state the gate nodes charge through femtoamperes,
        so the amplifier has no gain for 50 minutes to 3.6 hours.
      - high
-     - Not built yet: a power-on reset of the pseudo-resistors. The OTA alone
-       settles at its operating point from ngspice's default start (finding
-       D3).
-     - Open, with the amplifier's ``startup`` bench.
+     - A reset pin ``rst`` pulls every element gate to ``vss`` so that each
+       stage conducts, and ties the PMOS gates to ``vbp`` (amplifier
+       datasheet, section 2.3).
+     - ``startup`` from 0 V at the three corners and five crossings: the
+       1 kHz gain 305 ms after the ramp lies within 0.01 dB of the ``ac``
+       gain (row ``startup`` at tt and ff_cold_high, amplifier datasheet,
+       table 2.2).
    * - C4
      - A degenerated transconductor cannot tune the shaper far enough by its
        current.
@@ -698,9 +707,11 @@ are listed in the table below.
        or the gates reset to their bias levels in place of the outputs. The
        review's runs with 10 MOhm and 100 MOhm gave 39.9 dB within 4 ms at
        five corners.
-     - Open, with the amplifier's reset and its ``startup`` bench. The
-       ``op`` and ``offset`` benches read a DC point of that connection,
-       which stays a valid operating point.
+     - Mended with the amplifier's reset, which holds each element at tens
+       of MOhm (amplifier datasheet, section 2.3), and its ``startup``
+       bench at every corner and crossing. The OTA's ``ota_op`` and
+       ``offset`` benches read a DC point of that connection, which stays a
+       valid operating point.
    * - F2
      - The output common mode rectified the 125 mV swing a side: +17.8 mV
        at tt and +10.5 mV at ss_hot_low, with 41 mVpp of ripple, because the
@@ -711,9 +722,10 @@ are listed in the table below.
        pairs are long 0.15/10 um devices in moderate inversion. The shift
        is now 2.6 to 8.5 mV and the ripple 6.5 to 22.8 mVpp over the corners
        and crossings (bench ``swing`` of ``signoff/lna_crossings.toml``).
-     - Mended in part. The remaining shift goes into the amplifier's
-       gate-shift budget with the pseudo-resistor's own term (C2), with the
-       amplifier's ``op`` and ``lfp`` benches.
+     - Mended in part. The NMOS gates follow the output common mode at DC,
+       so the remaining shift adds to the gate shift under the swing. With
+       the ``op`` bound (7.6 mV at most) and the element's own term (C2) the
+       sum stays under the 20 mV budget (amplifier datasheet, section 2.5).
    * - F3
      - The second-stage tail had 127 to 143 mV against a saturation voltage
        of 98 to 129 mV and left saturation with the tails 0.62 uA apart
@@ -731,3 +743,73 @@ are listed in the table below.
      - The deck sets gmin to 1e-15.
      - ``ota_ac`` at the five crossings prints every figure (amplifier
        datasheet, table 1.6).
+
+7. Review of the amplifier
+==========================
+
+The amplifier schematic changed the plan in two places: the pseudo-resistor
+became a plain symmetric stack with no replica-current gate bias, and a reset
+pin was added. A draft of it went to one review that had no part in it, given
+the requirements, the plan, the earlier review records and the netlist. Each
+finding below was shown with short ngspice runs on the kit's models. These
+held in that review: the high-pass row at every corner and crossing (0.35 Hz
+at most), the gain, low-pass corner and current, the noise (3.40 to
+5.28 uVrms at six corners), the LFP rows at three corners, the shift under
+the swing at the hot corners (-3.8 to -6.4 mV with a 6 mV threshold offset
+on either half), the peaking in reset, the charge injection at release and
+the leakage on the PMOS gates. The findings and their state are listed in
+the table below.
+
+.. list-table:: Findings of the review of the amplifier
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The draft tied the gate half's gates to the gate node through a pass
+       switch whose net also held an off reset switch to a 0.3 V level. The
+       off switch drew 0.5 to 1.3 fA from the gate node, which moved it
+       110 mV below the output at tt.
+     - high
+     - The gate half's gates sit on ``vgn``, and no reset device has a
+       diffusion on a gate node or on a net tied to one.
+     - ``tests/test_lna_schematic.py`` (every diffusion on a gate node sits
+       in the well of the net that holds it), and the ``op`` bound.
+   * - P2
+     - The draft's reset set the element gates to a replica level that
+       makes each stage about 0.5 GOhm, which left the gate nodes near 0 V
+       after 200 ms (no gain after release) because the stages next to a
+       gate node at 0 V were off.
+     - high
+     - The reset pulls every element gate to ``vss``. The PMOS gate switches
+       are 20/0.5 um, because at ss 0 C and 1.08 V ``vbp`` gives only 0.24 V
+       of drive (a 2/0.5 um switch left 2.7 dB of gain missing at 305 ms).
+     - ``startup`` at the three corners and five crossings (amplifier
+       datasheet, table 2.2).
+   * - P3
+     - The ``op`` bench's gate shift, taken from the currents of the DC-only
+       shorts, was numerical noise: those currents lie below ngspice's
+       current tolerance and changed sign with gmin.
+     - medium
+     - ``gate_shift_mv`` is now the bound |out - vgn|, which holds because
+       every DC current at a gate node flows to the output or into ``vgn``.
+     - ``op`` at the three corners and five crossings.
+   * - P4
+     - The DC-only shorts changed the high-pass corner at the cold corners
+       (8.1 uHz and 1.5 mHz at ff_cold_high with +1 mV and -1 mV across a
+       half).
+     - low
+     - The shorts now lie across every stage with 0.25 mV. The cold
+       corners' corner stays far under the row either way.
+     - ``ac`` at the three corners and five crossings. The remaining
+       sensitivity at the cold corners is not quantified.
+   * - P5
+     - ``noise`` printed no NEF, because its second analysis could not read
+       the high-pass corner.
+     - low
+     - The corner is copied to a vector of the current plot first.
+     - ``noise`` at the three corners and five crossings.

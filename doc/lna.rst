@@ -3,10 +3,10 @@ licmatch neural recording amplifier (lna)
 =========================================
 
 The amplifier is a fully differential capacitive-feedback stage at 1.2 V
-with a midband gain of 100 around an OTA of its own, ``lna_ota``. This
-datasheet holds the OTA and the benches of the amplifier so far. The
-closed-loop amplifier around the OTA is the next step of the work and is
-listed as not built in ``signoff/pending``.
+with a midband gain of 100 around an OTA of its own, ``lna_ota``. Both the
+OTA and the amplifier are transistor schematics signed off on their
+schematics with ``signoff/lna.toml``. Their layouts are not drawn yet, so
+every row stands in ``signoff/pending`` with its figure on the schematic.
 
 1. OTA
 ======

@@ -71,8 +71,8 @@ AMP_DEVICES = [
     ("MORN", "sg13_hv_nmos", 0.3, 1,   1, "gpo_n", "rst",  "vss",   "vss"),
     ("MGP",  "sg13_hv_pmos", 0.3, 1,   1, "gpg",   "rst",  "vgn",   "vgn"),
     ("MGR",  "sg13_hv_nmos", 0.3, 1,   1, "gpg",   "rst",  "vss",   "vss"),
-    ("MSPP", "sg13_hv_pmos", 2,   0.5, 1, "gp_p",  "rstb", "vbp",   "vbp"),
-    ("MSPN", "sg13_hv_pmos", 2,   0.5, 1, "gp_n",  "rstb", "vbp",   "vbp"),
+    ("MSPP", "sg13_hv_pmos", 20,  0.5, 4, "gp_p",  "rstb", "vbp",   "vbp"),
+    ("MSPN", "sg13_hv_pmos", 20,  0.5, 4, "gp_n",  "rstb", "vbp",   "vbp"),
     ("MPR",  "sg13_hv_nmos", 0.3, 1,   1, "gpr",   "rstb", "vbp",   "vss"),
     ("MPRR", "sg13_hv_nmos", 0.3, 1,   1, "gpr",   "rst",  "vss",   "vss"),
     # inverted reset

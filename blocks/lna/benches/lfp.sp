@@ -8,10 +8,11 @@
 * high-pass transient moved THD by 0.7 %. THD takes harmonics 2 to 9. The
 * transient takes at most 100 us a step, 15000 steps or more.
 
-* The gate nodes of lna have only teraohm DC paths. Trapezoidal integration
-* lets those nodes drift by millivolts a second at the cold crossings (a PMOS
-* gate rose 8 mV in 1.5 s against 0.34 fA of DC current), so the run uses gear.
-.option gmin=1e-15 method=gear
+* The gate nodes of lna have only teraohm DC paths. With the default reltol the
+* small tone read 1.7 dB low at the cold crossings, where those nodes drift by
+* millivolts a second in the integration alone (a PMOS gate rose 8 mV in 1.5 s
+* against 0.34 fA of DC current); gear damps the hot corners' tones instead.
+.option gmin=1e-15 reltol=1e-5
 
 .param amp_small = 0.25m
 .param amp_large = 2.5m

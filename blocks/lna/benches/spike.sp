@@ -5,10 +5,8 @@
 * over the input peak-to-peak from 0 to 1.5 ms. The transient takes at most
 * 2 us a step, 750 steps or more.
 
-* The gate nodes of lna have only teraohm DC paths. Trapezoidal integration
-* lets those nodes drift by millivolts a second at the cold crossings (a PMOS
-* gate rose 8 mV in 1.5 s against 0.34 fA of DC current), so the run uses gear.
-.option gmin=1e-15 method=gear
+* The gate nodes of lna have only teraohm DC paths.
+.option gmin=1e-15
 
 .param pp_small = 50u
 .param pp_large = 500u
