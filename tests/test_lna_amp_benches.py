@@ -11,12 +11,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from licmatch.tech import pdk_root
 from test_lna_benches import BenchError, figures, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "blocks" / "lna" / "benches"
 REFERENCE = ROOT / "tests" / "cases" / "lna_benches" / "lna_reference.spice"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
+PROJECT = ROOT / "signoff" / "lna.toml"
 
 sys.path.insert(0, str(ROOT / "blocks" / "lna"))
 
@@ -28,6 +30,8 @@ BOLTZMANN = 1.380649e-23
 BIAS = 100e-9
 
 FIGURES = {
+    "op":      ("idd_ua", "vds_tail_n_mv", "vsd_tail_p_mv", "vcm_mv", "vgn_mv",
+                "gate_shift_mv"),
     "ac":      ("gain_db", "fhp_hz", "flp_khz"),
     "noise":   ("irn_uvrms", "nef", "pef"),
     "spike":   ("gain50_db", "gain500_db"),
@@ -36,6 +40,8 @@ FIGURES = {
     "psrr":    ("psrr50_db",),
     "startup": ("gain_db", "gain_error_db"),
 }
+
+SIGNAL_BENCHES = [bench for bench in FIGURES if bench != "op"]
 
 # 1 % of a gain is 0.086 dB, whatever the gain
 TOLERANCE = 0.01
@@ -46,8 +52,22 @@ PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # ---- deck runs ---------------------------------------------------------------
 
+def diode_models():
+    """The kit's diode section, which the well diodes of op.sp take."""
+    path = pdk_root() / "libs.tech" / "ngspice" / "models" / "cornerDIO.lib"
+    if not path.is_file():
+        pytest.fail(f"kit diode models not found: {path}", pytrace=False)
+    return f".lib {path} dio_tt\n"
+
+
+def run(ngspice, bench, netlist, folder, edits=()):
+    if bench == "op":
+        netlist = diode_models() + netlist
+    return simulate(ngspice, bench, netlist, folder, edits)
+
+
 def measure(ngspice, bench, netlist, folder, edits=()):
-    return figures(simulate(ngspice, bench, netlist, folder, edits), FIGURES[bench])
+    return figures(run(ngspice, bench, netlist, folder, edits), FIGURES[bench])
 
 
 def parameters(text):
@@ -100,8 +120,8 @@ LFP_AMPLITUDE = {"gain05_db": spice_number(deck_value("lfp", r"^\.param amp_smal
 #   input noise         sqrt(4kT 100 kOhm)                             40.714 nV/sqrt(Hz)
 #   irn, 1 Hz to 10 kHz 40.714 nV sqrt(9999 Hz)                        4.0712 uVrms
 #   whole band          fl^2/(fl^2 - fh^2) [fl atan(f/fl) - fh atan(f/fh)]
-#                       from 1 uHz to 10 MHz                           15697.2 Hz
-#   NEF noise           40.714 nV sqrt(15697.2 Hz) A / peak            5.1012 uVrms
+#                       from the lower corner to 10 MHz                15697.1 Hz
+#   NEF noise           40.714 nV sqrt(15697.1 Hz) A / peak            5.1012 uVrms
 #   NEF, PEF            figures.nef and pef, 10000.5 Hz, 5.7 uA        4.6929, 26.428
 #   spike               slope steps of the deck's PWL times the ramp
 #                       response of H, then y + k3 y^3, peak-to-peak   40.0023 dB, 40.0006 dB
@@ -112,7 +132,9 @@ LFP_AMPLITUDE = {"gain05_db": spice_number(deck_value("lfp", r"^\.param amp_smal
 #   psrr                1 / 1e-4                                       80.000 dB
 #   startup             ac gain times 1 + 3/4 k3 D^2 + 3 k3 o^2, with the
 #                       supply step through the high-pass as offset
-#                       o = A 1e-4 vdd exp(-7.45 ms / 0.318 s)         39.9505 dB, -0.0063 dB
+#                       o = A 1e-4 vdd exp(-307.45 ms / 0.318 s)       39.9514 dB, -0.0053 dB
+#   op                  idd 5.6 uA + 100 nA, tails and vgn as planted  5.7 uA, 160 mV, 170 mV,
+#                       gate shift max(|outp - vgn|, |outn - vgn|)     720 mV, 710 mV, 10 mV
 
 def response(f, p):
     s = 1j * f
@@ -167,9 +189,9 @@ def tone(p, amplitude, f):
 
 
 def startup(p):
-    # 1 mVpp at 1 kHz, Hann window centred at 7.5 ms, ramp of 100 us,
-    # reset asserted for 0.955 ms in all (half of each edge included)
-    centre, held = 7.5e-3, 0.955e-3
+    # 1 mVpp at 1 kHz, Hann window centred at 307.5 ms, ramp of 100 us,
+    # reset asserted for 299.955 ms in all (half of each edge included)
+    centre, held = 307.5e-3, 299.955e-3
     level = 0.5e-3 * abs(response(1e3, p))
     offset = p["gain"] * p["supply_gain"] * VDD * math.exp(
         -(centre - 50e-6) * 2 * math.pi * p["f_hp"])
@@ -177,6 +199,17 @@ def startup(p):
     factor = ready * (1 + 0.75 * p["cubic"] * level ** 2 + 3 * p["cubic"] * offset ** 2)
     error = 20 * math.log10(factor)
     return 20 * math.log10(abs(response(1e3, p))) + error, error
+
+
+def hand_op(p):
+    outp = p["v_out"] + p["v_offset"] / 2
+    outn = p["v_out"] - p["v_offset"] / 2
+    return {"idd_ua": (p["supply"] + BIAS) * 1e6,
+            "vds_tail_n_mv": p["v_tail_n"] * 1e3,
+            "vsd_tail_p_mv": p["v_tail_p"] * 1e3,
+            "vcm_mv": p["v_out"] * 1e3,
+            "vgn_mv": p["v_gn"] * 1e3,
+            "gate_shift_mv": max(abs(outp - p["v_gn"]), abs(outn - p["v_gn"])) * 1e3}
 
 
 def hand_ac(p):
@@ -188,7 +221,7 @@ def hand_ac(p):
 def hand_noise(p, kelvin=KELVIN):
     peak, fhp, flp = corners(p)
     density = 4 * BOLTZMANN * kelvin * p["r_noise"]
-    whole = math.sqrt(density * band_integral(p, 1e-6, 10e6)) * p["gain"] / peak
+    whole = math.sqrt(density * band_integral(p, fhp, 10e6)) * p["gain"] / peak
     current = p["supply"] + BIAS
     return {"irn_uvrms": math.sqrt(density * (10e3 - 1)) * 1e6,
             "nef": efficiency.nef(whole, current, flp - fhp, kelvin),
@@ -223,8 +256,8 @@ def hand_startup(p):
     return {"gain_db": gain, "gain_error_db": error}
 
 
-HAND = {"ac": hand_ac, "noise": hand_noise, "spike": hand_spike, "lfp": hand_lfp,
-        "cm": hand_cm, "psrr": hand_psrr, "startup": hand_startup}
+HAND = {"op": hand_op, "ac": hand_ac, "noise": hand_noise, "spike": hand_spike,
+        "lfp": hand_lfp, "cm": hand_cm, "psrr": hand_psrr, "startup": hand_startup}
 
 
 def hand(bench, p=NOMINAL, **changes):
@@ -245,7 +278,9 @@ def test_hand_figures_of_the_nominal_reference():
               ("spike", "gain50_db"): 40.0023, ("spike", "gain500_db"): 40.0006,
               ("lfp", "thd5_pct"): 0.5063, ("cm", "cmrr50_db"): 66.031,
               ("cm", "cmrr60_db"): 64.453, ("psrr", "psrr50_db"): 80.000,
-              ("startup", "gain_db"): 39.9505, ("startup", "gain_error_db"): -0.0063}
+              ("startup", "gain_db"): 39.9514, ("startup", "gain_error_db"): -0.0053,
+              ("op", "idd_ua"): 5.7, ("op", "vds_tail_n_mv"): 160, ("op", "vsd_tail_p_mv"): 170,
+              ("op", "vcm_mv"): 720, ("op", "vgn_mv"): 710, ("op", "gate_shift_mv"): 10}
     for (bench, name), value in quoted.items():
         assert hand(bench)[name] == pytest.approx(value, rel=2e-4, abs=1e-4), name
 
@@ -292,6 +327,10 @@ def test_startup_holds_its_budget(nominal):
 
 # ---- faults of the reference -------------------------------------------------
 
+# The reset is held for 300 ms, so only a time constant of that order leaves
+# the gain short (ready 0.78, -2.1 dB).
+SLOW_RESET = 0.2
+
 FAULTS = {
     "gain_doubled":       ({"gain": 200}, {"ac": ("gain_db",),
                                            "spike": ("gain50_db", "gain500_db"),
@@ -302,13 +341,18 @@ FAULTS = {
     "high_pass_doubled":  ({"f_hp": 1.0}, {"ac": ("fhp_hz",)}),
     "low_pass_halved":    ({"f_lp": 5e3}, {"ac": ("flp_khz",)}),
     "noise_doubled":      ({"r_noise": 400e3}, {"noise": ("irn_uvrms", "nef", "pef")}),
-    "current_doubled":    ({"supply": 11.3e-6}, {"noise": ("nef", "pef")}),
+    "current_doubled":    ({"supply": 11.3e-6}, {"noise": ("nef", "pef"), "op": ("idd_ua",)}),
     "cubic_doubled":      ({"cubic": -0.64}, {"lfp": ("gain5_db", "thd5_pct")}),
     "cubic_sign":         ({"cubic": 0.32}, {"lfp": ("gain5_db",)}),
     "cm_gain_doubled":    ({"cm_gain": 0.02}, {"cm": ("cmrr50_db", "cmrr60_db")}),
     "cm_corner_halved":   ({"f_cm": 500}, {"cm": ("cmrr50_db", "cmrr60_db")}),
     "supply_doubled":     ({"supply_gain": 2e-4}, {"psrr": ("psrr50_db",)}),
-    "reset_slow":         ({"tau_reset": 1e-3}, {"startup": ("gain_db", "gain_error_db")}),
+    "reset_slow":         ({"tau_reset": SLOW_RESET}, {"startup": ("gain_db",
+                                                               "gain_error_db")}),
+    "output_low":         ({"v_out": 0.6}, {"op": ("vcm_mv", "gate_shift_mv")}),
+    "gate_bias_low":      ({"v_gn": 0.69}, {"op": ("vgn_mv", "gate_shift_mv")}),
+    "tail_n_low":         ({"v_tail_n": 0.08}, {"op": ("vds_tail_n_mv",)}),
+    "tail_p_low":         ({"v_tail_p": 0.08}, {"op": ("vsd_tail_p_mv",)}),
 }
 
 
@@ -341,11 +385,11 @@ def test_noise_bench_reads_the_temperature(ngspice, tmp_path):
 
 
 def test_slow_reset_misses_the_startup_budget(ngspice, tmp_path):
-    values = measure(ngspice, "startup", variant(tau_reset=1e-3), tmp_path)
+    values = measure(ngspice, "startup", variant(tau_reset=SLOW_RESET), tmp_path)
     assert values["gain_error_db"] < -1
 
 
-@pytest.mark.parametrize("bench", FIGURES)
+@pytest.mark.parametrize("bench", SIGNAL_BENCHES)
 def test_reset_of_the_wrong_sense_mutes_the_gain(ngspice, tmp_path, bench):
     # active low, so every bench but startup holds the amplifier in reset
     values = measure(ngspice, bench, variant(rst_high=0), tmp_path)
@@ -387,7 +431,8 @@ DECK_FAULTS = {
                                 "fhp_hz when rel=-3.0103 fall=1"), "fhp_hz"),
     "gain_frequency":   ("ac", ("find gdb at=1k", "find gdb at=10k"), "gain_db"),
     "irn_band":         ("noise", ("vid dec 50 1 10k", "vid dec 50 1 100k"), "irn_uvrms"),
-    "nef_band":         ("noise", ("vid dec 50 1u 10meg", "vid dec 50 1u 10k"), "nef"),
+    "nef_band":         ("noise", ("vid dec 50 $&fstart 10meg", "vid dec 50 $&fstart 10k"),
+                         "nef"),
     "spike_half":       ("spike", ("meas tran out50_pp pp vo50", "meas tran out50_pp max vo50"),
                          "gain50_db"),
     "spike_input":      ("spike", ("meas tran in500_pp pp vi500", "meas tran in500_pp pp vi50"),
@@ -398,8 +443,15 @@ DECK_FAULTS = {
     "psrr_inverted":    ("psrr", ("db(ac1.diff/(v(outp) - v(outn)))",
                                   "db((v(outp) - v(outn))/ac1.diff)"), "psrr50_db"),
     "startup_ac_point": ("startup", ("ac lin 1 1k 1k", "ac lin 1 10k 10k"), "gain_error_db"),
-    "startup_no_reset": ("startup", ("pwl(0 0 100u {vdd} 1m {vdd} 1.01m 0)",
-                                     "pwl(0 0 1m 0)"), "gain_error_db"),
+    "startup_no_reset": ("startup", ("pwl(0 0 100u {vdd} 300m {vdd} 300.01m 0)",
+                                     "pwl(0 0 300m 0)"), "gain_error_db"),
+    "startup_late":     ("startup", ("300m {vdd} 300.01m 0", "310m {vdd} 310.01m 0"),
+                         "gain_db"),
+    "op_idd_sign":      ("op", ("-i(vdd)*1e6", "i(vdd)*1e6"), "idd_ua"),
+    "op_tail_p_ground": ("op", ("(v(vdd) - v(xdut.x_ota.tail_p))", "v(xdut.x_ota.tail_p)"),
+                         "vsd_tail_p_mv"),
+    "op_vgn_node":      ("op", ("vgn_mv        = v(xdut.vgn)", "vgn_mv        = v(xdut.vbp)"),
+                         "vgn_mv"),
 }
 
 
@@ -408,6 +460,36 @@ def test_deck_fault_misses_the_hand_value(ngspice, tmp_path, fault):
     bench, edit, name = DECK_FAULTS[fault]
     value = measure(ngspice, bench, REFERENCE.read_text(), tmp_path, edits=[edit])[name]
     assert not close(name, value, hand(bench)[name]), f"{name} = {value}"
+
+
+# ---- gate shift --------------------------------------------------------------
+
+# outputs 2 mV apart either way, vgn below or above them
+SIDES = [{"v_offset": 2e-3, "v_gn": 0.70}, {"v_offset": -2e-3, "v_gn": 0.70},
+         {"v_offset": 2e-3, "v_gn": 0.74}, {"v_offset": -2e-3, "v_gn": 0.74}]
+
+
+@pytest.mark.parametrize("changes", SIDES)
+def test_gate_shift_is_the_larger_side(ngspice, tmp_path, changes):
+    values = measure(ngspice, "op", variant(**changes), tmp_path)
+    assert hand("op", **changes)["gate_shift_mv"] == pytest.approx(21)
+    assert close("gate_shift_mv", values["gate_shift_mv"], 21), values
+    assert not holds(ROWS["gate_shift"], values["gate_shift_mv"])
+
+
+@pytest.mark.parametrize("changes", SIDES)
+def test_gate_shift_of_the_lesser_side_misses(ngspice, tmp_path, changes):
+    edit = ("if shift_n > shift_p", "if shift_n < shift_p")
+    values = measure(ngspice, "op", variant(**changes), tmp_path, edits=[edit])
+    assert close("gate_shift_mv", values["gate_shift_mv"], 19), values
+    assert holds(ROWS["gate_shift"], values["gate_shift_mv"])
+
+
+def test_op_without_the_kit_diodes_fails(ngspice, tmp_path):
+    with pytest.raises(BenchError):
+        simulate(ngspice, "op", REFERENCE.read_text(), tmp_path)
+    log = (tmp_path / "op.log").read_text()
+    assert re.search(r"unknown subckt: xwop .*ddnwpsub", log, re.IGNORECASE)
 
 
 # ---- missing corners ---------------------------------------------------------
@@ -426,33 +508,45 @@ def test_corner_outside_the_sweep_fails(ngspice, tmp_path, changes, missing):
 
 
 def test_corner_outside_the_sweep_voids_the_efficiency_factors(ngspice, tmp_path):
-    with pytest.raises(BenchError, match="measure"):
+    # the second noise sweep starts at the missing corner, so ngspice gives up
+    with pytest.raises(BenchError, match="exited with 1"):
         simulate(ngspice, "noise", variant(f_hp=1e-7), tmp_path)
     log = (tmp_path / "noise.log").read_text()
+    assert re.search(r"^Error: measure\s+fhp_hz", log, re.MULTILINE)
     with pytest.raises(BenchError, match="no value for nef, pef"):
         figures(log, FIGURES["noise"])
 
 
 # ---- limits of the specification ---------------------------------------------
 
-ROWS = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]
-        if row["figure"].split(".")[0] in FIGURES}
+SPEC = [row for path in (LIMITS, PROJECT) for row in tomllib.loads(path.read_text())["spec"]]
+ROWS = {row["name"]: row for row in SPEC if row["figure"].split(".")[0] in FIGURES}
+
+# The op bench prints the OTA's tail figures inside the amplifier, which are held
+# here to the bounds of the OTA rows.
+ROWS.update({row["name"]: dict(row, figure="op." + row["figure"].split(".")[1])
+             for row in SPEC if row["figure"].startswith("ota_op.")
+             and row["figure"].split(".")[1] in FIGURES["op"]})
 
 # reference parameter that moves each row's figure, and the range to search
 LEVERS = {
-    "gain":           ("gain", 10, 300),
-    "noise":          ("r_noise", 1e3, 1e7),
-    "high_pass":      ("f_hp", 0.01, 100),
-    "low_pass":       ("f_lp", 100, 1e6),
-    "spike_small":    ("gain", 10, 300),
-    "spike_large":    ("gain", 10, 300),
-    "lfp_small":      ("gain", 10, 300),
-    "lfp_large":      ("gain", 10, 300),
-    "lfp_distortion": ("cubic", -3, -1e-3),
-    "nef":            ("supply", 1e-7, 1e-3),
-    "cmrr_50":        ("cm_gain", 1e-5, 1),
-    "cmrr_60":        ("cm_gain", 1e-5, 1),
-    "psrr_50":        ("supply_gain", 1e-6, 0.1),
+    "current":         ("supply", 1e-7, 1e-3),
+    "gate_shift":      ("v_gn", 0.5, 0.719),
+    "tail_n_headroom": ("v_tail_n", 1e-3, 1),
+    "tail_p_headroom": ("v_tail_p", 1e-3, 1),
+    "gain":            ("gain", 10, 300),
+    "noise":           ("r_noise", 1e3, 1e7),
+    "high_pass":       ("f_hp", 0.01, 100),
+    "low_pass":        ("f_lp", 100, 1e6),
+    "spike_small":     ("gain", 10, 300),
+    "spike_large":     ("gain", 10, 300),
+    "lfp_small":       ("gain", 10, 300),
+    "lfp_large":       ("gain", 10, 300),
+    "lfp_distortion":  ("cubic", -3, -1e-3),
+    "nef":             ("supply", 1e-7, 1e-3),
+    "cmrr_50":         ("cm_gain", 1e-5, 1),
+    "cmrr_60":         ("cm_gain", 1e-5, 1),
+    "psrr_50":         ("supply_gain", 1e-6, 0.1),
 }
 
 # how far past or inside a limit the planted figure sits
@@ -489,6 +583,7 @@ def planted(row, target):
 
 def test_every_row_of_these_benches_has_a_lever():
     assert set(ROWS) == set(LEVERS)
+    assert {"current", "gate_shift", "tail_n_headroom", "tail_p_headroom"} <= set(ROWS)
 
 
 def test_judgement_of_a_row():
@@ -523,11 +618,11 @@ def test_figure_near_a_limit_is_judged_by_its_row(ngspice, tmp_path, row_name, b
 @pytest.fixture(scope="module")
 def nominal_logs(ngspice, tmp_path_factory):
     netlist = REFERENCE.read_text()
-    return {bench: simulate(ngspice, bench, netlist, tmp_path_factory.mktemp(f"{bench}_log"))
-            for bench in ("noise", "lfp")}
+    return {bench: run(ngspice, bench, netlist, tmp_path_factory.mktemp(f"{bench}_log"))
+            for bench in ("op", "noise", "lfp")}
 
 
-@pytest.mark.parametrize("bench", ["noise", "lfp"])
+@pytest.mark.parametrize("bench", ["op", "noise", "lfp"])
 def test_truncated_output_fails(nominal_logs, bench):
     log = nominal_logs[bench]
     last = FIGURES[bench][-1]
@@ -538,7 +633,8 @@ def test_truncated_output_fails(nominal_logs, bench):
         figures(log[:cut] + f"{last} = ", FIGURES[bench])
 
 
-@pytest.mark.parametrize("bench, name", [("noise", "irn_uvrms"), ("lfp", "gain5_db")])
+@pytest.mark.parametrize("bench, name", [("op", "idd_ua"), ("op", "gate_shift_mv"),
+                                         ("noise", "irn_uvrms"), ("lfp", "gain5_db")])
 def test_missing_figure_fails(nominal_logs, bench, name):
     log = re.sub(rf"^{name} = .*\n", "", nominal_logs[bench], flags=re.MULTILINE)
     assert log != nominal_logs[bench]
@@ -546,20 +642,46 @@ def test_missing_figure_fails(nominal_logs, bench, name):
         figures(log, FIGURES[bench])
 
 
+@pytest.mark.parametrize("bench, name", [("lfp", "thd5_pct"), ("op", "gate_shift_mv")])
 @pytest.mark.parametrize("text", ["5.06e-O1", "nan", "inf", "*"])
-def test_unreadable_value_fails(nominal_logs, text):
-    garbled = re.sub(r"^thd5_pct = .*$", f"thd5_pct = {text}", nominal_logs["lfp"],
-                     flags=re.MULTILINE)
-    with pytest.raises(BenchError, match="thd5_pct"):
-        figures(garbled, FIGURES["lfp"])
+def test_unreadable_value_fails(nominal_logs, bench, name, text):
+    garbled, count = re.subn(rf"^{name} = .*$", f"{name} = {text}", nominal_logs[bench],
+                             flags=re.MULTILINE)
+    assert count == 1
+    with pytest.raises(BenchError, match=name):
+        figures(garbled, FIGURES[bench])
 
 
-def test_missing_amplifier_cell_fails(ngspice, tmp_path):
+def test_figure_printed_twice_fails(nominal_logs):
+    line = re.search(r"^gate_shift_mv = .*$", nominal_logs["op"], re.MULTILINE)[0]
+    with pytest.raises(BenchError, match="gate_shift_mv is printed twice"):
+        figures(nominal_logs["op"] + line + "\n", FIGURES["op"])
+
+
+@pytest.mark.parametrize("bench", ["ac", "op"])
+def test_missing_amplifier_cell_fails(ngspice, tmp_path, bench):
     with pytest.raises(BenchError):
-        measure(ngspice, "ac", "", tmp_path)
+        measure(ngspice, bench, "", tmp_path)
 
 
 # ---- deck form ---------------------------------------------------------------
+
+OPTIONS = {"cm": "gmin=1e-15 rshunt=1e17", "psrr": "gmin=1e-15 rshunt=1e17",
+           "startup": "gmin=1e-15 method=gear"}
+
+# stages of each pseudo-resistor from its gate end; out_p and out_n are the
+# instance's own outputs
+CHAINS = [
+    ("gn_p", "x_pr_ng.na1", "x_pr_ng.na2", "x_pr_ng.na3", "prm_p",
+     "x_pr_no.na1", "x_pr_no.na2", "x_pr_no.na3", "out_n"),
+    ("gn_n", "x_pr_ng.nb1", "x_pr_ng.nb2", "x_pr_ng.nb3", "prm_n",
+     "x_pr_no.nb1", "x_pr_no.nb2", "x_pr_no.nb3", "out_p"),
+    ("gp_p", "x_pr_p.na1", "vbp"),
+    ("gp_n", "x_pr_p.nb1", "vbp"),
+]
+SWITCHED = ("spike", "lfp")
+OP_NODES = ("xdut.vgn", "xdut.x_ota.tail_n", "xdut.x_ota.tail_p")
+
 
 @pytest.mark.parametrize("bench", FIGURES)
 def test_deck_form(bench):
@@ -567,6 +689,86 @@ def test_deck_form(bench):
     assert text.startswith(f"* {bench}: ")
     assert "{vdd}" in text
     assert re.search(r"^set num_threads=1$", text, re.MULTILINE)
-    assert re.search(r"^\.option gmin=1e-15$", text, re.MULTILINE)
     assert re.search(r"^X\w+\s+(\S+\s+){8}lna$", text, re.MULTILINE)
-    assert not re.search(r"^\.option\s+(?!gmin=)", text, re.MULTILINE | re.IGNORECASE)
+    options = re.findall(r"^\.option\b.*$", text, re.MULTILINE | re.IGNORECASE)
+    assert options == [f".option {OPTIONS.get(bench, 'gmin=1e-15')}"]
+
+
+def shorts(text, switched):
+    """Pairs of nodes joined by a short and its 0.25 mV source."""
+    element = (r"^S\S*\s+(\S+)\s+(\S+)\s+aidctl\s+0\s+aidsw$" if switched
+               else r"^L\S*\s+(\S+)\s+(\S+)\s+1e25$")
+    sources = dict(re.findall(r"^V\S*\s+(\S+)\s+(\S+)\s+0\.25m$", text, re.MULTILINE))
+    return [(start, sources.get(middle)) for start, middle in
+            re.findall(element, text, re.MULTILINE)]
+
+
+def expected_shorts(text):
+    pairs = []
+    for words in re.findall(r"^(X\w+(?:\s+\S+){8})\s+lna$", text, re.MULTILINE):
+        name, _, _, outp, outn = words.split()[:5]
+        outputs = {"out_p": outp, "out_n": outn}
+        for chain in CHAINS:
+            nodes = [outputs.get(node, f"{name.lower()}.{node}") for node in chain]
+            pairs += zip(nodes, nodes[1:])
+    return pairs
+
+
+@pytest.mark.parametrize("bench", FIGURES)
+def test_deck_shorts_every_stage(bench):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    found = shorts(text, bench in SWITCHED)
+    assert len(found) == len(set(found))
+    assert sorted(found) == sorted(expected_shorts(text))
+    assert not shorts(text, bench not in SWITCHED)
+
+
+def subcircuits(text):
+    """Ports and element lines of each subcircuit."""
+    cells = {}
+    for name, ports, body in re.findall(r"^\.subckt\s+(\w+)([^\n]*)\n(.*?)^\.ends",
+                                        text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        lines = [line.split() for line in body.splitlines()
+                 if line.strip() and not line.startswith("*")]
+        cells[name.lower()] = (ports.split(), lines)
+    return cells
+
+
+def internal_nets(lines, ports):
+    # nodes end after two words, four for a controlled source, and before the
+    # subcircuit name of an instance
+    ends = {"e": 5, "x": -1}
+    nets = set()
+    for words in lines:
+        nets.update(words[1:ends.get(words[0][0].lower(), 3)])
+    return nets - set(ports)
+
+
+def resolves(cells, path):
+    """True when the hierarchical name is an own net of a reference subcircuit."""
+    cell, *instances, node = ["lna"] + path.split(".")[1:]
+    for instance in instances:
+        line = next((words for words in cells[cell][1] if words[0].lower() == instance), None)
+        if line is None:
+            return False
+        cell = line[-1].lower()
+    ports, lines = cells[cell]
+    return node in internal_nets(lines, ports)
+
+
+def test_reference_carries_every_net_the_decks_name():
+    cells = subcircuits(REFERENCE.read_text())
+    text = (BENCHES / "op.sp").read_text()
+    named = {node for pair in expected_shorts(text) for node in pair if "." in node}
+    assert len(named) == 21
+    for path in sorted(named) + list(OP_NODES):
+        assert re.search(rf"\b{re.escape(path)}\b", text), path
+        assert resolves(cells, path), path
+
+
+def test_net_resolution_rejects_a_missing_net():
+    cells = subcircuits(REFERENCE.read_text())
+    assert not resolves(cells, "xdut.x_pr_ng.na4")
+    assert not resolves(cells, "xdut.x_pr_ng.a_end")
+    assert not resolves(cells, "xdut.x_pr_nx.na1")
+    assert not resolves(cells, "xdut.inp")

@@ -4,6 +4,11 @@
 *
 * Ideal sources and passives with the pins of lna. Only rnoise is noisy. The
 * tests rewrite the .param lines to plant faults.
+*
+* The benches short every pseudo-resistor stage for the operating point by
+* the hierarchical names of the amplifier, so the reference carries those
+* nets. Each stage is a 1 TOhm resistor, which the shorts' 0.25 mV drives with
+* 0.25 fA, and every string ends on an output or on vbp, which are stiff.
 
 * ---- response --------------------------------------------------------------------
 
@@ -29,6 +34,43 @@
 .param tau_reset   = 50e-6
 .param tau_idle    = 10
 .param r_unit      = 1e6
+
+* ---- operating point -------------------------------------------------------------
+
+.param v_offset    = 0
+.param v_gn        = 0.71
+.param v_bp        = 0.55
+.param v_tail_n    = 0.16
+.param v_tail_p    = 0.17
+.param r_stage     = 1e12
+
+* ---- stages of the pseudo-resistors ----------------------------------------------
+
+* four stages on each side, inner nodes na1 to na3 and nb1 to nb3
+.subckt pr_four a_end a_far b_end b_far
+ra0      a_end   na1      {r_stage}  noisy=0
+ra1      na1     na2      {r_stage}  noisy=0
+ra2      na2     na3      {r_stage}  noisy=0
+ra3      na3     a_far    {r_stage}  noisy=0
+rb0      b_end   nb1      {r_stage}  noisy=0
+rb1      nb1     nb2      {r_stage}  noisy=0
+rb2      nb2     nb3      {r_stage}  noisy=0
+rb3      nb3     b_far    {r_stage}  noisy=0
+.ends pr_four
+
+* two stages on each side, inner nodes na1 and nb1
+.subckt pr_two a_end a_far b_end b_far
+ra0      a_end   na1      {r_stage}  noisy=0
+ra1      na1     a_far    {r_stage}  noisy=0
+rb0      b_end   nb1      {r_stage}  noisy=0
+rb1      nb1     b_far    {r_stage}  noisy=0
+.ends pr_two
+
+* tail nodes of the OTA
+.subckt ota_tails vdd vss
+vtn      tail_n  vss      {v_tail_n}
+vtp      vdd     tail_p   {v_tail_p}
+.ends ota_tails
 
 .subckt lna inp inn outp outn rst ibias vdd vss
 
@@ -60,10 +102,19 @@ bhold    hold    vss      v = min(max(rst_high*v(rst, vss)/v_rst + (1 - rst_high
 bready   vss     ready    i = (1 - v(ready, vss))*(1/tau_idle + v(hold, vss)/tau_reset)
 cready   ready   vss      1
 
-* cubic term and outputs
+* cubic term, output offset and outputs
 bod      od      vss      v = v(lp, vss) + cubic*v(lp, vss)*v(lp, vss)*v(lp, vss)
 vocm     ocm     vss      {v_out}
-eop      outp    ocm      od       vss      0.5
-eon      outn    ocm      od       vss      -0.5
+bos      os      vss      v = v(od, vss) + v_offset
+eop      outp    ocm      os       vss      0.5
+eon      outn    ocm      os       vss      -0.5
+
+* nets of the pseudo-resistors and the OTA's bias
+x_pr_ng  gn_p    prm_p    gn_n     prm_n    pr_four
+x_pr_no  prm_p   outn     prm_n    outp     pr_four
+x_pr_p   gp_p    vbp      gp_n     vbp      pr_two
+vvgn     vgn     vss      {v_gn}
+vvbp     vbp     vss      {v_bp}
+x_ota    vdd     vss      ota_tails
 
 .ends lna
