@@ -190,8 +190,8 @@ def tone(p, amplitude, f):
 
 def startup(p):
     # 1 mVpp at 1 kHz, Hann window centred at 307.5 ms, ramp of 100 us,
-    # reset asserted for 299.955 ms in all (half of each edge included)
-    centre, held = 307.5e-3, 299.955e-3
+    # reset asserted for 300 ms in all (half of each edge included)
+    centre, held = 307.5e-3, 300.0e-3
     level = 0.5e-3 * abs(response(1e3, p))
     offset = p["gain"] * p["supply_gain"] * VDD * math.exp(
         -(centre - 50e-6) * 2 * math.pi * p["f_hp"])
@@ -443,9 +443,9 @@ DECK_FAULTS = {
     "psrr_inverted":    ("psrr", ("db(ac1.diff/(v(outp) - v(outn)))",
                                   "db((v(outp) - v(outn))/ac1.diff)"), "psrr50_db"),
     "startup_ac_point": ("startup", ("ac lin 1 1k 1k", "ac lin 1 10k 10k"), "gain_error_db"),
-    "startup_no_reset": ("startup", ("pwl(0 0 100u {vdd} 300m {vdd} 300.01m 0)",
+    "startup_no_reset": ("startup", ("pwl(0 0 100u {vdd} 300m {vdd} 300.1m 0)",
                                      "pwl(0 0 300m 0)"), "gain_error_db"),
-    "startup_late":     ("startup", ("300m {vdd} 300.01m 0", "310m {vdd} 310.01m 0"),
+    "startup_late":     ("startup", ("300m {vdd} 300.1m 0", "310m {vdd} 310.1m 0"),
                          "gain_db"),
     "op_idd_sign":      ("op", ("-i(vdd)*1e6", "i(vdd)*1e6"), "idd_ua"),
     "op_tail_p_ground": ("op", ("(v(vdd) - v(xdut.x_ota.tail_p))", "v(xdut.x_ota.tail_p)"),
@@ -534,6 +534,10 @@ LEVERS = {
     "gate_shift":      ("v_gn", 0.5, 0.719),
     "tail_n_headroom": ("v_tail_n", 1e-3, 1),
     "tail_p_headroom": ("v_tail_p", 1e-3, 1),
+    "amp_tail_n_headroom": ("v_tail_n", 1e-3, 1),
+    "amp_tail_p_headroom": ("v_tail_p", 1e-3, 1),
+    # a slow reset lowers the start-up gain, an expanding cubic term raises it
+    "startup":         {"min": ("tau_reset", 1e-3, 10), "max": ("cubic", 1, 1e3)},
     "gain":            ("gain", 10, 300),
     "noise":           ("r_noise", 1e3, 1e7),
     "high_pass":       ("f_hp", 0.01, 100),
@@ -561,10 +565,11 @@ def holds(row, value):
     return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
 
 
-def planted(row, target):
+def planted(row, target, bound):
     """Reference parameters whose hand figure for the row is the target."""
     bench, name = row["figure"].split(".")
-    lever, low, high = LEVERS[row["name"]]
+    lever, low, high = LEVERS[row["name"]].get(bound) if isinstance(
+        LEVERS[row["name"]], dict) else LEVERS[row["name"]]
     sign = math.copysign(1, low)
 
     def figure(magnitude):
@@ -606,7 +611,7 @@ def test_figure_near_a_limit_is_judged_by_its_row(ngspice, tmp_path, row_name, b
     step = MARGIN_DB if name.endswith("_db") else MARGIN * abs(row[bound])
     outward = -1 if bound == "min" else 1
     target = row[bound] + (outward if side == "past" else -outward) * step
-    changes = planted(row, target)
+    changes = planted(row, target, bound)
     assert hand(bench, **changes)[name] == pytest.approx(target, rel=1e-6)
 
     value = measure(ngspice, bench, variant(**changes), tmp_path)[name]
@@ -667,7 +672,7 @@ def test_missing_amplifier_cell_fails(ngspice, tmp_path, bench):
 # ---- deck form ---------------------------------------------------------------
 
 OPTIONS = {"cm": "gmin=1e-15 rshunt=1e17", "psrr": "gmin=1e-15 rshunt=1e17",
-           "startup": "gmin=1e-15 method=gear"}
+           "startup": "gmin=1e-15 method=gear", "lfp": "gmin=1e-15 reltol=1e-5"}
 
 # stages of each pseudo-resistor from its gate end; out_p and out_n are the
 # instance's own outputs
@@ -695,11 +700,18 @@ def test_deck_form(bench):
 
 
 def shorts(text, switched):
-    """Pairs of nodes joined by a short and its 0.25 mV source."""
+    """Pairs of nodes joined by a short and its 0.25 mV source.
+
+    A short is a switch or an inductor, or in start-up a switch in series with an
+    inductor, which a transient opens.
+    """
     element = (r"^S\S*\s+(\S+)\s+(\S+)\s+aidctl\s+0\s+aidsw$" if switched
                else r"^L\S*\s+(\S+)\s+(\S+)\s+1e25$")
     sources = dict(re.findall(r"^V\S*\s+(\S+)\s+(\S+)\s+0\.25m$", text, re.MULTILINE))
-    return [(start, sources.get(middle)) for start, middle in
+    series = {} if switched else dict(
+        (end, start) for start, end in
+        re.findall(r"^S\S*\s+(\S+)\s+(\S+)\s+aidctl\s+0\s+aidsw$", text, re.MULTILINE))
+    return [(series.get(start, start), sources.get(middle)) for start, middle in
             re.findall(element, text, re.MULTILINE)]
 
 
@@ -720,7 +732,13 @@ def test_deck_shorts_every_stage(bench):
     found = shorts(text, bench in SWITCHED)
     assert len(found) == len(set(found))
     assert sorted(found) == sorted(expected_shorts(text))
-    assert not shorts(text, bench not in SWITCHED)
+    if bench == "startup":
+        # every switch feeds an inductor, so none shorts a stage alone
+        ends = re.findall(r"^S\S*\s+\S+\s+(\S+)\s+aidctl", text, re.MULTILINE)
+        starts = set(re.findall(r"^L\S*\s+(\S+)\s+\S+\s+1e25$", text, re.MULTILINE))
+        assert ends and set(ends) <= starts
+    else:
+        assert not shorts(text, bench not in SWITCHED)
 
 
 def subcircuits(text):
