@@ -1103,22 +1103,28 @@ script, all 16 plain points fell outside the tolerance. The test file
 =============================
 
 Each NMOS-path DC path runs from the OTA gate node gn, which is high
-impedance, to the opposite output out, which is low impedance. It is a plain
-element of eight series sg13_hv_pmos stages of 0.3/10 um in two halves of four
-stages, each half in its own n-well. The output half (stages 1 to 4 from out)
-has every gate and its well on out. The gate half (stages 5 to 8) has every
-gate on gn and its well on vgn, the quiet low-impedance replica of the gate
-level, so gn sits at vgn plus the gate shift. A reset switch lies across the
-element. It is two series devices of the same size, the one at gn in a well on
-vgn and the one at out in a well on out, and both gates sit on one line that is
-at vdd in operation.
+impedance, to the opposite output out, which is low impedance. It is an element
+of eight series sg13_hv_pmos stages of 0.3/10 um in two cells of four stages,
+each in its own n-well. The output half (``lna_pr_no``, stages 1 to 4 from out)
+has its gates on gpo, which a pass switch ties to out in operation, and its well
+on out. The gate half (``lna_pr_ng``, stages 5 to 8) has its gates on gpg, which
+is tied to vgn in operation, and its well on vgn, the OTA's replica of the NMOS
+gate level. Each cell has one dummy at each end of each element with every
+terminal on the end net, so the vgn well holds extra diffusions on gn and on the
+middle net prm, and the output well holds extra diffusions on prm and on out.
+There is no reset switch across the element. The reset pulls gpo and gpg to vss
+through NMOS devices whose leakage reaches out or vgn through the pass switch,
+not gn, so the study leaves the reset out.
 
-A 5 mVpp input at 10 Hz swings each output by 125 mV. The gate shift is the
-level of gn against vgn at which the element and the switch pass no current
-into gn over one cycle of that swing. The replica-biased element of section 5.6
-is run beside it as the old element, two stages with both gates on vpr (vgn
-plus the replica loop's lift) and both wells on out, without a switch. The study
-runs ngspice directly on the kit's models and is not part of sign-off.
+A 5 mVpp input at 10 Hz swings each output by 125 mV. The output common mode
+sits above vgn by the offset of the common-mode loop, so out = vgn + offset +
+0.125 V sin(theta) and gn = vgn + s. The gate shift s is the level at which the
+element and its dummies pass no current into gn over one cycle. Two figures are
+given, gn less the output common mode (the DC drop across the element, which
+sign-off holds) and gn less vgn. The replica-biased element of section 5.6 is
+run beside it as the old element, two stages with both gates on vpr (vgn plus
+the replica loop's lift) and both wells on out, at zero offset as in the design
+review. The study runs ngspice directly on the kit's models.
 ``bench.py`` carries the new element's figure into sign-off (section 6.8).
 
 6.1 Hand values
@@ -1126,59 +1132,51 @@ runs ngspice directly on the kit's models and is not part of sign-off.
 
 One stage at zero bias is checked against R = U\ :sub:`T` / I\ :sub:`sat` of
 section 5.1. The slope factor n is taken from the saturation current of one
-stage at gate planes 5 mV either side of zero, and U\ :sub:`T` from the
-section's temperature.
+stage at gate planes 5 mV either side of zero.
 
-In weak inversion the stages of one half share their gate and well, so their
-channel currents add up along the half, which then acts as one stage of a
-quarter of the stage current I\ :sub:`sat`. With every voltage in units of
-U\ :sub:`T` against vgn, out at v, gn at s and the gate half lifted by d
-against the output half, the current from out into gn is given below. The lift
-stands for a threshold of the gate half that is d larger in magnitude.
-
-.. code-block:: text
-
-   I = (I_sat / 4) k (e^v - e^s) / (1 + k e^v),    k = exp(-(s + d) / n)
-
-With s = d = 0 this is (I\ :sub:`sat` / 4) tanh(v / 2), which is odd in v. To
-first order in s and d, its mean over the cycle v = V sin(theta) and the shift
-that a lift gives are as follows, with s and d back in volts, R the element's
-resistance from gn to out and R\ :sub:`sh` the shunt from gn to vgn that the
-diffusions and the switch add.
+In weak inversion the stages of one half share their gate and well, so the half
+acts as one stage of a quarter of the stage current I\ :sub:`sat`. With every
+voltage in units of U\ :sub:`T` against vgn, out at v, gn at s and the gate half
+lifted by d against the output half, the current from out into gn is given
+below. The lift stands for a threshold of the gate half that is d larger in
+magnitude.
 
 .. code-block:: text
 
-   <I>     = (T (s + d) / n - s) / R - s / R_sh,    T = <tanh^2(V sin(theta) / 2 U_T)>
-   shift   = d T / (n (1 + R / R_sh) - T)
+   I = (I_sat / 4) k (e^v - e^s) / (1 + k e^v),    k = exp(-d / n)
 
-The s in k is the body effect of the gate half, whose source gn rises above its
-well vgn by the shift, and it lowers the response to a lift. A gate half with
-its well on gn has neither that term nor the shunt, and its shift is
-d T / (n (1 - T)). For V much larger than U\ :sub:`T`, 1 - T approaches
-4 U\ :sub:`T` / (pi V), and that shift approaches V sin(pi e / 4) with
-e = 1 - exp(-d / n U\ :sub:`T`), the form for a large swing. At 125 mV,
-V / U\ :sub:`T` is 5.3 at 0 C, 4.8 at 27 C and 4.1 at 85 C, and T is 0.74,
-0.71 and 0.65, so the large-swing form does not apply.
+With d = 0 and no offset this is (I\ :sub:`sat` / 4) tanh(v / 2), which is odd in
+v, so gn stays on vgn. To first order in the offset o, in s and in d, with
+v = o + V sin(theta), R the element's resistance from gn to out and
+R\ :sub:`sh` the shunt from gn to vgn that the diffusions add, the mean
+current and the shift are as follows.
 
-The approximation leaves out the diffusions, and they break the symmetry. The
-kit's PMOS subcircuit has no substrate terminal, so turning the element end for
-end and moving every potential by -v maps an element whose gate half has its
-well on gn onto itself with the swing reversed. Its current into gn is then odd
-in v at zero shift, and it does not rectify. With the well on vgn the map holds
-only for the sum of the currents into gn and vgn. At zero shift, the mean
-current into gn of the element alone is therefore the mean current that the gate
-half's diffusions draw from the vgn well (section 6.6).
+.. code-block:: text
+
+   <I>     = ((1 - T) o + T d / n - s) / R - s / R_sh,   T = <tanh^2(V sin(theta) / 2 U_T)>
+   s       = ((1 - T) o + T d / n) / (1 + R / R_sh)
+
+Without a swing gn follows the output common mode (s = o). Under the swing the
+gate half, referred to vgn, takes over a share T of the offset, so gn ends up
+about T o below the output common mode. At 125 mV, T is 0.74 at 0 C, 0.71 at
+27 C and 0.65 at 85 C. The gate half's gate sits on vgn, not on gn, so a body
+term in s, which a gate on gn would add to k, is absent.
+
+The approximation leaves out the diffusions. The kit's PMOS subcircuit has no
+substrate terminal, so turning the element end for end and moving every
+potential by -v maps it onto itself with the swing reversed, the vgn well
+taking the place of out. At zero offset and zero shift the mean current into gn
+is therefore exactly minus the mean current into the vgn well, which the
+diffusions of the gate half and of its dummies draw (table 6.9).
 
 6.2 Method
 ----------
 
-Every figure of the study comes from tables of one stage device with every
-terminal driven, because a DC sweep of the element with floating inner nodes did
-not converge. The tables are taken at the MOS sections and temperatures listed
-below, which cover the three corners of ``signoff/lna.limits.toml`` and every
-crossing of ``signoff/lna_crossings.toml``. The element does not depend on the
-supply or the cap section. The switch gates sit at the corner's vdd, and the cap section sets
-the MIM unit of table 5.5 for the high-pass corner.
+Every figure comes from tables of one stage device with every terminal driven,
+at the MOS sections below. They cover the three corners of the amplifier's
+sign-off configuration and every crossing of its crossings configuration. The
+element depends on the corner's offset, and the cap section sets the MIM unit of
+table 5.5 for the high-pass corner.
 
 Table 6.1. Sections
 
@@ -1192,83 +1190,102 @@ ss 0 C   mos_ss       0         ss_cold_low, ss_cold_high
 ff 85 C  mos_ff       85        ff_hot_low
 =======  ===========  ========  =================================================
 
+The offset of each corner (``OFFSET`` in ``shift.py``) is vcm_mv less vgn_mv of
+the amplifier's ``op`` bench on the schematic, from
+``signoff sim signoff/lna_crossings.toml op --corner NAME --schematic``. The
+values are listed below.
+
+Table 6.2. Output common mode above vgn (op bench)
+
+================  ===========
+corner            offset (mV)
+================  ===========
+tt                6.73
+ss_hot_low        5.83
+ff_cold_high      7.59
+ss_cold_low       5.75
+ss_cold_high      6.57
+ff_hot_low        7.10
+ss_hot_low_bcs    5.83
+ff_cold_high_wcs  7.59
+================  ===========
+
 The decks in ``blocks/lna/studies/gate_shift`` are listed below.
 
-Table 6.2. Decks
+Table 6.3. Decks
 
 =============  ================================================================================
 deck           content
 =============  ================================================================================
 table.sp       drain and source of one device bank per gate plane swept together from -0.24 to
                +0.24 V against the well in 5 mV steps, currents into drain, source and gate
+tie.sp         one dummy bank with drain, gate and source on one net, swept from -0.3 to +0.3 V
+               against the well in 5 mV steps
 instance.sp    one stage device with m = 1 and with m = 100, drain 20 mV either side of source
 transient.sp   the element or the old element for 300 s under the swing, gn floating
 =============  ================================================================================
 
-The gate planes lie against the well. They are 5 mV apart over +-50 mV for the
-element, which covers the bisection bracket of +-40 mV and a lift of 5 mV, 20 mV
-apart over vdd - 0.72 V +-125 mV for the switch, and 10 mV apart over the lift
-+-125 mV for the old element. The old element's lift comes from ``replica.sp``
-of section 5 at each section. It agrees with table 5.7 and is -0.215 V at
-ss 0 C, which table 5.7 does not hold. A tensor-product cubic B-spline through
-each table gives the currents and their slopes between the samples.
+Every gate of the element sits on its own well, so the element's gate planes lie
+5 mV apart over +-10 mV against the well, which covers a lift of 5 mV. The old
+element's planes lie 10 mV apart over its lift +-125 mV, with the lift from
+``replica.sp`` of section 5. A tensor-product cubic B-spline through each table
+gives the currents and their slopes. The kit's model resolves a dummy's junction
+current to about 1e-18 A, so the dummy table is fitted by least squares to a
+cubic spline with knots 25 mV apart. A dummy current that falls by more than
+2e-17 A between samples is a sweep point that failed, and it stops the study.
 
 The decks rely on three settings that are not the usual ones.
 
-- The table decks hold the well at 0 V. The kit's model cards carry a source
-  and drain series resistance (``rsw1``), and at 0.72 V double precision does
-  not resolve the femtovolt drop across it, so the sweep did not converge with
-  an abstol below 1e-15 A. At 0 V it converges with an abstol of 1e-19 A. The
-  transient runs at 0.72 V with an abstol of 1e-15 A.
+- The table decks hold the well at 0 V, because at 0.72 V double precision does
+  not resolve the femtovolt drop across the kit's series resistance
+  (``rsw1``). The stage tables run with an abstol of 1e-19 A, the dummy table
+  with an abstol of 1e-19 A and a reltol of 1e-6, with which it had no failed
+  point at any section. The transient runs at 0.72 V with an abstol of 1e-15 A.
 - Every device is a bank of 100 copies and every figure is scaled back to one.
-  Besides lifting the currents above abstol, this hides a drain-source
-  conductance of 1 fS per instance that the kit's model, as ngspice 45 runs it,
-  adds whatever the multiplier and the gmin option (table 6.4).
-- In the transient the reset line and vpr are driven through 1 MOhm, because
-  through an ideal source their gate-capacitance current stops the transient
-  with a timestep too small. The resistors carry no DC current.
+  This hides a drain-source conductance of 1 fS per instance that the kit's
+  model, as ngspice 45 runs it, adds whatever the multiplier and the gmin
+  option (table 6.5). At ss 0 C that is more than the stage's own conductance,
+  so a deck of the amplifier's cells, whose stages have m = 1, reads the element
+  there at less than half of the study's resistance.
+- In the transient vpr of the old element is driven through 1 MOhm, because
+  through an ideal source its gate-capacitance current stops the transient with
+  a timestep too small. The resistor carries no DC current.
 
-The element and the switch are solved as chains by Newton's method on the
-interpolated tables, at 64 points over one cycle with out = vgn +
-0.125 V sin(theta) and gn = vgn + s. Each step is clipped at 20 mV, the solution
-is taken at a step below 1 nV, and a chain that has not converged after 100
-steps, or whose solution leaves its table, stops the study. The resistance and
-the shunt are taken at zero bias with out, or out and gn together, 0.2 mV either
-side of vgn. The shift is the zero of the mean current into gn, found by 30
-halvings of +-40 mV (+-80 mV for the old element). A bracket without a change of
-sign stops the study.
+The element is solved as a chain by Newton's method on the interpolated tables,
+at 64 points over one cycle, with the dummies at prm in the Newton system and
+those at gn and out in the terminal currents. Each step is clipped at 20 mV, the
+solution is taken at a step below 1 nV, and a chain that has not converged after
+100 steps, or whose solution leaves a table, stops the study. R and
+R\ :sub:`sh` are taken with out and gn at the offset, 0.2 mV either side. The
+shift is the zero of the mean current into gn, found by 30 halvings of the
+offset +-40 mV (+-80 mV about zero for the old element). A bracket without a
+change of sign stops the study.
 
-The transient (``transient.sp``) is run at ff 85 C with vdd at 1.08 V, the
-supply of ff_hot_low. out is 0.72 V + 0.125 V sin(2 pi 10 Hz t), vgn is 0.72 V,
-and gn floats on 7.6 pF to vgn, the 7.5 pF input array plus the feedback and
-gate capacitance. The run starts from gn = vgn and lasts 300 s with a largest
-step of 5 ms. The means of gn - vgn over 190 to 200 s, 240 to 250 s and 290 to
-300 s give the settled level, the drift between them taken to fall
-geometrically. The settled level must agree with the study's shift within 1 mV
-or 5 % of the shift, whichever is larger. At ff 85 C the gate node settles with
-R in parallel with R\ :sub:`sh` times 7.6 pF, 9 s for the element and about
-77 s for the old element, where at tt the element would take 1800 s.
+The transient is run at ff 85 C, the section of ff_hot_low. out is
+0.72 V + 7.10 mV + 0.125 V sin(2 pi 10 Hz t) for the new element (0.72 V +
+0.125 V sin for the old one), vgn is 0.72 V, and gn floats on 7.6 pF to vgn. The
+run starts from gn = vgn and lasts 300 s with a largest step of 5 ms. The means
+of gn - vgn over 190 to 200 s, 240 to 250 s and 290 to 300 s give the settled
+level, the drift taken to fall geometrically. The settled level must agree with
+the study's gn - vgn within 1 mV or 5 % of it, whichever is larger.
 
 Every run has its own folder (``build/gate_shift_study/SECTION/TABLE``, the
-transients and the replica runs beside them, or one below pytest's temporary
-folder) with the deck, a generated ``bench.inc`` and a copy of the kit's
-``.spiceinit``. ngspice runs with ``PDK=ihp-sg13g2`` and ``set num_threads=1``,
-two runs at a time. A run stops the study when ngspice exits non-zero, prints an
-error, a timestep too small or an aborted analysis, runs at another temperature,
-leaves a figure out or prints it twice, or writes a raw file of the wrong size
-or with a value that is not finite. The tables below were printed by the
-command below, with ngspice 45 and the kit under ``$PDK_ROOT``. It ran 32 decks
-in 67 s and exits with 0 when every check holds, with 1 when one misses and
-with 2 when a run fails. It exited with 1, with the one miss of section 6.3.
+transients and the replica runs beside them) with the deck, a generated
+``bench.inc`` and a copy of the kit's ``.spiceinit``. ngspice runs with
+``PDK=ihp-sg13g2`` and ``set num_threads=1``, two runs at a time. A run stops the
+study when ngspice exits non-zero, prints an error, a timestep too small or an
+aborted analysis, runs at another temperature, leaves a figure out or prints it
+twice, or writes a raw file of the wrong size or with a value that is not
+finite. The tables below were printed by the command below, with ngspice 45 and
+the kit under ``$PDK_ROOT``, from the records ``lna_pr_no.toml`` and
+``lna_pr_ng.toml`` (four stages of hv 0.3/10 a half, one dummy at each end). It
+took 325 s, most of it in the new element's transient, and exited with 1, with
+the one miss of section 6.3. It exits with 0 when every check holds and with 2
+when a run fails. ``--no-transient`` leaves both transients out.
 
 .. code-block:: sh
 
    taskset -c 0,1 build/venv/bin/python blocks/lna/studies/gate_shift/study.py
-
-The study reads the stage size and count of each half from the records
-``blocks/lna/records/lna_pr_no.toml`` and ``lna_pr_ng.toml``. They were not in
-the tree for this run, and the study took four stages of hv 0.3/10 a half,
-which its first line states.
 
 6.3 One stage at zero bias
 --------------------------
@@ -1277,7 +1294,7 @@ The current of one stage with 0.1 V and 0.2 V across it, its resistance at zero
 bias, the hand value from the current at 0.2 V and the slope factor are listed
 below.
 
-Table 6.3. One stage at zero bias (table.sp)
+Table 6.4. One stage at zero bias (table.sp)
 
 =======  ===============  ===============  ==================  ================  ========  =====
 section  I at 0.1 V (fA)  I at 0.2 V (fA)  R one stage (TOhm)  U_T/I_sat (TOhm)  diff (%)  n
@@ -1289,17 +1306,16 @@ ss 0 C   0.01778          0.01882          1355                1250             
 ff 85 C  79.56            81.23            0.3727              0.3799            -1.9      1.703
 =======  ===============  ===============  ==================  ================  ========  =====
 
-The resistance agrees with the hand value within 1.9 % at four sections, and
-the current at 0.2 V equals I\ :sub:`sat` of table 5.3 at the four sections
-that it holds. At ss 0 C it is 8.3 % above the hand value, outside the study's 5 %, because
-there the current still rises with the drain voltage, by 5.9 % from 0.1 V to
-0.2 V against 0.7 % at tt 27 C. The current at 0.2 V then overstates the
-forward current at zero bias. This is the study's one miss.
+The resistance agrees with the hand value within 1.9 % at four sections. At
+ss 0 C it is 8.3 % above the hand value, outside the study's 5 %, because there
+the current still rises with the drain voltage (by 5.9 % from 0.1 V to 0.2 V
+against 0.7 % at tt 27 C), so the current at 0.2 V overstates the forward
+current at zero bias. This is the study's one miss.
 
 The drain-source chord of one stage device over +-20 mV is listed below as one
 instance and as a device of a bank of 100.
 
-Table 6.4. One instance and a bank (instance.sp)
+Table 6.5. One instance and a bank (instance.sp)
 
 =======  ==========  ======================  ===============  ==================
 section  m = 1 (fS)  m = 100, a device (fS)  difference (fS)  1/R one stage (fS)
@@ -1312,44 +1328,42 @@ ff 85 C  2875        2874                    0.99             2683
 =======  ==========  ======================  ===============  ==================
 
 The difference is 0.99 fS at every section, which is 1 fS per instance less the
-0.01 fS that each device of the bank keeps. At ss 0 C it is larger than the
-stage's own conductance, so a deck that instantiates the element's stages with
-m = 1, as the amplifier's cells do, reads a stage's chord there at less than
-half of the bank's figure.
+0.01 fS that each device of the bank keeps.
 
 6.4 Gate shift
 --------------
 
-The figures of the new element at every corner and crossing are listed below,
-with the high-pass corner 1 / (2 pi R C\ :sub:`f`) for one MIM unit of the
-corner's cap section (74.6, 82.0 and 67.3 fF for typ, wcs and bcs).
+The figures of the element at every corner and crossing are listed below, with
+the high-pass corner 1 / (2 pi R C\ :sub:`f`) for one MIM unit of the corner's
+cap section (74.6, 82.0 and 67.3 fF for typ, wcs and bcs). The hand column is
+gn - vgn at offset 0 plus the offset term of section 6.1.
 
-Table 6.5. New element and switch at 125 mV a side
+Table 6.6. Element at 125 mV a side
 
-================  =======  ===  =======  =========  ============  ========  ==========
-corner            section  cap  vdd (V)  R (TOhm)   shunt (TOhm)  fHP (Hz)  shift (mV)
-================  =======  ===  =======  =========  ============  ========  ==========
-tt                tt 27 C  typ  1.2      371        628.6         0.00575   +1.76
-ss_hot_low        ss 85 C  wcs  1.08     27.07      2.884         0.0717    +1.17
-ff_cold_high      ff 0 C   bcs  1.32     1245       1.352e+04     0.0019    +0.43
-ss_cold_low       ss 0 C   wcs  1.08     1.09e+04   1.565e+04     0.000178  +1.39
-ss_cold_high      ss 0 C   wcs  1.32     1.092e+04  1.565e+04     0.000178  +1.33
-ff_hot_low        ff 85 C  bcs  1.08     3.475      1.885         0.68      +2.07
-ss_hot_low_bcs    ss 85 C  bcs  1.08     27.07      2.884         0.0874    +1.17
-ff_cold_high_wcs  ff 0 C   wcs  1.32     1245       1.352e+04     0.00156   +0.43
-================  =======  ===  =======  =========  ============  ========  ==========
+================  =======  ===  =======  ===========  =========  ============  ========  =============  =============  =========  ================
+corner            section  cap  vdd (V)  offset (mV)  R (TOhm)   shunt (TOhm)  fHP (Hz)  gn - out (mV)  gn - vgn (mV)  hand (mV)  at offset 0 (mV)
+================  =======  ===  =======  ===========  =========  ============  ========  =============  =============  =========  ================
+tt                tt 27 C  typ  1.2      6.73         330.1      422.4         0.00646   -3.04          +3.69          +3.50      +2.39
+ss_hot_low        ss 85 C  wcs  1.08     5.83         25.39      2.071         0.0764    -4.03          +1.80          +1.67      +1.51
+ff_cold_high      ff 0 C   bcs  1.32     7.59         1081       8456          0.00219   -5.30          +2.29          +2.21      +0.47
+ss_cold_low       ss 0 C   wcs  1.08     5.75         1.037e+04  1.033e+04     0.000187  -2.28          +3.47          +3.20      +2.43
+ss_cold_high      ss 0 C   wcs  1.32     6.57         1.022e+04  1.006e+04     0.00019   -2.95          +3.62          +3.32      +2.43
+ff_hot_low        ff 85 C  bcs  1.08     7.10         3.171      1.309         0.746     -3.35          +3.75          +3.50      +2.74
+ss_hot_low_bcs    ss 85 C  bcs  1.08     5.83         25.39      2.071         0.0931    -4.03          +1.80          +1.67      +1.51
+ff_cold_high_wcs  ff 0 C   wcs  1.32     7.59         1081       8456          0.0018    -5.30          +2.29          +2.21      +0.47
+================  =======  ===  =======  ===========  =========  ============  ========  =============  =============  =========  ================
 
-The new element holds gn within 0.43 to 2.07 mV of vgn at every corner and
-crossing, against the gate-shift budget of 20 mV. It holds 1.93 TOhm at ss 85 C
-with cap wcs (27.1 TOhm) and the 1 Hz row at ff 85 C with cap bcs (0.68 Hz). At
-85 C the shunt from gn to vgn is below the resistance (2.9 and 1.9 TOhm), because
-the diffusions of the gate half and of the switch's device at gn all lie on the
-vgn well.
+gn sits 2.3 to 5.3 mV below the output common mode at every corner and crossing
+(the largest at ff 0 C), against the 20 mV budget, and 1.8 to 3.8 mV above vgn.
+At offset 0, gn sits 0.47 to 2.74 mV above vgn. The offset term agrees with the
+hand value within 0.3 mV. The element holds 1.93 TOhm at ss 85 C with cap wcs
+(25.4 TOhm) and the 1 Hz row at ff 85 C with cap bcs (0.746 Hz). At 85 C the
+shunt from gn to vgn is below R, because the gate half's diffusions and the
+dummy on gn lie in the vgn well.
 
-The old element at the same points is listed below. Its figures depend only on
-the section, and the cap section sets only the high-pass corner.
+The old element at the same points is listed below.
 
-Table 6.6. Old element at 125 mV a side
+Table 6.7. Old element at 125 mV a side, offset 0
 
 ================  ========  ========  ========  ==========
 corner            lift (V)  R (TOhm)  fHP (Hz)  shift (mV)
@@ -1364,10 +1378,10 @@ ss_hot_low_bcs    +0.411    12.55     0.188     -38.66
 ff_cold_high_wcs  -0.125    11.77     0.165     +23.92
 ================  ========  ========  ========  ==========
 
-The resistance agrees with table 5.7 at the four sections that it holds. The
-shift is compared below with the settled shift of the design review (finding C2).
+Its shift is compared below with the settled shift of the design review
+(finding C2).
 
-Table 6.7. Old element against the design review
+Table 6.8. Old element against the design review
 
 =======  ==============  ===========  =========
 section  old shift (mV)  review (mV)  diff (mV)
@@ -1379,68 +1393,60 @@ ff 85 C  -35.65          -35.60       -0.05
 =======  ==============  ===========  =========
 
 The study reproduces the review within 0.22 mV, against the 3 mV that it allows.
-The old element also shifts gn by 21.6 mV at ss 0 C.
 
 6.5 Gate half lifted
 --------------------
 
-The shift with the gate half lifted by 1 mV and 5 mV against the output half,
-the change from the matched element at 5 mV and the hand value of section 6.1
-for that change are listed below.
+gn less the output common mode of the matched element, with the gate half lifted
+by 1 mV and 5 mV, the change at 5 mV and its hand value from section 6.1 are
+listed below, each at the corner's offset.
 
-Table 6.8. Gate half lifted against the output half
+Table 6.9. Gate half lifted against the output half
 
-================  ============  ==========  ==========  ====================  =========
-corner            matched (mV)  +1 mV (mV)  +5 mV (mV)  change at +5 mV (mV)  hand (mV)
-================  ============  ==========  ==========  ====================  =========
-tt                +1.76         +2.08       +3.34       +1.58                 +1.78
-ss_hot_low        +1.17         +1.17       +1.20       +0.03                 +0.18
-ff_cold_high      +0.43         +1.10       +3.77       +3.35                 +3.41
-ss_cold_low       +1.39         +1.66       +2.69       +1.30                 +1.47
-ss_cold_high      +1.33         +1.60       +2.63       +1.30                 +1.47
-ff_hot_low        +2.07         +2.18       +2.62       +0.55                 +0.77
-ss_hot_low_bcs    +1.17         +1.17       +1.20       +0.03                 +0.18
-ff_cold_high_wcs  +0.43         +1.10       +3.77       +3.35                 +3.41
-================  ============  ==========  ==========  ====================  =========
+================  ============  ====================  ====================  ====================  =========
+corner            matched (mV)  gate half +1 mV (mV)  gate half +5 mV (mV)  change at +5 mV (mV)  hand (mV)
+================  ============  ====================  ====================  ====================  =========
+tt                -3.04         -2.82                 -1.99                 +1.05                 +1.20
+ss_hot_low        -4.03         -4.04                 -4.10                 -0.08                 +0.14
+ff_cold_high      -5.30         -4.91                 -3.35                 +1.95                 +1.97
+ss_cold_low       -2.28         -2.09                 -1.40                 +0.88                 +1.01
+ss_cold_high      -2.95         -2.77                 -2.07                 +0.88                 +1.01
+ff_hot_low        -3.35         -3.28                 -3.03                 +0.32                 +0.58
+ss_hot_low_bcs    -4.03         -4.04                 -4.10                 -0.08                 +0.14
+ff_cold_high_wcs  -5.30         -4.91                 -3.35                 +1.95                 +1.97
+================  ============  ====================  ====================  ====================  =========
 
-A 5 mV lift moves gn by 3.35 mV at ff 0 C, 1.58 mV at tt and 0.03 mV at ss 85 C.
-At 0 C and 27 C the change agrees with the hand value within 12 %. At 85 C the
-hand value reads high, because the diffusions, which it leaves out of the
-rectification, carry much of the element's current there.
+A 5 mV lift moves gn by 1.95 mV at ff 0 C, 1.05 mV at tt and -0.08 mV at ss 85 C.
+At 0 C and 27 C the change agrees with the hand value within 15 %. At 85 C the
+hand value reads high, because the diffusions, which it leaves out, carry much
+of the element's current there.
 
 6.6 Where the matched element rectifies
 ---------------------------------------
 
-The mean currents into gn and into vgn at zero shift, the shift of the element
-with and without its switch, and the shift with the gate half's well moved to gn
-are listed below.
+The mean currents into gn and into vgn at zero offset and zero shift, the shift
+of the element, the shift without its dummies and the shift with the gate half's
+gate and well on gn (no dummies) are listed below.
 
-Table 6.9. Sources of the matched element's shift
+Table 6.10. Sources of the matched element's shift at offset 0
 
-=======  =======  =================  ==================  ============  ==========  ===========  ======================
-section  vdd (V)  into gn at 0 (aA)  into vgn at 0 (aA)  element (mV)  no switch   well on gn   well on gn, no switch
-                                                                       (mV)        (mV)         (mV)
-=======  =======  =================  ==================  ============  ==========  ===========  ======================
-tt 27 C  1.2      +5.721             -5.671              +1.76         +1.93       -0.06        +0.00
-ss 85 C  1.08     +446.7             -401.7              +1.17         +1.41       +0.13        +0.00
-ff 0 C   1.32     +0.223             -0.2228             +0.43         +0.56       -0.27        -0.00
-ss 0 C   1.08     +0.1714            -0.1609             +1.39         +2.11       -1.03        -0.00
-ss 0 C   1.32     +0.1635            -0.1635             +1.33         +2.11       -1.18        -0.00
-ff 85 C  1.08     +1529              -1345               +2.07         +2.24       +0.29        +0.00
-=======  =======  =================  ==================  ============  ==========  ===========  ======================
+=======  =================  ==================  ============  ===============  ====================
+section  into gn at 0 (aA)  into vgn at 0 (aA)  element (mV)  no dummies (mV)  gate half on gn (mV)
+=======  =================  ==================  ============  ===============  ====================
+tt 27 C  +11.44             -11.44              +2.39         +1.42            +0.00
+ss 85 C  +709.5             -709.5              +1.51         +1.39            -0.00
+ff 0 C   +0.4193            -0.4194             +0.47         +0.33            -0.00
+ss 0 C   +0.4176            -0.4176             +2.43         +1.59            -0.00
+ff 85 C  +2603              -2603               +2.74         +1.97            +0.00
+=======  =================  ==================  ============  ===============  ====================
 
-With the gate half's well on gn and no switch, the element does not rectify
-(below 0.005 mV), as section 6.1 requires. With the well on vgn, the current
-into gn at zero shift is nearly the current drawn from the vgn well with the
-sign reversed, and the element alone shifts gn by 0.56 to 2.24 mV. The current
-into vgn is negative at every section, so over the cycle the gate half's
-diffusions draw more reverse current from the well than they return in forward
-current, and that current reaches gn. The switch lowers the shift by its shunt
-and adds a rectification of its own (-1.18 to +0.29 mV with the well on gn). The
-matched element therefore does not hold gn within 0.5 mV at tt 27 C (1.76 mV),
-which the test of section 6.9 requires. A well on gn would remove the rectification but would put the well's
-junction to the substrate, which the kit's model leaves out, on the gate node
-(section 7.1 of the plan).
+The currents into gn and into vgn cancel, as section 6.1 requires. The current
+into vgn is negative at every section, so over the cycle the diffusions in the
+vgn well draw more reverse current than they return in forward current, and it
+reaches gn. The dummies at prm and gn add 0.1 to 1.0 mV. With the gate half on
+gn the element does not rectify. At tt and 0 C the rectified current is 0.4 to
+11 aA, within a few times the 1e-18 A to which the kit's model resolves one
+device's junction current, so these shifts carry that uncertainty.
 
 6.7 Transient
 -------------
@@ -1448,86 +1454,93 @@ junction to the substrate, which the kit's model leaves out, on the gate node
 The means of gn - vgn in the three windows of the 300 s transient, the settled
 level, the study's shift and their difference are listed below.
 
-Table 6.10. Transient at ff 85 C (transient.sp)
+Table 6.11. Transient at ff 85 C (transient.sp)
 
 =======  ==========  ==============  ==============  ==============  ============  ==========  =========  ==============
 element  corner      190-200 s (mV)  240-250 s (mV)  290-300 s (mV)  settled (mV)  study (mV)  diff (mV)  tolerance (mV)
 =======  ==========  ==============  ==============  ==============  ============  ==========  =========  ==============
-new      ff_hot_low  +2.067          +2.067          +2.069          +2.069        +2.070      -0.001     1.00
+new      ff_hot_low  +4.088          +4.089          +4.088          +4.088        +3.751      +0.337     1.00
 old      ff_hot_low  -34.899         -35.362         -35.547         -35.670       -35.647     -0.023     1.78
 =======  ==========  ==============  ==============  ==============  ============  ==========  =========  ==============
 
 Both transients ran. The new element had settled by 200 s and agrees with the
-study within 0.001 mV. The old element still drifted by 0.19 mV over the last
-50 s, and its settled level agrees with the study within 0.023 mV.
+study within 0.34 mV, inside the 1 mV tolerance. The old element still drifted
+by 0.19 mV over the last 50 s, and its settled level agrees with the study within
+0.023 mV.
 
 6.8 Sign-off bench
 ------------------
 
-``blocks/lna/studies/gate_shift/bench.py`` is a ``command`` bench for
-``signoff``. It runs once a corner and reads the settings listed below.
+``blocks/lna/studies/gate_shift/bench.py`` is the ``command`` bench
+``gate_swing`` of the amplifier's sign-off configuration, with ``cell = "lna"``.
+It runs once a corner and reads the settings listed below.
 
-Table 6.11. Bench settings
+Table 6.12. Bench settings
 
 ==================  ================================================================
 setting             use
 ==================  ================================================================
-SIGNOFF_CORNER      corner name
+SIGNOFF_CORNER      corner name, which selects the offset of table 6.2
 SIGNOFF_PROCESS     checked against the MOS section that the header loads
 SIGNOFF_TEMP        checked against the temperature of every table run
-SIGNOFF_VDD         switch gate level
 SIGNOFF_HEADER      included in every table deck for the models and temperature
 SIGNOFF_NETLIST     included in every table deck beside the header
-SIGNOFF_DIR         run folders, below ``gate_shift``
+SIGNOFF_DIR         run folders, below ``gate_swing``
 ==================  ================================================================
 
-It builds the element and switch tables of section 6.2 at its corner, takes the
-stage size and count of each half from ``lna_pr_no.toml`` and ``lna_pr_ng.toml``
-and prints the magnitude of the matched element's shift as
-``rectified_mv = VALUE``. It exits with 2 when a setting or a record is missing
-or garbled, when a run fails or when the bisection finds no zero. The element is
-built from the records, not from the cell netlist, so its figure holds for
-whatever cell the bench names. A bench entry reads as follows.
+It builds the stage and dummy tables of section 6.2 at its corner, takes the
+device, w, l, stages and dummies of each half from ``lna_pr_no.toml`` and
+``lna_pr_ng.toml``, and prints the magnitude of gn less the output common mode
+as ``rectified_mv = VALUE``. The row ``gate_shift_swing`` holds it at 20 mV. The
+bench exits with 2 when a setting, a record, a record key or the corner's offset
+is missing or garbled, when a run fails or when the bisection finds no zero. The
+figures on the schematic, from
+``signoff sim signoff/lna.toml gate_swing --corner CORNER --schematic``, are
+listed below. They equal gn - out of table 6.6.
 
-.. code-block:: toml
+Table 6.13. Bench figures
 
-   [[bench]]
-   name    = "gate_shift"
-   cell    = "lna_ota"
-   command = "build/venv/bin/python blocks/lna/studies/gate_shift/bench.py"
-
-The configurations do not hold it yet, because the records are not in the tree.
-With that entry in a configuration that includes ``signoff/lna.toml`` and with
-records of four stages of hv 0.3/10 a half in ``blocks/lna/records``,
-``signoff sim CONFIG gate_shift --corner CORNER --schematic`` printed 1.7563,
-1.1662 and 0.4251 mV at tt, ss_hot_low and ff_cold_high, the study's figures of
-table 6.5. Without the records it exited with 2. One corner takes about 5 s.
+============  ==================  ========
+corner        rectified_mv (mV)   time (s)
+============  ==================  ========
+tt            3.0377              1.9
+ss_hot_low    4.0257              2.2
+ff_cold_high  5.2994              1.8
+============  ==================  ========
 
 6.9 Test
 --------
 
-``tests/test_gate_shift.py`` builds the element and switch tables at tt 27 C
-below pytest's temporary folder and checks the following.
+``tests/test_gate_shift.py`` builds the stage and dummy tables at tt 27 C below
+pytest's temporary folder and checks the following.
 
 - One stage's resistance at zero bias agrees with U\ :sub:`T` / I\ :sub:`sat`
   within 5 %.
-- The matched element with its switch holds gn within 0.5 mV. This case fails
-  with 1.76 mV (section 6.6) and is listed as a miss.
-- An element whose gate half has its well on gn shifts gn by less than
+- At zero offset and zero shift the mean currents into gn and into vgn cancel
+  within 0.1 % (the mirror argument of section 6.1).
+- The matched element at zero offset holds gn within 0.5 mV of vgn, which the
+  weak-inversion form without junctions gives as zero. This case fails with
+  2.39 mV (section 6.6) and is listed as a miss.
+- At zero offset the shift is the current into gn times R in parallel with
+  R\ :sub:`sh` within 10 %.
+- An element whose gate half has its gate and well on gn shifts gn by less than
   0.01 mV.
-- A lift of +5 mV and of -5 mV of the gate half changes the shift by the hand
-  value of section 6.1 within 20 %.
-- The spline reproduces a cubic, a query outside a table fails, the bisection
-  finds a zero of either slope and fails on a bracket without one, and the
-  settling extrapolation is exact for a geometric drift.
+- The tt offset and a lift of +5 mV and -5 mV of the gate half change the shift
+  by their hand values of section 6.1 within 20 %.
+- The spline reproduces a cubic, a query outside a table fails, a dummy beyond
+  the chain fails, the bisection finds a zero of either slope and fails on a
+  bracket without one, and the settling extrapolation is exact for a geometric
+  drift.
 - The checks of the study miss just past 5 %, 3 mV and the transient tolerance,
   in both directions, and hold just inside.
-- The bench prints the shift of its corner, and fails without a record, on a
-  garbled record, without its settings and on a header of another process.
+- The bench prints the drop of its corner, and fails without a record, on a
+  garbled record or one without a key, without its settings, at a corner
+  without an offset and on a header of another process.
 
 A missing, truncated or garbled raw file, a raw file without a vector or with a
-value that is not finite, a sweep off the table grid, an ngspice error, a run
-at another temperature, a figure printed twice, empty or not a number, and a
-missing ngspice each fail. The test file (39 tests) took 11 s under
+value that is not finite, a sweep off the table grid or the dummy axis, a dummy
+sweep with a failed point, an ngspice error, a run at another temperature, a
+figure printed twice, empty or not a number, and a missing ngspice each fail.
+The test file (51 tests) took 5 s under
 ``taskset -c 0,1 build/venv/bin/python -m pytest -q tests/test_gate_shift.py``
-with 38 passing and the listed miss failing.
+with 50 passing and the listed miss failing.

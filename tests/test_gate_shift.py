@@ -26,60 +26,94 @@ bench = load("bench")
 shift = study.shift
 
 TEMP = 27
-VDD = 1.2
 LIFT = 0.005
-HALVES = [(shift.SWITCH_STAGE, 4), (shift.SWITCH_STAGE, 4)]
+STAGE = study.DEFAULT_HALF.stage
+HALVES = [study.DEFAULT_HALF, study.DEFAULT_HALF]
 TT = study.SECTIONS["tt_27"]
+OFFSET = shift.OFFSET["tt"]
 
 
 @pytest.fixture(scope="module")
 def tables(tmp_path_factory, ngspice):
     folder = tmp_path_factory.mktemp("gate_shift")
-    element = shift.build_table(folder / "element", TT.models, shift.SWITCH_STAGE,
-                                shift.element_planes(), TEMP)
-    switch = shift.build_table(folder / "switch", TT.models, shift.SWITCH_STAGE,
-                               shift.switch_planes([VDD]), TEMP)
-    return element, switch
+    return shift.HalfTables(shift.build_table(folder / "element", TT.models, STAGE,
+                                              shift.element_planes((LIFT,)), TEMP),
+                            shift.build_tie(folder / "dummy", TT.models, STAGE, TEMP))
 
 
-def network(tables, lift=0.0):
-    element, switch = tables
-    return shift.element_network(element, element, switch, HALVES, VDD, lift)
+def network(tables, lift=0.0, dummies=True, reference="vgn"):
+    return shift.element(tables, tables, HALVES, lift, dummies, reference)
+
+
+def matched_shift(tables, offset=0.0):
+    return shift.gate_shift(network(tables), shift.ELEMENT_BRACKET, offset)
+
+
+def parallel(resistance, shunt):
+    return resistance * shunt / (resistance + shunt)
 
 
 # ---- hand values -------------------------------------------------------------
 
 def test_stage_resistance_follows_saturation_current(tables):
-    resistance, hand = shift.stage_hand(tables[0], TEMP)
+    resistance, hand = shift.stage_hand(tables.stage, TEMP)
     assert resistance == pytest.approx(hand, rel=0.05)
 
 
+# Turning the element end for end and moving every potential by -v maps it onto
+# itself with the swing reversed, the vgn well taking the place of out, so at
+# zero offset and zero shift the mean currents into gn and into vgn cancel.
+def test_current_into_gn_is_the_vgn_well_current(tables):
+    matched = network(tables)
+    into_gn, into_vgn = matched.average(0.0), matched.average(0.0, terminal="vgn")
+    assert into_gn == pytest.approx(-into_vgn, rel=1e-3)
+
+
+# The weak-inversion model without junctions has the odd current
+# (I_sat / 4) tanh(v / 2), so at zero offset gn sits on vgn. The diffusions in
+# the vgn well break the symmetry, and at tt this case misses with about 2.4 mV.
 def test_matched_element_holds_the_gate_at_tt(tables):
-    assert abs(shift.gate_shift(network(tables), shift.ELEMENT_BRACKET)) < 0.5e-3
+    assert abs(matched_shift(tables)) < 0.5e-3
 
 
-def test_self_referred_element_does_not_rectify(tables):
-    chain = shift.self_referred_element(tables[0], 4, 4)
-    assert abs(shift.gate_shift(shift.Network([chain]), shift.ELEMENT_BRACKET)) < 1e-5
+# To first order the well current of the case above moves gn by itself times
+# the DC path, R in parallel with the shunt.
+def test_zero_offset_shift_is_the_well_current_over_the_dc_path(tables):
+    resistance, shunt = network(tables).small_signal()
+    hand = network(tables).average(0.0) * parallel(resistance, shunt)
+    assert matched_shift(tables) == pytest.approx(hand, rel=0.10)
 
 
-# The hand value is the first-order change of the shift with the lift, so it
-# is compared with the change from the matched element.
+def test_gate_half_on_gn_does_not_rectify(tables):
+    element = network(tables, dummies=False, reference="gn")
+    assert abs(shift.gate_shift(element, shift.ELEMENT_BRACKET)) < 1e-5
+
+
+# The hand values are first-order changes, so each is compared with the change
+# from the matched element at zero offset. They leave out the junctions.
+def test_offset_moves_the_gate_by_the_hand_value(tables):
+    resistance, shunt = network(tables).small_signal()
+    change = matched_shift(tables, OFFSET) - matched_shift(tables)
+    assert change == pytest.approx(shift.offset_hand(OFFSET, TEMP, resistance, shunt), rel=0.20)
+
+
 @pytest.mark.parametrize("lift", [LIFT, -LIFT])
 def test_lifted_gate_half_follows_hand_value(tables, lift):
-    matched = network(tables)
-    resistance, shunt = matched.small_signal()
-    hand = shift.mismatch_hand(lift, TEMP, shift.slope_factor(tables[0], TEMP), resistance, shunt)
-    change = (shift.gate_shift(network(tables, lift), shift.ELEMENT_BRACKET)
-              - shift.gate_shift(matched, shift.ELEMENT_BRACKET))
+    resistance, shunt = network(tables).small_signal()
+    hand = shift.mismatch_hand(lift, TEMP, shift.slope_factor(tables.stage, TEMP), resistance, shunt)
+    change = shift.gate_shift(network(tables, lift), shift.ELEMENT_BRACKET) - matched_shift(tables)
     assert change == pytest.approx(hand, rel=0.20)
 
 
-def test_hand_value_of_an_ideal_element():
-    # T / (n - T) of the weak-inversion halves, no junctions and no shunt
+def test_hand_values_of_an_ideal_element():
     swing = shift.swing_factor(TEMP)
-    assert shift.mismatch_hand(1e-3, TEMP, 1.5, 1.0, math.inf) == pytest.approx(
-        1e-3 * swing / (1.5 - swing))
+    assert shift.mismatch_hand(1e-3, TEMP, 1.5, 1.0, math.inf) == pytest.approx(1e-3 * swing / 1.5)
+    assert shift.offset_hand(1e-3, TEMP, 1.0, 1.0) == pytest.approx(1e-3 * (1 - swing) / 2)
+
+
+def test_corner_without_an_offset_fails():
+    with pytest.raises(shift.StudyError, match="no output common-mode offset for corner nokit"):
+        shift.corner_offset("nokit")
 
 
 # ---- table and solver --------------------------------------------------------
@@ -98,7 +132,17 @@ def test_spline_reproduces_a_cubic():
 
 def test_query_outside_the_table_fails(tables):
     with pytest.raises(shift.StudyError, match="outside the table"):
-        tables[0](0.0, shift.GRID_SPAN + 0.01, 0.0)
+        tables.stage(0.0, shift.GRID_SPAN + 0.01, 0.0)
+
+
+def test_query_outside_the_dummy_table_fails(tables):
+    with pytest.raises(shift.StudyError, match="outside the table"):
+        tables.dummy(-shift.TIE_SPAN - 0.01)
+
+
+def test_dummy_beyond_the_chain_fails(tables):
+    with pytest.raises(shift.StudyError, match="beyond the chain"):
+        shift.Chain([shift.Link(tables.stage, "out", "out")] * 2, [shift.Tie(tables.dummy, 3, "out")])
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -154,6 +198,24 @@ def test_nan_in_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(shift.StudyError, match="no .*table.raw"):
         shift.read_table(tmp_path, [0.0, 0.005, 0.01, 0.015])
+
+
+def test_dummy_sweep_off_its_axis_fails(tmp_path, monkeypatch):
+    axis = shift.tie_axis()
+    monkeypatch.setattr(shift, "run", lambda *args: "")
+    write_raw(tmp_path / "tie.raw", ["v(t)", "i(vm)"], np.column_stack([axis + 0.001, axis * 0]))
+    with pytest.raises(shift.StudyError, match="does not follow the dummy axis"):
+        shift.build_tie(tmp_path, [], STAGE)
+
+
+def test_dummy_sweep_with_a_failed_point_fails(tmp_path, monkeypatch):
+    axis = shift.tie_axis()
+    currents = np.exp(axis / 0.025) * 1e-16
+    currents[70] += 1e-11
+    monkeypatch.setattr(shift, "run", lambda *args: "")
+    write_raw(tmp_path / "tie.raw", ["v(t)", "i(vm)"], np.column_stack([axis, currents]))
+    with pytest.raises(shift.StudyError, match="dummy current falls"):
+        shift.build_tie(tmp_path, [], STAGE, copies=1)
 
 
 def test_sweep_off_the_grid_fails(tmp_path):
@@ -234,15 +296,14 @@ def test_transient_check_at_its_limit(offset, missed):
 
 # ---- bench -------------------------------------------------------------------
 
-def signoff_settings(tmp_path, temp=TEMP, vdd=VDD):
+def signoff_settings(tmp_path, temp=TEMP):
     models = shift.kit_models() / "models"
     header = tmp_path / "header.spice"
-    header.write_text(f".lib {models}/cornerMOShv.lib mos_tt\n.option seed=1\n.temp {temp}\n"
-                      f".param vdd={vdd}\n")
+    header.write_text(f".lib {models}/cornerMOShv.lib mos_tt\n.option seed=1\n.temp {temp}\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* The cells of bench gate_shift\n")
+    netlist.write_text("* The cells of bench gate_swing\n")
     return {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": str(temp),
-            "SIGNOFF_VDD": str(vdd), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
             "SIGNOFF_DIR": str(tmp_path / "run")}
 
 
@@ -250,16 +311,15 @@ def write_records(folder, stages=4, **changes):
     folder.mkdir(exist_ok=True)
     for name in shift.HALF_RECORDS:
         fields = {"name": f'"{name}"', "kind": '"pseudo_res"', "device": '"sg13_hv_pmos"', "w": 0.3,
-                  "l": 10, "fingers": 1, "stages": stages, **changes}
+                  "l": 10, "fingers": 1, "stages": stages, "dummies": 1, **changes}
         (folder / f"{name}.toml").write_text("".join(f"{key} = {value}\n"
                                                      for key, value in fields.items()))
     return folder
 
 
-def test_bench_prints_the_shift_of_its_corner(tmp_path, tables):
+def test_bench_prints_the_drop_of_its_corner(tmp_path, tables):
     value = bench.rectified_shift(signoff_settings(tmp_path), write_records(tmp_path / "records"))
-    assert value == pytest.approx(abs(shift.gate_shift(network(tables), shift.ELEMENT_BRACKET)),
-                                  rel=1e-6)
+    assert value == pytest.approx(abs(matched_shift(tables, OFFSET) - OFFSET), rel=1e-6)
 
 
 def test_bench_fails_without_a_record(tmp_path):
@@ -269,9 +329,23 @@ def test_bench_fails_without_a_record(tmp_path):
         bench.rectified_shift(signoff_settings(tmp_path), folder)
 
 
-def test_bench_fails_on_a_garbled_record(tmp_path):
-    folder = write_records(tmp_path / "records", stages='"four"')
-    with pytest.raises(shift.StudyError, match="must be counts"):
+@pytest.mark.parametrize("changes, match", [
+    ({"stages": '"four"'}, "must be counts"),
+    ({"dummies": -1}, "must be counts"),
+    ({"w": '"wide"'}, "must be numbers"),
+])
+def test_bench_fails_on_a_garbled_record(tmp_path, changes, match):
+    folder = write_records(tmp_path / "records", **changes)
+    with pytest.raises(shift.StudyError, match=match):
+        bench.rectified_shift(signoff_settings(tmp_path), folder)
+
+
+def test_bench_fails_on_a_record_without_a_key(tmp_path):
+    folder = write_records(tmp_path / "records")
+    path = folder / "lna_pr_no.toml"
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith("l ")))
+    with pytest.raises(shift.StudyError, match="no l"):
         bench.rectified_shift(signoff_settings(tmp_path), folder)
 
 
@@ -279,6 +353,12 @@ def test_bench_fails_without_its_settings(tmp_path, monkeypatch):
     for name in bench.SETTINGS:
         monkeypatch.delenv(name, raising=False)
     assert bench.main() != 0
+
+
+def test_bench_fails_at_a_corner_without_an_offset(tmp_path):
+    settings = signoff_settings(tmp_path) | {"SIGNOFF_CORNER": "nokit"}
+    with pytest.raises(shift.StudyError, match="no output common-mode offset"):
+        bench.rectified_shift(settings, write_records(tmp_path / "records"))
 
 
 def test_bench_fails_on_a_header_of_another_process(tmp_path):

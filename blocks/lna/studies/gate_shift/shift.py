@@ -25,6 +25,12 @@ COPIES = 100
 GRID_SPAN = 0.24
 GRID_STEP = 0.005
 
+# axis of a dummy table, every terminal of the dummy on one net, in V
+TIE_SPAN = 0.30
+TIE_STEP = 0.005
+TIE_KNOT = 0.025
+TIE_FALL = 2e-17
+
 # one output side under a 5 mVpp input at 10 Hz, samples over the cycle
 SWING = 0.125
 SAMPLES = 64
@@ -35,11 +41,23 @@ NEWTON_TOLERANCE = 1e-9
 BISECTION_STEPS = 30
 SMALL_SIGNAL_STEP = 2e-4
 
-# gate planes of the element and reset switch tables, bracket of the shift, in V
+# gate planes of the element tables, bracket of the shift about the offset, in V
 ELEMENT_PLANE = 0.005
-SWITCH_PLANE = 0.020
 ELEMENT_BRACKET = 0.040
 MISMATCH_LIFTS = (0.001, 0.005)
+
+# Output common mode less vgn (vcm_mv - vgn_mv) at each corner and crossing,
+# from `signoff sim signoff/lna_crossings.toml op --corner NAME --schematic`.
+OFFSET = {
+    "tt":               0.00673,
+    "ss_hot_low":       0.00583,
+    "ff_cold_high":     0.00759,
+    "ss_cold_low":      0.00575,
+    "ss_cold_high":     0.00657,
+    "ff_hot_low":       0.00710,
+    "ss_hot_low_bcs":   0.00583,
+    "ff_cold_high_wcs": 0.00759,
+}
 
 # saturation current of the hand value, read with this drain-source voltage
 SATURATION_DROP = 0.2
@@ -65,17 +83,23 @@ class Stage:
                 f"l={self.length:g}u ng={self.fingers} m={copies}")
 
 
-# output half from out, gate half towards gn, and the reset switch devices
+# output half from out, gate half towards gn
 HALF_RECORDS = ("lna_pr_no", "lna_pr_ng")
-SWITCH_STAGE = Stage("sg13_hv_pmos", 0.3, 10)
 
 
 class MissingRecord(StudyError):
     pass
 
 
+@dataclass(frozen=True)
+class Half:
+    stage: Stage
+    count: int
+    dummies: int = 0
+
+
 def read_half(path):
-    """Stage and stage count of one half of the element from its record."""
+    """Stage, stage count and dummies at each end of one half from its record."""
     path = Path(path)
     if not path.is_file():
         raise MissingRecord(f"no {path.name}")
@@ -86,14 +110,22 @@ def read_half(path):
     missing = [key for key in ("device", "w", "l", "stages") if key not in record]
     if missing:
         raise StudyError(f"{path.name}: no {', '.join(missing)}")
-    count, fingers = record["stages"], record.get("fingers", 1)
-    if not (isinstance(count, int) and count >= 1 and isinstance(fingers, int) and fingers >= 1):
-        raise StudyError(f"{path.name}: stages {count!r} and fingers {fingers!r} must be counts")
+    count, fingers, dummies = record["stages"], record.get("fingers", 1), record.get("dummies", 0)
+    if not all(isinstance(value, int) and not isinstance(value, bool)
+               for value in (count, fingers, dummies)) or count < 1 or fingers < 1 or dummies < 0:
+        raise StudyError(f"{path.name}: stages {count!r}, fingers {fingers!r} and dummies "
+                         f"{dummies!r} must be counts")
     try:
         stage = Stage(str(record["device"]), float(record["w"]), float(record["l"]), fingers)
     except (TypeError, ValueError):
         raise StudyError(f"{path.name}: w {record['w']!r} and l {record['l']!r} must be numbers") from None
-    return stage, count
+    return Half(stage, count, dummies)
+
+
+def corner_offset(corner, table=OFFSET):
+    if corner not in table:
+        raise StudyError(f"no output common-mode offset for corner {corner}")
+    return table[corner]
 
 
 def thermal_voltage(temp):
@@ -305,15 +337,10 @@ def gate_planes(low, high, step):
     return np.arange(first, last + 1) * step
 
 
-def element_planes(lifts=MISMATCH_LIFTS, bracket=ELEMENT_BRACKET):
-    reach = bracket + max(lifts, default=0.0)
+def element_planes(lifts=MISMATCH_LIFTS):
+    """Every stage gate sits on its own well, a lifted gate half up to the largest lift off."""
+    reach = max((abs(lift) for lift in lifts), default=0.0)
     return gate_planes(-reach, reach, ELEMENT_PLANE)
-
-
-def switch_planes(vdds):
-    """The switch gates sit at vdd against wells on vgn and on the swinging out."""
-    return gate_planes(min(vdds) - COMMON_MODE - SWING, max(vdds) - COMMON_MODE + SWING,
-                       SWITCH_PLANE)
 
 
 def table_include(models, stage, gates, copies=COPIES):
@@ -360,6 +387,67 @@ def build_table(folder, models, stage, gates, temp=None):
     return read_table(folder, gates)
 
 
+class TieTable:
+    """Current into a dummy whose drain, gate and source share one net, against its well.
+
+    The kit's model resolves these junction currents to about 1e-18 A a device,
+    so the samples are fitted by least squares to a spline with knots TIE_KNOT
+    apart, to keep the noise out of the Newton slopes at 0 C.
+    """
+
+    def __init__(self, levels, currents):
+        samples = Axis.of("dummy", levels)
+        currents = np.asarray(currents, float)
+        if currents.shape != (samples.count,):
+            raise StudyError(f"dummy table of {currents.shape[0]} points, {samples.count} expected")
+        self.currents = currents
+        intervals = max(3, int(round((samples.stop - samples.start) / TIE_KNOT)))
+        self.axis = Axis("dummy", samples.start, (samples.stop - samples.start) / intervals,
+                         intervals + 1)
+        index, t = self.axis.locate(np.asarray(levels, float), True)
+        design = np.zeros((samples.count, self.axis.count + 2))
+        np.put_along_axis(design, index[:, None] + np.arange(4), basis(t), axis=1)
+        self.coefficients = np.linalg.lstsq(design, currents, rcond=None)[0]
+
+    def __call__(self, level, strict=True):
+        index, t = self.axis.locate(level, strict)
+        block = self.coefficients[index[..., None] + np.arange(4)]
+        return (np.einsum("...a,...a->...", basis(t), block),
+                np.einsum("...a,...a->...", basis_slope(t), block) / self.axis.step)
+
+
+def tie_axis():
+    count = int(round(2 * TIE_SPAN / TIE_STEP)) + 1
+    return np.linspace(-TIE_SPAN, TIE_SPAN, count)
+
+
+def tie_include(models, stage, copies=COPIES):
+    axis = tie_axis()
+    return "\n".join([*models,
+                      f".csparam low={TABLE_LEVEL + axis[0]:.9g}",
+                      f".csparam high={TABLE_LEVEL + axis[-1] + TIE_STEP / 2:.9g}",
+                      f".csparam step={TIE_STEP:.9g}",
+                      f"vw w 0 dc {TABLE_LEVEL}", f"vt t 0 dc {TABLE_LEVEL}", "vm t x dc 0",
+                      stage.line("x0", "x", "x", "x", "w", copies),
+                      ".save v(t) i(vm)"]) + "\n"
+
+
+def build_tie(folder, models, stage, temp=None, copies=COPIES):
+    run("tie.sp", folder, tie_include(models, stage, copies), temp)
+    axis = tie_axis()
+    vectors = read_raw(Path(folder) / "tie.raw", ["v(t)", "i(vm)"])
+    if len(vectors["v(t)"]) != len(axis) or np.max(np.abs(vectors["v(t)"] - TABLE_LEVEL - axis)) > 1e-6:
+        raise StudyError(f"{folder}: v(t) does not follow the dummy axis")
+    currents = vectors["i(vm)"] / copies
+
+    # a junction current only rises with its voltage, so a fall is a sweep point that failed
+    fall = np.diff(currents)
+    if fall.min() < -TIE_FALL:
+        at = axis[np.argmin(fall) + 1]
+        raise StudyError(f"{folder}: dummy current falls by {-fall.min():.3g} A at {at:+.3f} V")
+    return TieTable(axis, currents)
+
+
 # ---- chains of stages ----------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -370,11 +458,21 @@ class Link:
     lift: float = 0.0
 
 
-class Chain:
-    """Stages in series from out to gn, each with its own gate and well terminal."""
+@dataclass(frozen=True)
+class Tie:
+    table: TieTable
+    node: int
+    well: str
 
-    def __init__(self, links):
+
+class Chain:
+    """Stages in series from out (node 0) to gn, with dummies tied to any node."""
+
+    def __init__(self, links, ties=()):
         self.links = tuple(links)
+        self.ties = tuple(ties)
+        if any(not 0 <= tie.node <= len(self.links) for tie in self.ties):
+            raise StudyError("a dummy is tied to a node beyond the chain")
         groups = {}
         for index, link in enumerate(self.links):
             groups.setdefault(id(link.table), (link.table, []))[1].append(index)
@@ -390,8 +488,11 @@ class Chain:
             value[:, columns], slope_drain[:, columns], slope_source[:, columns] = found
         return value, slope_drain, slope_source
 
+    def _ties(self, nodes, levels, strict):
+        return [tie.table(nodes[:, tie.node] - levels[tie.well], strict) for tie in self.ties]
+
     def solve(self, levels):
-        """Inner node voltages and the currents into every stage terminal."""
+        """Node voltages, the currents into every stage terminal and into every dummy."""
         out, gate_node = levels["out"], levels["gn"]
         points, count = len(out), len(self.links)
         gates = np.stack([levels[link.gate] + link.lift for link in self.links], axis=-1)
@@ -410,6 +511,10 @@ class Chain:
             jacobian[:, rows, rows] = slope_source[:, :-1, 1] + slope_drain[:, 1:, 0]
             jacobian[:, rows[1:], rows[:-1]] = slope_drain[:, 1:-1, 1]
             jacobian[:, rows[:-1], rows[1:]] = slope_source[:, 1:-1, 0]
+            for tie, (current, slope) in zip(self.ties, self._ties(nodes, levels, strict=False)):
+                if 0 < tie.node < count:
+                    residual[:, tie.node - 1] += current
+                    jacobian[:, tie.node - 1, tie.node - 1] += slope
             step = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
             step = np.clip(step, -NEWTON_STEP_LIMIT, NEWTON_STEP_LIMIT)
             inner = inner + step
@@ -421,11 +526,13 @@ class Chain:
                                  f"{NEWTON_ITERATIONS} Newton steps")
         self.guess = inner
         nodes = np.column_stack([out, inner, gate_node])
-        return nodes, self._currents(nodes, gates, wells, strict=True)[0]
+        ties = [current for current, _ in self._ties(nodes, levels, strict=True)]
+        return nodes, self._currents(nodes, gates, wells, strict=True)[0], ties
 
     def into(self, terminal, levels):
-        """Current from the chain into one terminal net."""
-        _, value = self.solve(levels)
+        """Current from the chain and its dummies into one terminal net."""
+        _, value, ties = self.solve(levels)
+        count = len(self.links)
         total = np.zeros(len(levels["out"]))
         if terminal == "out":
             total -= value[:, 0, 0]
@@ -436,33 +543,37 @@ class Chain:
                 total -= value[:, index, 2]
             if link.well == terminal:
                 total += value[:, index].sum(axis=-1)
+        for tie, current in zip(self.ties, ties):
+            if (tie.node == 0 and terminal == "out") or (tie.node == count and terminal == "gn"):
+                total -= current
+            if tie.well == terminal:
+                total += current
         return total
 
 
-def symmetric_element(table, output_count, gate_count, lift=0.0, gate_table=None):
-    """Output half with gate and well on out, gate half with gate on gn and well on vgn."""
-    gate_table = table if gate_table is None else gate_table
-    return Chain([Link(table, "out", "out")] * output_count
-                 + [Link(gate_table, "gn", "vgn", lift)] * gate_count)
+@dataclass(frozen=True)
+class HalfTables:
+    stage: DeviceTable
+    dummy: TieTable | None = None
 
 
-def self_referred_element(table, output_count, gate_count, lift=0.0, gate_table=None):
-    """As symmetric_element, with the gate half's well on gn."""
-    gate_table = table if gate_table is None else gate_table
-    return Chain([Link(table, "out", "out")] * output_count
-                 + [Link(gate_table, "gn", "gn", lift)] * gate_count)
+def element(output, gate, halves, lift=0.0, dummies=True, reference="vgn"):
+    """Output half with gate and well on out, gate half with gate and well on the reference.
 
-
-def reset_switch(table):
-    return Chain([Link(table, "rst", "out"), Link(table, "rst", "vgn")])
-
-
-def element_network(output, gate, switch, halves, vdd, lift=0.0, build=symmetric_element):
-    """The element and its reset switch, switch gates at vdd."""
-    (_, outer), (_, inner) = halves
-    element = build(output, outer, inner, lift, gate)
-    chains = [element] if switch is None else [element, reset_switch(switch)]
-    return Network(chains, rst=vdd - COMMON_MODE)
+    Each half carries its record's dummies at both of its end nets, in its own well.
+    """
+    outer, inner = halves
+    links = ([Link(output.stage, "out", "out")] * outer.count
+             + [Link(gate.stage, reference, reference, lift)] * inner.count)
+    ties = []
+    if dummies:
+        middle, end = outer.count, outer.count + inner.count
+        for tables, half, ends, well in ((output, outer, (0, middle), "out"),
+                                         (gate, inner, (middle, end), reference)):
+            if half.dummies and tables.dummy is None:
+                raise StudyError("the element has dummies but no dummy table")
+            ties += [Tie(tables.dummy, node, well) for node in ends] * half.dummies
+    return Network([Chain(links, ties)])
 
 
 def replica_element(table, count=2):
@@ -487,14 +598,15 @@ class Network:
     def into_gate_node(self, out, gate_node):
         return self.into("gn", out, gate_node)
 
-    def average(self, shift, swing=SWING, samples=SAMPLES, terminal="gn"):
-        """Current into a terminal over one cycle of the swing, gn held at the shift."""
+    def average(self, shift, offset=0.0, swing=SWING, samples=SAMPLES, terminal="gn"):
+        """Current into a terminal over one cycle of out = offset + swing, gn held at the shift."""
         phase = 2 * np.pi * np.arange(samples) / samples
-        return float(np.mean(self.into(terminal, swing * np.sin(phase), shift)))
+        return float(np.mean(self.into(terminal, offset + swing * np.sin(phase), shift)))
 
-    def small_signal(self, step=SMALL_SIGNAL_STEP):
-        """Resistance from gn to out and shunt from gn to vgn at zero bias."""
-        current = self.into_gate_node([step, -step, step, -step], [0, 0, step, -step])
+    def small_signal(self, offset=0.0, step=SMALL_SIGNAL_STEP):
+        """Resistance from gn to out and shunt from gn to vgn, out and gn at the offset."""
+        current = self.into_gate_node(offset + np.array([step, -step, step, -step]),
+                                      offset + np.array([0, 0, step, -step]))
         transfer = (current[0] - current[1]) / (2 * step)
         shunt = -(current[2] - current[3]) / (2 * step)
         return (1 / transfer if transfer else math.inf), (1 / shunt if shunt > 0 else math.inf)
@@ -524,8 +636,10 @@ def bisect(function, low, high, steps=BISECTION_STEPS):
     return (low + high) / 2
 
 
-def gate_shift(network, bracket, swing=SWING):
-    return bisect(lambda shift: network.average(shift, swing), -bracket, bracket)
+def gate_shift(network, bracket, offset=0.0, swing=SWING):
+    """gn against vgn at which the mean current into gn vanishes, searched about the offset."""
+    return bisect(lambda shift: network.average(shift, offset, swing),
+                  offset - bracket, offset + bracket)
 
 
 # ---- hand values -------------------------------------------------------------
@@ -551,8 +665,15 @@ def swing_factor(temp, swing=SWING, samples=4096):
     return float(np.mean(np.tanh(swing * np.sin(phase) / (2 * thermal_voltage(temp))) ** 2))
 
 
+def loading(resistance, shunt):
+    return 1 + (resistance / shunt if math.isfinite(shunt) else 0.0)
+
+
 def mismatch_hand(lift, temp, slope, resistance, shunt, swing=SWING):
-    """Shift of a symmetric element whose gate half is lifted by `lift`."""
-    swing_part = swing_factor(temp, swing)
-    loading = resistance / shunt if math.isfinite(shunt) else 0.0
-    return lift * swing_part / (slope * (1 + loading) - swing_part)
+    """Change of the shift when the gate half is lifted by `lift`."""
+    return lift * swing_factor(temp, swing) / (slope * loading(resistance, shunt))
+
+
+def offset_hand(offset, temp, resistance, shunt, swing=SWING):
+    """Change of gn - vgn when the output common mode sits `offset` above vgn."""
+    return offset * (1 - swing_factor(temp, swing)) / loading(resistance, shunt)

@@ -17,7 +17,7 @@ sys.path.insert(0, str(HERE))
 
 import shift  # noqa: E402
 from shift import (COMMON_MODE, COPIES, ELEMENT_BRACKET, MISMATCH_LIFTS, SWING,  # noqa: E402
-                   SWITCH_STAGE, Stage, StudyError)
+                   Half, Stage, StudyError)
 
 ROOT = HERE.parents[3]
 RUNS = ROOT / "build" / "gate_shift_study"
@@ -25,9 +25,8 @@ RECORDS = ROOT / "blocks" / "lna" / "records"
 CONFIGS = (ROOT / "signoff" / "lna.limits.toml", ROOT / "signoff" / "lna_crossings.toml")
 WORKERS = 2
 
-# stage and counts when the records of the element are not in the tree
-DEFAULT_STAGE = Stage("sg13_hv_pmos", 0.3, 10)
-DEFAULT_COUNTS = (4, 4)
+# halves when the records of the element are not in the tree
+DEFAULT_HALF = Half(Stage("sg13_hv_pmos", 0.3, 10), 4, 1)
 
 # replica-biased element of the amplifier sizing, section 5.6
 OLD_STAGE = Stage("sg13_hv_pmos", 0.3, 10)
@@ -122,11 +121,11 @@ def corners(configs=CONFIGS):
 # ---- element -----------------------------------------------------------------
 
 def element_halves(records=RECORDS):
-    """Stage and count of each half, from the records or the study's defaults."""
+    """Both halves, from the records or the study's defaults."""
     try:
         return [shift.read_half(records / f"{name}.toml") for name in shift.HALF_RECORDS], "records"
     except shift.MissingRecord as missing:
-        return [(DEFAULT_STAGE, count) for count in DEFAULT_COUNTS], f"defaults ({missing})"
+        return [DEFAULT_HALF, DEFAULT_HALF], f"defaults ({missing})"
 
 
 def replica_lifts(sections, runs):
@@ -148,9 +147,8 @@ def replica_lifts(sections, runs):
 
 @dataclass
 class Tables:
-    output: shift.DeviceTable
-    gate: shift.DeviceTable
-    switch: shift.DeviceTable
+    output: shift.HalfTables
+    gate: shift.HalfTables
     old: shift.DeviceTable
 
 
@@ -158,9 +156,8 @@ def old_planes(lift):
     return shift.gate_planes(lift - SWING, lift + SWING, OLD_PLANE)
 
 
-def new_network(tables, halves, vdd, lift=0.0, build=shift.symmetric_element, switch=True):
-    return shift.element_network(tables.output, tables.gate, tables.switch if switch else None,
-                                 halves, vdd, lift, build)
+def new_network(tables, halves, lift=0.0, dummies=True, reference="vgn"):
+    return shift.element(tables.output, tables.gate, halves, lift, dummies, reference)
 
 
 def old_network(tables, lift):
@@ -188,18 +185,21 @@ def instance_row(section, runs):
 # ---- transient ---------------------------------------------------------------
 
 def element_lines(halves, copies=COPIES):
-    """The new element and its reset switch between out and gn, with inner nodes."""
-    (outer_stage, outer), (inner_stage, inner) = halves
-    count = outer + inner
+    """The new element and its dummies between out and gn, with inner nodes."""
+    outer, inner = halves
+    count = outer.count + inner.count
     nodes = ["out"] + [f"n{index}" for index in range(1, count)] + ["gn"]
     lines = []
     for index in range(count):
-        stage, gate, well = ((outer_stage, "out", "out") if index < outer
-                             else (inner_stage, "gn", "vgn"))
-        lines.append(stage.line(f"xs{index + 1}", nodes[index], gate, nodes[index + 1], well, copies))
-    lines += [SWITCH_STAGE.line("xra", "out", "rst", "nr", "out", copies),
-              SWITCH_STAGE.line("xrb", "nr", "rst", "gn", "vgn", copies)]
-    return lines, nodes[1:-1] + ["nr"]
+        half, gate, well = (outer, "out", "out") if index < outer.count else (inner, "vgn", "vgn")
+        lines.append(half.stage.line(f"xs{index + 1}", nodes[index], gate, nodes[index + 1], well,
+                                     copies))
+    middle = nodes[outer.count]
+    for half, ends, well in ((outer, ("out", middle), "out"), (inner, (middle, "gn"), "vgn")):
+        for end in ends:
+            for copy in range(half.dummies):
+                lines.append(half.stage.line(f"xd{well}_{end}_{copy}", end, end, end, well, copies))
+    return lines, nodes[1:-1]
 
 
 def old_lines(copies=COPIES):
@@ -209,12 +209,12 @@ def old_lines(copies=COPIES):
     return lines, nodes[1:-1]
 
 
-def transient_include(section, lines, inner, line_levels):
+def transient_include(section, lines, inner, line_levels, offset=0.0):
     windows = {}
     for name, end in zip(("early", "middle", "late"), WINDOW_ENDS):
         windows[f"{name}_from"], windows[f"{name}_to"] = end - WINDOW, end
     controls = {"tstep": TRANSIENT_STEP, "tstop": TRANSIENT_STOP, "tmax": TRANSIENT_MAX_STEP, **windows}
-    parameters = {"vcm": COMMON_MODE, "swing": SWING, "frequency": FREQUENCY,
+    parameters = {"vcm": COMMON_MODE, "offset": offset, "swing": SWING, "frequency": FREQUENCY,
                   "cgate": GATE_CAPACITANCE, "copies": COPIES}
     text = [*section.models,
             ".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items()),
@@ -230,9 +230,9 @@ def transient_include(section, lines, inner, line_levels):
     return "\n".join(text) + "\n"
 
 
-def transient(name, section, lines, inner, line_levels, runs):
+def transient(name, section, lines, inner, line_levels, runs, offset=0.0):
     output = shift.run("transient.sp", Path(runs) / f"transient_{name}",
-                       transient_include(section, lines, inner, line_levels), section.temp)
+                       transient_include(section, lines, inner, line_levels, offset), section.temp)
     found = shift.figures(output, ("early_v", "middle_v", "late_v"), f"transient_{name}")
     return settle(found["early_v"], found["middle_v"], found["late_v"])
 
@@ -256,25 +256,27 @@ def run_study(runs=RUNS, records=RECORDS, configs=CONFIGS, workers=WORKERS, tran
     runs = Path(runs)
     halves, source = element_halves(records)
     points = corners(configs)
+    offsets = {corner.name: shift.corner_offset(corner.name) for corner in points}
     sections = list(dict.fromkeys(corner.section for corner in points))
     first_vdd = {section: next(corner.vdd for corner in points if corner.section == section)
                  for section in sections}
     lifts = replica_lifts([(section, first_vdd[section]) for section in sections], runs / "replica")
 
-    (outer_stage, _), (inner_stage, _) = halves
+    outer, inner = halves
     jobs = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for section in sections:
-            vdds = [corner.vdd for corner in points if corner.section == section]
             folder = runs / section.name
             planes = shift.element_planes()
-            jobs[section, "output"] = pool.submit(shift.build_table, folder / "output", section.models,
-                                                  outer_stage, planes, section.temp)
-            jobs[section, "gate"] = (jobs[section, "output"] if inner_stage == outer_stage else
-                                     pool.submit(shift.build_table, folder / "gate", section.models,
-                                                 inner_stage, planes, section.temp))
-            jobs[section, "switch"] = pool.submit(shift.build_table, folder / "switch", section.models,
-                                                  SWITCH_STAGE, shift.switch_planes(vdds), section.temp)
+            for name, half in (("output", outer), ("gate", inner)):
+                if name == "gate" and inner.stage == outer.stage:
+                    jobs[section, "gate"], jobs[section, "gate_dummy"] = (
+                        jobs[section, "output"], jobs[section, "output_dummy"])
+                    continue
+                jobs[section, name] = pool.submit(shift.build_table, folder / name, section.models,
+                                                  half.stage, planes, section.temp)
+                jobs[section, f"{name}_dummy"] = pool.submit(shift.build_tie, folder / f"{name}_dummy",
+                                                             section.models, half.stage, section.temp)
             jobs[section, "instance"] = pool.submit(instance_row, section, runs)
             jobs[section, "old"] = pool.submit(shift.build_table, folder / "old", section.models,
                                                OLD_STAGE, old_planes(lifts[section.name]),
@@ -283,59 +285,63 @@ def run_study(runs=RUNS, records=RECORDS, configs=CONFIGS, workers=WORKERS, tran
         pending = {}
         if transients:
             section = SECTIONS[TRANSIENT_SECTION]
-            vdd = next(corner.vdd for corner in points if corner.section == section)
-            lines, inner = element_lines(halves)
-            pending["new"] = pool.submit(transient, "new", section, lines, inner,
-                                         {"rst": vdd}, runs)
-            lines, inner = old_lines()
-            pending["old"] = pool.submit(transient, "old", section, lines, inner,
+            corner = next(corner for corner in points if corner.section == section)
+            lines, nodes = element_lines(halves)
+            pending["new"] = pool.submit(transient, "new", section, lines, nodes, {}, runs,
+                                         offsets[corner.name])
+            lines, nodes = old_lines()
+            pending["old"] = pool.submit(transient, "old", section, lines, nodes,
                                          {"vpr": COMMON_MODE + lifts[section.name]}, runs)
 
-        tables = {section: Tables(*(jobs[section, kind].result()
-                                    for kind in ("output", "gate", "switch", "old")))
+        tables = {section: Tables(*(shift.HalfTables(jobs[section, name].result(),
+                                                     jobs[section, f"{name}_dummy"].result())
+                                    for name in ("output", "gate")), jobs[section, "old"].result())
                   for section in sections}
         hands = {section: hand_row(section, tables[section]) for section in sections}
         instances = [jobs[section, "instance"].result() for section in sections]
-        new, old = {}, {}
-        for corner in points:
-            section = corner.section
-            if (section, corner.vdd) not in new:
-                new[section, corner.vdd] = new_figures(tables[section], halves, section, corner.vdd)
-            if section not in old:
-                old[section] = old_figures(tables[section], lifts[section.name])
-        rows = [corner_row(corner, new[corner.section, corner.vdd], old[corner.section],
-                           lifts[corner.section.name]) for corner in points]
+        sources = {section: source_figures(tables[section], halves) for section in sections}
+        old = {section: old_figures(tables[section], lifts[section.name]) for section in sections}
+        rows = [corner_row(corner, new_figures(tables[corner.section], halves, corner.section,
+                                               offsets[corner.name]),
+                           old[corner.section], lifts[corner.section.name]) for corner in points]
         waves = {name: future.result() for name, future in pending.items()}
     return {"halves": halves, "source": source, "lifts": lifts, "hands": hands, "rows": rows,
-            "instances": instances, "transients": waves}
+            "instances": instances, "sources": sources, "transients": waves}
 
 
 def hand_row(section, tables):
-    resistance, hand = shift.stage_hand(tables.output, section.temp)
-    currents = {drop: tables.output(0.0, -drop, 0.0)[0][1] for drop in HALF_DROPS}
+    resistance, hand = shift.stage_hand(tables.output.stage, section.temp)
+    currents = {drop: tables.output.stage(0.0, -drop, 0.0)[0][1] for drop in HALF_DROPS}
     return {"section": section, "r_ohm": resistance, "hand_ohm": hand, "currents": currents,
-            "slope": shift.slope_factor(tables.gate, section.temp)}
+            "slope": shift.slope_factor(tables.gate.stage, section.temp)}
 
 
-def new_figures(tables, halves, section, vdd):
-    network = new_network(tables, halves, vdd)
-    resistance, shunt = network.small_signal()
-    figures = {"r_ohm": resistance, "shunt_ohm": shunt,
-               "shift_v": shift.gate_shift(network, ELEMENT_BRACKET)}
+def new_figures(tables, halves, section, offset):
+    network = new_network(tables, halves)
+    resistance, shunt = network.small_signal(offset)
+    zero_resistance, zero_shunt = network.small_signal()
+    figures = {"offset_v": offset, "r_ohm": resistance, "shunt_ohm": shunt,
+               "shift_v": shift.gate_shift(network, ELEMENT_BRACKET, offset),
+               "zero_v": shift.gate_shift(network, ELEMENT_BRACKET)}
+    figures["drop_v"] = figures["shift_v"] - offset
+    figures["hand_v"] = figures["zero_v"] + shift.offset_hand(offset, section.temp, zero_resistance,
+                                                              zero_shunt)
     for lift in MISMATCH_LIFTS:
-        figures[f"lifted_{lift:g}"] = shift.gate_shift(new_network(tables, halves, vdd, lift),
-                                                       ELEMENT_BRACKET)
-    slope = shift.slope_factor(tables.gate, section.temp)
+        figures[f"lifted_{lift:g}"] = shift.gate_shift(new_network(tables, halves, lift),
+                                                       ELEMENT_BRACKET, offset) - offset
+    slope = shift.slope_factor(tables.gate.stage, section.temp)
     figures["hand_change_v"] = shift.mismatch_hand(max(MISMATCH_LIFTS), section.temp, slope,
-                                                   resistance, shunt)
+                                                   zero_resistance, zero_shunt)
+    return figures
 
-    # the same element without its switch, and with the gate half's well on gn
-    figures["zero_gn_a"] = network.average(0.0)
-    figures["zero_vgn_a"] = network.average(0.0, terminal="vgn")
-    for name, build, switch in (("alone_v", shift.symmetric_element, False),
-                                ("self_switch_v", shift.self_referred_element, True),
-                                ("self_alone_v", shift.self_referred_element, False)):
-        figures[name] = shift.gate_shift(new_network(tables, halves, vdd, 0.0, build, switch),
+
+def source_figures(tables, halves):
+    """The matched element at zero offset, without its dummies and with the gate half on gn."""
+    network = new_network(tables, halves)
+    figures = {"into_gn_a": network.average(0.0), "into_vgn_a": network.average(0.0, terminal="vgn"),
+               "element_v": shift.gate_shift(network, ELEMENT_BRACKET)}
+    for name, dummies, reference in (("bare_v", False, "vgn"), ("on_gn_v", False, "gn")):
+        figures[name] = shift.gate_shift(new_network(tables, halves, 0.0, dummies, reference),
                                          ELEMENT_BRACKET)
     return figures
 
@@ -428,14 +434,19 @@ def instance_table(result):
 def shift_table(result):
     rows = []
     for row in result["rows"]:
-        corner, new, old = row["corner"], row["new"], row["old"]
+        corner, new = row["corner"], row["new"]
         rows.append([corner.name, corner.section.label, corner.cap, f"{corner.vdd:g}",
-                     tera(new["r_ohm"]), tera(new["shunt_ohm"]), hertz(row["new_fhp"]),
-                     millivolts(new["shift_v"]), f"{row['lift_v']:+.3f}", tera(old["r_ohm"]),
-                     hertz(row["old_fhp"]), millivolts(old["shift_v"])])
-    return table(["corner", "section", "cap", "vdd (V)", "R (TOhm)", "shunt (TOhm)", "fHP (Hz)",
-                  "shift (mV)", "old lift (V)", "old R (TOhm)", "old fHP (Hz)", "old shift (mV)"],
-                 rows)
+                     f"{new['offset_v'] * 1e3:.2f}", tera(new["r_ohm"]), tera(new["shunt_ohm"]),
+                     hertz(row["new_fhp"]), millivolts(new["drop_v"]), millivolts(new["shift_v"]),
+                     millivolts(new["hand_v"]), millivolts(new["zero_v"])])
+    return table(["corner", "section", "cap", "vdd (V)", "offset (mV)", "R (TOhm)", "shunt (TOhm)",
+                  "fHP (Hz)", "gn - out (mV)", "gn - vgn (mV)", "hand (mV)", "at offset 0 (mV)"], rows)
+
+
+def old_table(result):
+    rows = [[row["corner"].name, f"{row['lift_v']:+.3f}", tera(row["old"]["r_ohm"]),
+             hertz(row["old_fhp"]), millivolts(row["old"]["shift_v"])] for row in result["rows"]]
+    return table(["corner", "lift (V)", "R (TOhm)", "fHP (Hz)", "shift (mV)"], rows)
 
 
 def review_table(result):
@@ -453,9 +464,9 @@ def mismatch_table(result):
     rows = []
     for row in result["rows"]:
         new = row["new"]
-        rows.append([row["corner"].name, millivolts(new["shift_v"])]
+        rows.append([row["corner"].name, millivolts(new["drop_v"])]
                     + [millivolts(new[f"lifted_{lift:g}"]) for lift in MISMATCH_LIFTS]
-                    + [millivolts(new[f"lifted_{max(MISMATCH_LIFTS):g}"] - new["shift_v"]),
+                    + [millivolts(new[f"lifted_{max(MISMATCH_LIFTS):g}"] - new["drop_v"]),
                        millivolts(new["hand_change_v"])])
     return table(["corner", "matched (mV)"]
                  + [f"gate half +{lift * 1e3:g} mV (mV)" for lift in MISMATCH_LIFTS]
@@ -463,15 +474,11 @@ def mismatch_table(result):
 
 
 def source_table(result):
-    rows = {}
-    for row in result["rows"]:
-        new = row["new"]
-        rows.setdefault(id(new), [row["corner"].section.label, f"{row['corner'].vdd:g}",
-                                  f"{new['zero_gn_a'] * 1e18:+.4g}", f"{new['zero_vgn_a'] * 1e18:+.4g}",
-                                  millivolts(new["shift_v"]), millivolts(new["alone_v"]),
-                                  millivolts(new["self_switch_v"]), millivolts(new["self_alone_v"])])
-    return table(["section", "vdd (V)", "into gn at 0 (aA)", "into vgn at 0 (aA)", "element (mV)",
-                  "no switch (mV)", "well on gn (mV)", "well on gn, no switch (mV)"], rows.values())
+    rows = [[section.label, f"{found['into_gn_a'] * 1e18:+.4g}", f"{found['into_vgn_a'] * 1e18:+.4g}",
+             millivolts(found["element_v"]), millivolts(found["bare_v"]), millivolts(found["on_gn_v"])]
+            for section, found in result["sources"].items()]
+    return table(["section", "into gn at 0 (aA)", "into vgn at 0 (aA)", "element (mV)",
+                  "no dummies (mV)", "gate half on gn (mV)"], rows)
 
 
 def transient_table(result):
@@ -488,13 +495,15 @@ def transient_table(result):
 
 
 def report(result):
-    (outer_stage, outer), (inner_stage, inner) = result["halves"]
-    heading = (f"Element: output half {outer} x {outer_stage.label}, gate half {inner} x "
-               f"{inner_stage.label}, from the {result['source']}")
+    outer, inner = result["halves"]
+    heading = (f"Element: output half {outer.count} x {outer.stage.label}, gate half {inner.count} x "
+               f"{inner.stage.label}, {outer.dummies} and {inner.dummies} dummies at each end, "
+               f"from the {result['source']}")
     sections = [
         ("One stage at zero bias", hand_table(result)),
         ("Drain-source chord over +-20 mV, one instance and a bank", instance_table(result)),
-        ("Gate shift at 125 mV a side, new and old element", shift_table(result)),
+        ("Gate shift at 125 mV a side", shift_table(result)),
+        ("Old element at 125 mV a side, offset 0", old_table(result)),
         ("Old element against the design review", review_table(result)),
         ("Gate half lifted against the output half", mismatch_table(result)),
         ("Where the matched element rectifies", source_table(result)),

@@ -10,8 +10,8 @@ pseudo-resistor element under the swing, gate node floating
 * that its femtoampere currents sit well above abstol.
 .option gmin=1e-18 abstol=1e-15 reltol=1e-4
 
-* swing on out, gate node on its capacitance to the quiet replica
-vout   out   0    dc {vcm}  sin({vcm} {swing} {frequency})
+* swing on out above the replica by the offset, gate node on its capacitance to the replica
+vout   out   0    dc {vcm + offset}  sin({vcm + offset} {swing} {frequency})
 vvgn   vgn   0    dc {vcm}
 cgate  gn    vgn  {cgate * copies}
 
