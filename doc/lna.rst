@@ -224,7 +224,103 @@ printed within 1 % of its hand value, and a swapped sign, a factor of 2, a
 moved pole, a loop of positive feedback and a garbled or missing ngspice
 output each show.
 
-2. Amplifier benches
+2. Amplifier
+============
+
+The amplifier holds the OTA, two capacitive paths of equal ratio (one to
+each input pair), the DC paths of the gate nodes and a power-on reset. Each
+path is a pair of 11 x 11 MIM maps of 7 um units, 100 input units around one
+feedback unit (``lna_cap_np``, ``lna_cap_nn``, ``lna_cap_pp``,
+``lna_cap_pn``). The schematic ``blocks/lna/lna.sch`` instantiates the
+symbols of the OTA and of the records, with the reset devices drawn from the
+kit's thick-oxide symbols, and holds no ideal element. It is written by
+``blocks/lna/schematic.py`` and netlisted with ``make schematics``.
+
+2.1 Pins
+--------
+
+The pins are listed below in the order of the symbol.
+
+=========  =========  =====================================================
+pin        direction  function
+=========  =========  =====================================================
+``inp``    input      electrode input, AC-coupled through 7.5 pF to each pair
+``inn``    input      electrode input, AC-coupled through 7.5 pF to each pair
+``outp``   output     differential output, common mode near the NMOS gate
+                      replica (0.68 to 0.84 V over the corners and crossings)
+``outn``   output     differential output
+``rst``    input      reset, active high; held high for 300 ms after power-up
+``ibias``  input      reference current, 100 nA sunk from the block
+``vdd``    supply     1.2 V +-10 %
+``vss``    supply     ground
+=========  =========  =====================================================
+
+2.2 DC paths of the gate nodes
+------------------------------
+
+Each NMOS gate node (``gn_p``, ``gn_n``) reaches the opposite output through
+a plain element of eight series sg13_hv_pmos stages of 0.3/10 um, drawn as
+two cells of four stages in wells of their own. The output half
+(``lna_pr_no``) has its gates and its well on the output, the gate half
+(``lna_pr_ng``) its gates and its well on ``vgn``, the OTA's replica of the
+NMOS gate level, which the gate node follows within the bound of section 2.4.
+Each half is therefore referred to its own outer end, and the element's
+current is odd in its voltage under the output swing, so a 5 mVpp tone at
+10 Hz (125 mV a side) does not rectify into a gate shift (design review
+record, finding C2). No gate bias is drawn from a replica current: the plain
+stack holds the high-pass row at every corner and crossing, 0.40 Hz at the
+fast and hot crossing at most (table 2.2). Each PMOS gate node reaches
+``vbp`` through a plain element of two stages (``lna_pr_p``) whose gates and
+well are on ``vbp``.
+
+Every diffusion on a gate node sits in a well on the net that holds the node
+(``vgn`` for the NMOS gates, ``vbp`` for the PMOS gates), and the OTA's
+thick-oxide gates draw no current in the kit's models. Every DC current at a
+gate node therefore flows through its element or through a junction into
+that well, and the gate settles between the output and ``vgn``. The ``op``
+bench prints this bound, the larger of |out - vgn| on the two sides (the
+output common-mode loop's own offset). The shift under the swing is the
+pseudo-resistor study's (amplifier sizing, section 6). The test
+``tests/test_lna_schematic.py`` holds the well rule on the netlist.
+
+2.3 Reset
+---------
+
+While ``rst`` is high every element gate net (``gpo_p``, ``gpo_n``,
+``gpg``, ``gpr``) is pulled to ``vss`` by a thick-oxide NMOS, so every stage
+conducts (about 5 MOhm), each element is tens of MOhm, and each gate node,
+with the elements' inner nodes, follows its output within a millisecond. The
+PMOS gates are tied to ``vbp`` by 20/0.5 um switches with their wells on
+``vbp``. In operation the output half's gates follow the output through a
+0.3/1 um PMOS pass switch, and ``gpg`` and ``gpr`` sit on ``vgn`` and
+``vbp``. No reset device has a diffusion on a gate node, and each NMOS
+pull-down leaks into the output, ``vgn`` or ``vbp`` through its pass switch.
+The elements stay well above the 1 to 10 MOhm in which the OTA, compensated
+for a feedback factor near 1/101, peaks by 6 to 30 dB in unity feedback
+(design review record, finding F1). The reset must be held 300 ms from the
+supply ramp; the ``startup`` bench then reads the 1 kHz gain within 0.01 dB
+of the ``ac`` gain at every corner and crossing (table 2.2). Without a reset
+the gate nodes charge through femtoamperes and the amplifier has no gain for
+hours (design review record, finding C3).
+
+2.4 Operating point in the benches
+----------------------------------
+
+Newton iteration cannot resolve the inner nodes of the elements, whose
+stages carry attoamperes at the cold corners. Every amplifier bench therefore
+takes its operating point with a DC-only short across every stage of every
+element (a 1e25 H inductor, open from 1 uHz up, with 0.25 mV in series so
+that no stage sits at exactly zero drain-source voltage). The gate node then
+sits 2 mV above its output in the operating point. A transient cannot step
+such an inductor, so ``spike`` and ``lfp`` close a switch across each stage
+for the operating point only, and ``startup`` opens the shorts for its
+transient, which starts from 0 V. ``cm`` and ``psrr`` add 1e-17 S from every
+node to ground, because a few mismatch samples otherwise end on a nan
+operating point. ``lfp`` runs with a reltol of 1e-5: with the default the
+small tone read 1.7 dB low at the cold crossings.
+
+@@FIGURES@@
+3. Amplifier benches
 ====================
 
 The closed-loop amplifier ``lna`` is signed off with the plain ngspice decks
@@ -233,9 +329,13 @@ pins ``inp inn outp outn rst ibias vdd vss``, 1 pF on each output, an ideal
 100 nA source from ``ibias`` to ground and ``rst`` at ``vss`` except in
 ``startup``. The input is an ideal differential source around 0 V. Every deck
 sets gmin to 1e-15, because the gate nodes of the amplifier have only
-teraohm DC paths, and runs one ngspice thread.
+teraohm DC paths, takes its operating point as section 2.4 describes, and
+runs one ngspice thread. ``op`` prints the supply current, both tails'
+drain-source voltages, the output common mode, ``vgn`` and the gate-shift
+bound of section 2.2, with a ``ddnwpsub`` diode of the drawn well area from
+each pseudo-resistor well net to ``vss``.
 
-2.1 Drive and figures
+3.1 Drive and figures
 ---------------------
 
 The drive, the figures and the settling of each bench are listed below.
@@ -255,17 +355,17 @@ bench        drive                               figures                        
                                                  ``thd5_pct`` (harmonics 2 to 9)      5 cycles, 100 us a step
 ``cm``       common-mode AC at 50 and 60 Hz      ``cmrr50_db``, ``cmrr60_db``         none
 ``psrr``     AC on ``vdd`` at 50 Hz              ``psrr50_db``                        none
-``startup``  supply ramp of 100 us from 0 V      ``gain_db``, ``gain_error_db``       5 ms from the ramp, then
-             (uic), ``rst`` high to 1 ms, 1 mVpp                                      5 cycles, 5 us a step
-             tone at 1 kHz from 2 ms
+``startup``  supply ramp of 100 us from 0 V      ``gain_db``, ``gain_error_db``       305 ms from the ramp, then
+             (uic), ``rst`` high to 300 ms, 1                                         5 cycles, 5 us a step
+             mVpp tone at 1 kHz from 302 ms
 ===========  ==================================  ===================================  ===========================
 
 The corners of ``ac`` and ``noise`` are the -3 dB points against the peak of
 the sweep, the last rising and the first falling crossing. A corner outside
 the sweep fails its measure, so no value is printed for it, and in ``noise``
 the efficiency factors are then not printed either. NEF and PEF take the
-output noise integrated over the whole sweep divided by the peak gain, the
--3 dB bandwidth of the same response, the supply current of the operating
+output noise integrated from the high-pass corner to the top of the sweep
+divided by the peak gain, the -3 dB bandwidth of the same response, the supply current of the operating
 point and the simulation temperature (amplifier sizing, section 2). The
 input-referred noise is the integral of the input-referred spectrum, because
 ngspice's own total read 1 % high in power on a flat spectrum under a sloped
@@ -280,7 +380,7 @@ constant runs to minutes at the cold corners. ``gain_error_db`` is the
 start-up budget holds it within 1 dB. ``cm`` and ``psrr`` use ``.op`` and
 ``.ac`` alone, so that 40 mismatch samples stay fast.
 
-2.2 Tests
+3.2 Tests
 ---------
 
 ``tests/test_lna_amp_benches.py`` runs every deck on a behavioural amplifier

@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A replica-biased pseudo-resistor of two series sg13_hv_pmos devices forms the DC path across each NMOS-path feedback capacitor, and plain elements of the same devices hold the PMOS gates at their bias. The plan names sg13_lv_pmos devices here, but no thin-oxide element holds the pseudo-resistance budget at 85 C (design review record, finding D2). The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a Miller-compensated second stage of two drivers on a shared tail, and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gate level and the output common mode follow a replica of the input NMOS over a self-cascode drop, and the PMOS gate level `vbp` a replica of the input PMOS below vdd, so both first-stage tails keep about 150 mV (0.67 to 0.84 V at the NMOS gates, 0.24 to 0.58 V at the PMOS gates over the corners and crossings).
+The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A plain symmetric pseudo-resistor of eight series sg13_hv_pmos stages forms the DC path across each NMOS-path feedback capacitor, in two halves each referred to its own outer end (the output, and vgn, the replica of the gate level), and plain elements of two stages hold the PMOS gates at vbp. The plan's replica-current gate bias is not used, because the plain stack holds the high-pass row at every corner and crossing (0.40 Hz at the fast and hot crossing) and stays symmetric under the output swing (design review record, findings C2 and P1). The plan names sg13_lv_pmos devices here, but no thin-oxide element holds the pseudo-resistance budget at 85 C (design review record, finding D2). The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a Miller-compensated second stage of two drivers on a shared tail, and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gate level and the output common mode follow a replica of the input NMOS over a self-cascode drop, and the PMOS gate level `vbp` a replica of the input PMOS below vdd, so both first-stage tails keep about 150 mV (0.67 to 0.84 V at the NMOS gates, 0.24 to 0.58 V at the PMOS gates over the corners and crossings).
 
-The OTA is a transistor schematic, `lna_ota.sch` (written by `schematic.py`), signed off on its schematic with `signoff/lna.toml` and described in the amplifier datasheet. The closed-loop amplifier around it is not built yet. Its limits are the locked `lna` specification.
+The OTA (`lna_ota.sch`) and the amplifier (`lna.sch`) are transistor schematics written by `schematic.py`, signed off on their schematics with `signoff/lna.toml` and described in the amplifier datasheet. Their layouts are not drawn yet. The limits are the locked `lna` specification.
 
 ## 2. Pins
 
@@ -14,6 +14,7 @@ The pins are listed below.
 |---|---|---|
 | `inp`, `inn` | input | electrode inputs, AC-coupled |
 | `outp`, `outn` | output | differential output, common mode near 0.72 V |
+| `rst` | input | reset, active high, held 300 ms after power-up |
 | `ibias` | input | reference current, 100 nA sunk from the block |
 | `vdd`, `vss` | supply | 1.2 V +-10 % and ground |
 
@@ -37,5 +38,4 @@ The nearest well junction in the kit, the isolation box's NWell-to-substrate dio
 
 ## 6. Reset
 
-The OTA is compensated for the amplifier's feedback factor of about 1/101 and oscillates with its NMOS gates tied straight to its outputs (design review record, finding F1). A reset that shorts the pseudo-resistors must therefore keep 10 MOhm or more in each switch and be held for five time constants with the 7.5 pF gate, or reset the gates to their bias levels in place of the outputs.
-
+The OTA is compensated for the amplifier's feedback factor of about 1/101 and peaks by 6 to 30 dB with 1 to 10 MOhm from its outputs to its NMOS gates (design review record, finding F1). While `rst` is high every pseudo-resistor gate net is pulled to vss, so each stage conducts at about 5 MOhm and each element stays at tens of MOhm, and the PMOS gates are tied to vbp by 20/0.5 um switches. Each gate node and the elements' inner nodes then follow their outputs within a millisecond. The reset must be held 300 ms from the supply ramp. No reset device has a diffusion on a gate node.
