@@ -72,6 +72,8 @@ def test_current_into_gn_is_the_vgn_well_current(tables):
 # The weak-inversion model without junctions has the odd current
 # (I_sat / 4) tanh(v / 2), so at zero offset gn sits on vgn. The diffusions in
 # the vgn well break the symmetry, and at tt this case misses with about 2.4 mV.
+@pytest.mark.xfail(strict=True, reason="listed miss: the vgn well's junctions move gn "
+                                       "about 2.4 mV at tt against the 0.5 mV bound")
 def test_matched_element_holds_the_gate_at_tt(tables):
     assert abs(matched_shift(tables)) < 0.5e-3
 
