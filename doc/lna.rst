@@ -197,7 +197,7 @@ figures as ``name = value``. The benches are listed below.
 =============  =============================================================================
 bench          drive and figures
 =============  =============================================================================
-``op``         OTA in DC unity feedback: ``idd_ua``, ``vds_tail_n_mv``, ``vsd_tail_p_mv``,
+``ota_op``     OTA in DC unity feedback: ``idd_ua``, ``vds_tail_n_mv``, ``vsd_tail_p_mv``,
                ``vcm1_mv``, ``vcm_mv``, ``vbp_mv``
 ``offset``     the same, over mismatch samples: ``vos_mv`` = 1000 (v(outp) - v(outn))
 ``ota_ac``     ``gain_db`` at 1 mHz and ``ugf_hz`` of an open-loop copy; the differential
@@ -268,7 +268,7 @@ Each half is therefore referred to its own outer end, and the element's
 current is odd in its voltage under the output swing, so a 5 mVpp tone at
 10 Hz (125 mV a side) does not rectify into a gate shift (design review
 record, finding C2). No gate bias is drawn from a replica current: the plain
-stack holds the high-pass row at every corner and crossing, 0.40 Hz at the
+stack holds the high-pass row at every corner and crossing, 0.37 Hz at the
 fast and hot crossing at most (table 2.2). Each PMOS gate node reaches
 ``vbp`` through a plain element of two stages (``lna_pr_p``) whose gates and
 well are on ``vbp``.
@@ -319,7 +319,58 @@ node to ground, because a few mismatch samples otherwise end on a nan
 operating point. ``lfp`` runs with a reltol of 1e-5: with the default the
 small tone read 1.7 dB low at the cold crossings.
 
-@@FIGURES@@
+2.5 Figures
+-----------
+
+Every row of the specification and of the project is listed below on the
+schematic, at the three corners of the specification (``signoff run
+signoff/lna.toml``) and at the five crossings of
+``signoff/lna_crossings.toml`` (``signoff sim signoff/lna_crossings.toml
+BENCH --corner CROSSING --schematic`` for ``op``, ``ac``, ``noise``,
+``lfp``, ``startup`` and ``gate_swing``). A dash marks a bench not run there.
+The gate shift under the swing is the ``gate_swing`` command bench, which
+solves the element on tables of its stage device at the corner (amplifier
+sizing, section 6). The 40 mismatch samples at the three corners give a
+CMRR of 72.3 dB or more at 50 Hz and 72.4 dB at 60 Hz, a PSRR of 95.5 dB or
+more at 50 Hz (stretch rows, met) and the OTA offset of table 1.6.
+
+Table 2.2. Amplifier on its schematic
+
+========================  ========  ==========  ============  ===========  ============  ==========  ==============  ================
+figure                    tt        ss_hot_low  ff_cold_high  ss_cold_low  ss_cold_high  ff_hot_low  ss_hot_low_bcs  ff_cold_high_wcs
+========================  ========  ==========  ============  ===========  ============  ==========  ==============  ================
+gain (dB)                 39.94     39.93       39.95         39.94        39.95         39.94       39.93           39.95
+noise (uVrms)             3.69      4.47        3.40          3.54         3.53          5.31        4.66            3.33
+current (uA)              5.49      5.48        5.49          5.49         5.49          5.49        5.48            5.49
+high-pass (Hz)            0.0046    0.05        0.0016        7.1e-06      6.9e-06       0.37        0.061           0.0013
+low-pass (kHz)            13.8      10.3        16.5          13.5         13.6          13.1        12.2            13.9
+LFP 0.5 mVpp (dB)         39.97     39.95       39.96         39.96        39.96         39.95       39.95           39.98
+LFP 5 mVpp (dB)           39.96     39.93       39.96         39.96        39.96         39.87       39.93           39.97
+THD 5 mVpp (%)            0.056     0.12        0.00065       0.028        0.027         0.69        0.06            0.0041
+NEF (stretch)             5.0       6.2         5.1           22.6         22.9          4.8         6.1             5.3
+gate bound (mV)           6.7       5.8         7.6           5.8          6.6           7.1         5.8             7.6
+gate under swing (mV)     3.0       4.0         5.3           2.3          2.9           3.3         4.0             5.3
+spike 50 uVpp (dB)        40.00     40.02       39.99         -            -             -           -               -
+spike 500 uVpp (dB)       39.99     40.01       39.99         -            -             -           -               -
+NMOS tail (mV)            157       171         151           153          154           168         171             151
+PMOS tail (mV)            159       184         149           146          150           182         184             149
+start-up error (dB)       0.002     -           0.002         -0.009       0.002         0.005       0.003           0.002
+========================  ========  ==========  ============  ===========  ============  ==========  ==============  ================
+
+Every binding row holds at every corner and crossing. The NEF stretch row is
+missed everywhere (4.8 to 6.2 at the corners and the hot crossings). At the
+slow and cold crossings the high-pass corner falls to 7 uHz, and the output
+noise from there up, which the definition integrates, carries the teraohm
+paths' low-frequency noise, so NEF reads 22.9. The NMOS gates follow the
+output common mode, which the output common-mode loop moves by 2.6 to
+8.5 mV under the full swing (design review record, finding F2). With the
+element's own term of table 2.2 the gate then sits at most about 14 mV from
+``vgn`` under the swing, inside the 20 mV budget. THD at the fast and hot
+crossing (0.69 %) moved between 0.16 % and 0.69 % with the integration
+settings (trapezoidal, reltol 1e-3 to 1e-5), so its second digit is not a
+circuit figure. The ``lfp`` run at ss_hot_low takes about 15 minutes at a
+reltol of 1e-5, the longest of the sign-off.
+
 3. Amplifier benches
 ====================
 

@@ -2,7 +2,7 @@
 
 licmatch draws matched analog devices for the IHP SG13G2 process once, in one place, for the analog platform group and the implant programmes it supports. A primitive (a differential pair, a mirror, a MIM array, a pseudo-resistor pair or a guard ring) is described by one parameter record. licmatch reads the record and draws the cell with klayout.db from its own device primitives, with dummies and a guard ring, and writes a SPICE subcircuit and an xschem symbol with identical pins. The neural recording front end (an AC-coupled amplifier, a gm-C spike-band shaper and the blocks of the next release) is built from these primitives.
 
-Pairs and mirrors of thin- and thick-oxide MOS devices, rppd resistor pairs, MIM capacitor ratio arrays and pseudo-resistor pairs are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. The amplifier's OTA is a transistor schematic of these primitives, signed off on its schematic. The `ring` kind (a guard ring on its own), the closed-loop amplifier and the other blocks are not built yet. What is not built yet is listed in `signoff/pending`, which CI prints.
+Pairs and mirrors of thin- and thick-oxide MOS devices, rppd resistor pairs, MIM capacitor ratio arrays and pseudo-resistor pairs are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. The amplifier (`lna`) and its OTA are transistor schematics of these primitives, with a power-on reset, signed off on their schematics. The `ring` kind (a guard ring on its own), the layouts of the OTA and the amplifier and the other blocks are not built yet. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 1. Set-up and use
 
@@ -73,19 +73,19 @@ Units share their source diffusions. A dummy's diffusion next to the row keeps t
 
 ## 4. Sign-off and CI
 
-`signoff/primitives.toml` lists every record in `tests/cases/` and `blocks/lna/records/` as a cell and includes the locked `signoff/primitives.limits.toml`. `signoff/lna.toml` includes the locked `signoff/lna.limits.toml`, lists `lna_ota` and `lna` with no layout yet, and holds the OTA's benches and the project's own rows (tail headroom, open-loop gain, the phase margin of each loop, the first-stage loop's range and the spread of the offset samples). Until a layout exists each row is judged on the schematic as `ROW/schematic`, and the row itself stays open in `signoff/pending`. `signoff/lna_crossings.toml` adds the crossings of the specified ranges and is run outside CI with `signoff sim`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
+`signoff/primitives.toml` lists every record in `tests/cases/` and `blocks/lna/records/` as a cell and includes the locked `signoff/primitives.limits.toml`. `signoff/lna.toml` includes the locked `signoff/lna.limits.toml`, lists `lna_ota` and `lna` with no layout yet, and holds the OTA's and the amplifier's benches, the two circuit faults and the project's own rows (tail headroom, open-loop gain, the phase margin of each loop, the first-stage loop's range, the spread of the offset samples, the gate shift at DC and under the swing, and the start-up gain). Until a layout exists each row is judged on the schematic as `ROW/schematic`, and the row itself stays open in `signoff/pending`. `signoff/lna_crossings.toml` adds the crossings of the specified ranges and is run outside CI with `signoff sim`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
 
-The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, once on the 8-core machine and once under `taskset -c 0,1`. Both runs passed 1180 tests with none skipped, ended in SIGNOFF PASS for the primitives configuration (61 cells, 14 specification rows, 3 faults) and in SIGNOFF OPEN for `lna`, whose open rows are all on `signoff/pending`.
+The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone under `taskset -c 0,1` with the amplifier on its schematic. The run passed 1440 tests with one listed miss (an xfail of the gate-shift study, named in its test) and none skipped, ended in SIGNOFF PASS for the primitives configuration (62 cells, 14 specification rows, 3 faults) and in SIGNOFF OPEN for `lna`, whose open rows are all on `signoff/pending`. The 8-core column is from the earlier run with the OTA alone and was not repeated. Most of the `lna` time is the `lfp` bench at ss_hot_low, which runs about 15 minutes at the reltol of 1e-5 that the cold crossings need.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) | budget on 2 cores |
 |---|---|---|---|
-| `make test`, environment set-up and the PCell study included | 90 s | 90 s | 8 min |
+| `make test`, environment set-up and the PCell study included | 90 s | 133 s | 8 min |
 | build of every view | 1 s | 1 s | 4 min |
 | `make schematics` | 1 s | 1 s | |
 | `make check` | 13 s | 12 s | |
 | `signoff run signoff/primitives.toml` | 39 s | 57 s | 10 min |
-| `signoff run signoff/lna.toml`, OTA on its schematic with 40 offset samples | 7 s | 15 s | 30 min |
-| whole `.ci/run` | 151 s | 176 s | 60 min |
+| `signoff run signoff/lna.toml`, OTA and amplifier on their schematics with 40 mismatch samples and both circuit faults | 7 s (OTA only) | 961 s | 30 min |
+| whole `.ci/run` | 151 s (OTA only) | 1165 s | 60 min |
 
 The largest MIM array, `cap_1to100` (169 units with its dummy ring), was also extracted alone with `parasitics = "rc"` under `signoff run --only pex`, in 1.5 s on 8 cores and 1.4 s on 2 cores. The amplifier's MIM count is about 1014 units with dummies (the amplifier sizing document, section 4), so its extraction is expected to take seconds, not the minutes the plan allowed for.
 
