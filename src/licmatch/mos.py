@@ -143,7 +143,7 @@ class RowGeometry:
 class MosRow:
     """One diffusion row drawn from a placement Row, with its straps."""
 
-    def __init__(self, canvas, record, row, body_to_ring):
+    def __init__(self, canvas, record, row, body_to_ring, swapped=False):
         self.canvas = canvas
         self.tech = canvas.tech
         self.record = record
@@ -172,6 +172,7 @@ class MosRow:
             self.dogbone = snap((self.contact_min - self.width) / 2, up=True)
             self.gate_cont = self.cont_activ + t.nm("Gat_d")
         self.pitch = self.length + 2 * self.gate_cont + self.cont
+        self.swapped = swapped
         self.bottom_nets, self.top_nets = self._plan_nets()
 
     # ---- plan ----------------------------------------------------------------
@@ -206,7 +207,17 @@ class MosRow:
                 top.append(finger.gate)
         if not self.body_to_ring and body not in bottom:
             bottom.append(body)
-        return sorted(bottom, key=self._net_order), sorted(top, key=self._net_order)
+        bottom, top = sorted(bottom, key=self._net_order), sorted(top, key=self._net_order)
+        if self.swapped:
+            # every other row trades the straps of each matched pair, so both
+            # letters see the devices and the next row equally often
+            for first, second in matched_letters(self.record):
+                for nets, terminal in ((bottom, "d"), (top, "g")):
+                    a, b = self.record.net(first, terminal), self.record.net(second, terminal)
+                    if a != b and a in nets and b in nets:
+                        i, j = nets.index(a), nets.index(b)
+                        nets[i], nets[j] = b, a
+        return bottom, top
 
     @property
     def is_dummy_row(self):
@@ -432,8 +443,44 @@ def spine_positions(rows, centre):
             if net not in nets:
                 nets.append(net)
     nets.sort(key=rows[0]._net_order)
+    nets = mirrored_order(rows[0].record, nets)
     return {net: snap(centre + (2 * k - (len(nets) - 1)) * SPINE_PITCH // 2)
             for k, net in enumerate(nets)}
+
+
+def matched_letters(record):
+    """Letters taken two by two in order, each pair of equal count; a mirror's reference stays out."""
+    letters = record.letters[1:] if record.kind == "mirror" else record.letters
+    pairs = []
+    k = 0
+    while k + 1 < len(letters):
+        first, second = letters[k], letters[k + 1]
+        if record.multiplier[first] == record.multiplier[second]:
+            pairs.append((first, second))
+            k += 2
+        else:
+            k += 1
+    return pairs
+
+
+def mirrored_order(record, nets):
+    """Spine order with the nets of each matched pair of letters at mirrored places.
+
+    A pair's drains sit either side of the shared nets and its gates outside
+    them, so a block that mirrors its cells about the spines' centre sees each
+    pin of one letter where the other letter's pin is.
+    """
+    left, right, used = [], [], set()
+    for first, second in matched_letters(record):
+        for terminal in ("d", "g"):
+            a, b = record.net(first, terminal), record.net(second, terminal)
+            if a == b or a in used or b in used or a not in nets or b not in nets:
+                continue
+            left.append(a)
+            right.append(b)
+            used |= {a, b}
+    centre = [net for net in nets if net not in used]
+    return left[::-1] + centre + right
 
 
 def draw_spines(canvas, rows, spines, bottom_edge, top_edge):
@@ -453,7 +500,8 @@ def draw(record, tech, placement=build_map):
     rows = placement(record)
     canvas = Canvas(tech, record.name)
     with_ring = record.ring != "none"
-    units = [MosRow(canvas, record, row, with_ring) for row in rows]
+    units = [MosRow(canvas, record, row, with_ring, swapped=k % 2 == 1)
+             for k, row in enumerate(rows)]
 
     # one row pitch for the whole map, so every unit sees the same rows above and below
     extents = [unit.extent() for unit in units]
@@ -492,7 +540,8 @@ def draw(record, tech, placement=build_map):
         frame = content
 
     if record.polarity == "p":
-        well = tech.nm("NW_c")
+        # a bare thick-oxide row's p+ diffusion needs the wider enclosure (NW.c1)
+        well = tech.nm("NW_c1" if units[0].thick and not with_ring else "NW_c")
         area = frame if with_ring else canvas.bbox(["Activ"])
         canvas.box("NWell", area.left - well, area.bottom - well, area.right + well, area.top + well)
 
