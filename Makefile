@@ -13,9 +13,9 @@ LICMATCH    := $(PYTHON) -m licmatch
 # a copy of the project (sign-off plants its faults in one) runs its own sources
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all install sizing views schematics symbols check signoff test clean
+.PHONY: all install sizing views schematics layouts symbols check signoff test clean
 
-all: views schematics check signoff
+all: views schematics layouts check signoff
 
 # ---- environment -------------------------------------------------------------
 
@@ -62,11 +62,25 @@ schematics: views
 	                 awk '/^x_/ {print $$NF}' | sort -u | grep -v '^lna_ota$$'); do \
 	      cat build/spice/$$cell.spice || exit 1; done; } > build/spice/lna.spice
 
-# checks read the built cells as they are, so a damaged GDS is not rebuilt here
+# ---- block layouts -------------------------------------------------------------
+
+layouts: views
+	$(PYTHON) blocks/lna/layout.py --gds build/gds -o build/gds/lna_ota.gds
+
+# checks read the built cells as they are, so a damaged GDS is not rebuilt here;
+# the OTA's record cells are checked again as its GDS holds them
+OTA_RECORDS := $(addprefix blocks/lna/records/,$(addsuffix .toml, \
+    lna_bias_p lna_bias_n lna_in_n lna_in_p lna_tail_s lna_cm1_mirror lna_drv \
+    lna_load lna_cm2_a lna_cm2_b lna_cm2_tail lna_cc_p lna_cc_n))
+
 check: install
 	@status=0; for record in $(RECORDS); do \
 	    name=$$(basename $$record .toml); \
 	    $(LICMATCH) check $$record build/gds/$$name.gds || status=1; \
+	done; \
+	for record in $(OTA_RECORDS); do \
+	    out=$$($(LICMATCH) check $$record build/gds/lna_ota.gds 2>&1) || status=1; \
+	    echo "$$out" | sed 's/^/lna_ota: /'; \
 	done; exit $$status
 
 # the committed symbols are copies of the built ones, compared by [[rebuilt]]
@@ -76,7 +90,7 @@ symbols: views
 
 # ---- sign-off and tests ------------------------------------------------------
 
-signoff: views schematics
+signoff: views schematics layouts
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: install
