@@ -1,6 +1,8 @@
 # Deliberate test bug: this build step cuts the top side out of the
 # guard ring of one built cell, on every layer the ring is drawn on. The ring
 # check must fail on the damaged cell. It is run only on a copy of the project.
+# With a cell name it damages that cell inside a block's GDS, such as the
+# input pair that the OTA holds.
 # ----------------------------------------------------------------------------
 # delete_ring_side.py        cut one side out of a built ring
 # ----------------------------------------------------------------------------
@@ -13,10 +15,12 @@ RING_LAYERS = [(1, 0), (8, 0), (6, 0), (14, 0)]   # Activ, Metal1, Cont, pSD
 BAND = 300
 
 
-def main(gds):
+def main(gds, name=None):
     layout = kdb.Layout()
     layout.read(gds)
-    cell = layout.top_cells()[0]
+    cell = layout.cell(name) if name else layout.top_cells()[0]
+    if cell is None:
+        sys.exit(f"{gds}: no cell {name}")
     activ = kdb.Region(cell.begin_shapes_rec(layout.find_layer(1, 0))).merged()
     rings = [p for p in activ.each() if p.holes() == 1]
     if len(rings) != 1:
@@ -32,4 +36,4 @@ def main(gds):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(*sys.argv[1:3])
