@@ -64,8 +64,11 @@ schematics: views
 
 # ---- block layouts -------------------------------------------------------------
 
+# the floorplan figure of the datasheet is written with the OTA and compared by [[rebuilt]]
 layouts: views
-	$(PYTHON) blocks/lna/layout.py --gds build/gds -o build/gds/lna_ota.gds
+	mkdir -p build/figures
+	$(PYTHON) blocks/lna/layout.py --gds build/gds -o build/gds/lna_ota.gds \
+	    --figure build/figures/lna_ota_floorplan.svg
 
 # checks read the built cells as they are, so a damaged GDS is not rebuilt here;
 # the OTA's record cells are checked again as its GDS holds them

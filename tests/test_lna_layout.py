@@ -201,3 +201,12 @@ def test_wire_length_by_hand():
     shapes = {"o1n": [("Metal4", box(0, 0, 10300, 300)), ("Metal3", box(0, 0, 300, 2300)),
                       ("Via3", box(55, 55, 245, 245))]}
     assert ota.wire_lengths(shapes, "o1n") == pytest.approx(12.0)
+
+
+def test_floorplan_figure_names_every_cell(built):
+    figure = ota.floorplan_svg(built)
+    assert figure.startswith("<svg")
+    for row in built.rows:
+        for name, mirror, _ in row:
+            label = name.replace("lna_ota_", "").replace("lna_", "") + (" (m)" if mirror else "")
+            assert f">{label}</text>" in figure

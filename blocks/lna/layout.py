@@ -368,6 +368,7 @@ class Built:
     shapes: dict          # net -> [(layer, box)] of the top-level wires
     guarded: list         # boxes of the input pair cells
     rows: list            # [(cell, mirrored, box)] of each row
+    columns: dict = field(default_factory=dict)   # net -> x of its trunks and risers
 
 
 def build(gds_dir, tech):
@@ -501,7 +502,7 @@ def build(gds_dir, tech):
         raise LayoutError(f"pins without a route: {', '.join(missing)}")
     guarded = [box for row in placed_rows for name, _, box in row
                if name in ("lna_in_n", "lna_in_p")]
-    return Built(layout, top, router.shapes, guarded, placed_rows)
+    return Built(layout, top, router.shapes, guarded, placed_rows, columns)
 
 
 # ---- floorplan checks -------------------------------------------------------------------
@@ -587,10 +588,75 @@ def wire_lengths(shapes, net):
     return total * DBU_UM
 
 
+# ---- floorplan figure -------------------------------------------------------------------
+
+SCALE = 2.0            # px per um
+FILLS = {"cap": "#f2d49b", "p": "#b9d3ee", "n": "#c8e6c0"}
+
+
+def cell_class(name):
+    if name.startswith("lna_cc"):
+        return "cap"
+    if name in ("lna_bias_p", "lna_in_p", "lna_load", "lna_cm1_mirror", "lna_ota_md1",
+                "lna_ota_mrp", "lna_ota_mrpb"):
+        return "p"
+    return "n"
+
+
+def floorplan_svg(built):
+    """The placed cells, the axis, the trunks and the gate risers as an SVG drawing."""
+    box = built.top.bbox()
+    margin = 40
+    width = box.width() * DBU_UM * SCALE + 2 * margin
+    height = box.height() * DBU_UM * SCALE + 2 * margin + 30
+
+    def x_of(x):
+        return margin + (x - box.left) * DBU_UM * SCALE
+
+    def y_of(y):
+        return margin + 30 + (box.top - y) * DBU_UM * SCALE
+
+    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width:.0f}" height="{height:.0f}" '
+             'font-family="sans-serif" font-size="9">',
+             '<!-- written by blocks/lna/layout.py (option figure); edit the generator, not this file -->',
+             f'<rect x="0" y="0" width="{width:.0f}" height="{height:.0f}" fill="white"/>',
+             f'<rect x="{x_of(box.left):.1f}" y="{y_of(box.top):.1f}" '
+             f'width="{box.width() * DBU_UM * SCALE:.1f}" height="{box.height() * DBU_UM * SCALE:.1f}" '
+             'fill="none" stroke="black"/>']
+    for row in built.rows:
+        for name, mirrored, cell_box in row:
+            lines.append(f'<rect x="{x_of(cell_box.left):.1f}" y="{y_of(cell_box.top):.1f}" '
+                         f'width="{cell_box.width() * DBU_UM * SCALE:.1f}" '
+                         f'height="{cell_box.height() * DBU_UM * SCALE:.1f}" '
+                         f'fill="{FILLS[cell_class(name)]}" stroke="#555"/>')
+            label = name.replace("lna_ota_", "").replace("lna_", "") + (" (m)" if mirrored else "")
+            centre = cell_box.center()
+            lines.append(f'<text x="{x_of(centre.x):.1f}" y="{y_of(centre.y) + 3:.1f}" '
+                         f'text-anchor="middle">{label}</text>')
+    for net, xs in sorted(built.columns.items()):
+        colour = "#c03030" if net in ("vdd", "vss") else "#3050c0"
+        for x in xs:
+            ys = [b.top for layer, b in built.shapes[net] if layer == "Metal3" and
+                  b.left <= x <= b.right] + [b.bottom for layer, b in built.shapes[net]
+                                             if layer == "Metal3" and b.left <= x <= b.right]
+            lines.append(f'<line x1="{x_of(x):.1f}" y1="{y_of(max(ys)):.1f}" x2="{x_of(x):.1f}" '
+                         f'y2="{y_of(min(ys)):.1f}" stroke="{colour}" stroke-width="0.8"/>')
+    axis = x_of(0)
+    lines.append(f'<line x1="{axis:.1f}" y1="{margin + 22}" x2="{axis:.1f}" y2="{height - margin + 10:.1f}" '
+                 'stroke="black" stroke-dasharray="6,3"/>')
+    lines.append(f'<text x="{axis + 4:.1f}" y="{height - margin + 10:.1f}">axis</text>')
+    for x, text in ((box.left, "trunks, left half"), (box.right, "trunks, right half")):
+        anchor = "start" if x == box.left else "end"
+        lines.append(f'<text x="{x_of(x):.1f}" y="{margin + 20}" text-anchor="{anchor}">{text}</text>')
+    lines.append('</svg>')
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blocks/lna/layout.py")
     parser.add_argument("--gds", default="build/gds", help="folder of the record cells")
     parser.add_argument("-o", "--output", default="build/gds/lna_ota.gds")
+    parser.add_argument("--figure", help="also write the floorplan as SVG here")
     args = parser.parse_args(argv)
     tech = default_tech()
     try:
@@ -604,6 +670,8 @@ def main(argv=None):
     if faults:
         return 1
     built.layout.write(args.output)
+    if args.figure:
+        Path(args.figure).write_text(floorplan_svg(built))
     box = built.top.bbox()
     print(f"wrote {args.output}: {box.width() * DBU_UM:.1f} x {box.height() * DBU_UM:.1f} um")
     for left, right in MATCHED:
