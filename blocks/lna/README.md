@@ -4,7 +4,7 @@
 
 The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A plain symmetric pseudo-resistor of eight series sg13_hv_pmos stages forms the DC path across each NMOS-path feedback capacitor, in two halves each referred to its own outer end (the output, and vgn, the replica of the gate level), and plain elements of two stages hold the PMOS gates at vbp. The plan's replica-current gate bias is not used, because the plain stack holds the high-pass row at every corner and crossing (0.37 Hz at the fast and hot crossing) and stays symmetric under the output swing (design review record, findings C2 and P1). The plan names sg13_lv_pmos devices here, but no thin-oxide element holds the pseudo-resistance budget at 85 C (design review record, finding D2). The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a Miller-compensated second stage of two drivers on a shared tail, and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gate level and the output common mode follow a replica of the input NMOS over a self-cascode drop, and the PMOS gate level `vbp` a replica of the input PMOS below vdd, so both first-stage tails keep about 150 mV (0.67 to 0.84 V at the NMOS gates, 0.24 to 0.58 V at the PMOS gates over the corners and crossings).
 
-The OTA (`lna_ota.sch`) and the amplifier (`lna.sch`) are transistor schematics written by `schematic.py`, signed off on their schematics with `signoff/lna.toml` and described in the amplifier datasheet. Their layouts are not drawn yet. The limits are the locked `lna` specification.
+The OTA (`lna_ota.sch`) and the amplifier (`lna.sch`) are transistor schematics written by `schematic.py` and described in the amplifier datasheet. `layout.py` lays the OTA out from the GDS cells of its records and draws its lone devices as one-letter records (`make layouts`), and the OTA is signed off on its extracted netlist with `signoff/lna.toml`. The amplifier's layout is not drawn yet, so it is signed off on its schematic. The limits are the locked `lna` specification.
 
 ## 2. Pins
 
