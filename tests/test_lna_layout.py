@@ -196,7 +196,7 @@ def test_rising_only_below_falling_only_with_free_rows():
     assert ota.order_tracks(channel) == [["o1n", "o1p"], [], ["vbn"], [], ["t2"]]
 
 
-def test_wire_length_by_hand():
+def test_wire_length_against_a_hand_calculation():
     # a 10 um Metal4 track and a 2 um Metal3 stub, both 0.3 um wide; vias add nothing
     shapes = {"o1n": [("Metal4", box(0, 0, 10300, 300)), ("Metal3", box(0, 0, 300, 2300)),
                       ("Via3", box(55, 55, 245, 245))]}
