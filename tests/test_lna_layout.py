@@ -193,7 +193,7 @@ def test_rising_only_below_falling_only_with_free_rows():
     channel = ota.Channel(below=[pin("vbn", 0, True), pin("o1n", -3000, True),
                                  pin("o1p", 3000, True)],
                           above=[pin("t2", 0, False), pin("vbn", 9000, False)])
-    assert ota.order_tracks(channel) == [["o1n", "o1p"], [], ["vbn"], [], ["t2"]]
+    assert ota.order_tracks(channel) == [["o1n", "o1p"], [], [], ["vbn"], [], [], ["t2"]]
 
 
 def test_wire_length_against_a_hand_calculation():

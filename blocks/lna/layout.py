@@ -59,6 +59,7 @@ CHANNEL_EDGE = 1500      # from a cell to the nearest track
 WIDTH        = 300       # Metal3 and Metal4 wires
 PITCH        = 600
 CLEAR        = 510       # centre distance below which two wires of a layer touch
+FREE_ROWS    = 2         # empty track rows between stub groups in a channel
 TRUNK_GAP    = 3000      # from the widest row to the first trunk
 RISER_GAP    = 2000      # from the PMOS input pair to a gate riser
 STUB_LAYERS  = {"Metal3", "TopMetal2"}
@@ -226,11 +227,11 @@ def order_tracks(channel):
             if a in shared and b in shared and a != b and \
                     stub_layer(rise) == stub_layer(fall) and abs(rise.x - fall.x) < CLEAR:
                 over[b].add(a)
-    # a free row between the groups keeps the stub ends of one group a track
-    # away from those of the next
+    # free rows between the groups keep the stub ends of one group farther
+    # than NEAR from those of the next
     order = sorted(lower - shared)
     if order and shared:
-        order.append(None)
+        order += [None] * FREE_ROWS
     placed = set()
     while len(placed) < len(shared):
         ready = sorted(k for k in shared if k not in placed and over[k] <= placed)
@@ -240,7 +241,7 @@ def order_tracks(channel):
         order.append(ready[0])
         placed.add(ready[0])
     if (shared or order) and upper - shared:
-        order.append(None)
+        order += [None] * FREE_ROWS
     order += sorted(upper - shared)
     return [sorted(net for net in present if key(net) == k) for k in order]
 
@@ -511,9 +512,10 @@ def build(gds_dir, tech):
 MATCHED = [("gn_p", "gn_n"), ("gp_p", "gp_n"), ("o1n", "o1p"), ("outp", "outn")]
 GATES = ["gn_p", "gn_n", "gp_p", "gp_n"]
 AGGRESSORS = ["vdd", "vss", "outp", "outn"]
-NEAR = 500           # a wire of another net this close on one layer is a neighbour
+NEAR = 1000          # a wire of another net this close on one layer is a neighbour
+BESIDE = 1000        # no supply or output wire this close to a gate net on its layer
 GUARD_EDGE = 1000    # an input pair's own ring, where its body is tapped
-STACK = ["Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2",
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2",
          "TopMetal2"]
 
 
@@ -567,10 +569,14 @@ def floorplan_faults(shapes, guarded, pairs=MATCHED, gates=GATES, aggressors=AGG
         if mine != theirs:
             faults.append(f"{left} and {right} differ in crossings or neighbours")
     for gate in gates:
-        for layer, box in shapes.get(gate, []):
-            for net in aggressors:
-                if any(box.overlaps(other) for _, other in shapes.get(net, [])):
-                    faults.append(f"{net} runs over the gate net {gate}")
+        for net in aggressors:
+            theirs = shapes.get(net, [])
+            mine = shapes.get(gate, [])
+            if any(box.overlaps(other) for _, box in mine for _, other in theirs):
+                faults.append(f"{net} runs over the gate net {gate}")
+            elif any(layer == their_layer and box.enlarged(BESIDE, BESIDE).overlaps(other)
+                     for layer, box in mine for their_layer, other in theirs):
+                faults.append(f"{net} runs beside the gate net {gate}")
     for net in aggressors:
         for _, box in shapes.get(net, []):
             if any(box.overlaps(cell.enlarged(-GUARD_EDGE, -GUARD_EDGE)) for cell in guarded):

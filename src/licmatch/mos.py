@@ -208,6 +208,12 @@ class MosRow:
         if not self.body_to_ring and body not in bottom:
             bottom.append(body)
         bottom, top = sorted(bottom, key=self._net_order), sorted(top, key=self._net_order)
+        if matched_letters(self.record):
+            # The strap farthest from a row faces the gate straps of the row
+            # below it across the gap, so it carries the source or body that both
+            # letters share and never one letter's drain.
+            shared = {self.record.net(letter, "s") for letter in self.record.letters} | {body}
+            bottom = [n for n in bottom if n not in shared] + [n for n in bottom if n in shared]
         if self.swapped:
             # every other row trades the straps of each matched pair, so both
             # letters see the devices and the next row equally often
