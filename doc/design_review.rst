@@ -813,3 +813,82 @@ the table below.
      - low
      - The corner is copied to a vector of the current plot first.
      - ``noise`` at the three corners and five crossings.
+
+8. Review of the OTA layout
+===========================
+
+The OTA's first layout went to one review that had no part in it, given the
+OTA's layout issue, the plan and the datasheet's layout section. It built the
+layout, ran DRC, LVS and extraction, and showed each finding with a test case
+or a run on the extracted netlist. The top-level wiring was found symmetric
+as drawn, and the gate nets had no supply or output wire within 2 um. The
+findings and their state are listed below. The cases are in
+``tests/test_lna_layout_review.py`` and the runs in
+``blocks/lna/studies/ota_wiring``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 30
+
+   * - case
+     - finding
+     - severity
+     - change
+     - runs and tests
+   * - L1
+     - Inside ``lna_in_n`` the ``gn_p`` gate strap ran 75.6 um beside the
+       ``o1p`` drain strap across the gap between the two rows, and
+       ``gn_n`` had no such neighbour (8.69 fF against 0.15 fF after
+       extraction). With the extracted OTA in the amplifier's ``cm`` bench
+       the CMRR at 50 Hz fell to 63.8 dB at tt with no mismatch, against
+       the 70 dB of the CMRR stretch rows. ``lna_in_p`` and ``lna_drv``
+       had the same fault.
+     - high
+     - The strap farthest from a MOS row of a matched record now carries the
+       source or body that both letters share, so no drain strap faces a
+       gate strap across a gap. The CMRR with the extracted OTA is 86.2 dB
+       at 50 Hz at tt.
+     - ``test_each_gate_strap_faces_the_mirror_drains`` for the three
+       records. ``blocks/lna/studies/ota_wiring/cm_extracted.py`` on the
+       ``cm`` run at tt with the extracted OTA, and ``coupling.py`` on the
+       extracted netlist (no gate-to-drain difference above 0.5 fF).
+   * - L2
+     - ``lna_load`` and ``lna_cm2_tail`` hold two shared nets between their
+       matched letters, one leaving at each edge, so their spines are not
+       mirrored (``outp`` beside ``vdd``, ``outn`` beside ``vcm2``).
+     - medium
+     - Not changed. After extraction ``outp`` and ``outn`` differ by 4.1 fF
+       to ``vcm2`` and 4.3 fF to ``vdd``.
+     - Listed misses in ``test_spine_neighbours_of_matched_letters_are_mirrored``.
+   * - L3
+     - The floorplan check did not see Metal1 and Metal2, where the ring
+       taps put ``vdd`` and ``vss``.
+     - medium
+     - Metal1, Via1, Metal2 and Via2 are in the check's layer stack.
+     - ``test_a_supply_on_metal2_under_one_pair_stub_is_a_fault``.
+   * - L4
+     - A neighbour two tracks away (0.9 um) on one side only passed.
+     - medium
+     - A neighbour is any wire within 1 um. Two free track rows now separate
+       the stub groups of a channel, which made the cell 7.2 um higher.
+     - ``test_a_neighbour_under_a_micron_on_one_side_is_a_fault``.
+   * - L5
+     - A supply wire beside a gate net, not over it, passed.
+     - medium
+     - No ``vdd``, ``vss``, ``outp`` or ``outn`` wire may come within 1 um
+       of a gate net's wire on its layer.
+     - ``test_a_supply_beside_a_gate_net_is_a_fault``.
+   * - L6
+     - The datasheet did not say that the pair differences inside the
+       records set the CMRR with the extracted OTA.
+     - low
+     - Datasheet section 1.8 gives the CMRR before and after L1.
+     - The runs of L1.
+
+The review did not probe the well and substrate ties of the lone devices. At
+one intermediate layout, the amplifier's ``cm`` deck with the extracted OTA
+settled in the OTA's second DC state (NMOS gates at 16 mV, both first-stage
+outputs at 1.19 V) and printed 16.7 dB. With the final layout the same deck
+finds the intended state without help and prints 86.2 dB. The amplifier's
+benches on the extracted OTA belong to the amplifier's layout and are not
+run here.

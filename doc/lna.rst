@@ -234,8 +234,8 @@ thirteen records as instances and draws each lone device of the schematic as
 a one-letter record of the project's own MOS rows, without a ring and with a
 body tap at each row end. No kit cell or PCell is used. Every matched set
 keeps its own guard ring, and every cell ties its substrate or well inside
-itself. The cell is 274.3 um wide and 448.0 um high (``lna_ota.area_um2`` of
-122,880 um2 in ``signoff run signoff/lna.toml``).
+itself. The cell is 274.3 um wide and 455.2 um high (``lna_ota.area_um2`` of
+124,860 um2 in ``signoff run signoff/lna.toml``).
 
 The floorplan is shown in figure 1.1. The cells stand in eleven rows that
 are centred on one vertical axis. A record that holds both halves of the OTA
@@ -282,7 +282,9 @@ TopMetal1 and TopMetal2. The trunks are 0.6 um apart, from 129.8 um off the
 axis outwards in this order: ``o1n`` and ``o1p``, ``outp`` and ``outn``, then
 ``ibias``, ``s_d``, ``t2``, ``tail_n``, ``tail_p``, ``vbn``, ``vbp``,
 ``vcm2``, ``vdd``, ``vgn`` and ``vss`` on both sides. Both nets of a pair
-share one track row in a channel, one on each side of the axis. ``lna_load``
+share one track row in a channel, one on each side of the axis, and two
+free track rows separate the rising stubs of a channel from the falling ones.
+``lna_load``
 has its ``vdd`` spine beside its ``outp`` spine, so its ``vdd`` is taken from
 both lower corners of its ring instead of from the spine. The pins are
 labelled on Metal3 (``Metal3.pin``) at the top edge of the cell.
@@ -290,36 +292,51 @@ labelled on Metal3 (``Metal3.pin``) at the top edge of the cell.
 ``layout.py`` refuses a floorplan that breaks its rules. For each of the four
 pairs the top-level wires of one net must be the mirror image of the other's,
 every wire of another net that crosses a pair net on the next metal layer or
-runs within 0.5 um of it on the same layer must have its mirror image at the
+runs within 1 um of it on the same layer must have its mirror image at the
 partner net, and no wire of ``vdd``, ``vss``, ``outp`` or ``outn`` may overlap
-a gate net's wire or the inside of an input pair's ring. Each pair net runs
-the same top-level length as its partner: 116.2 um for ``gn_p`` and ``gn_n``,
-3.0 um for ``gp_p`` and ``gp_n``, 799.9 um for ``o1n`` and ``o1p`` and
-727.6 um for ``outp`` and ``outn`` (printed by ``make layouts``).
+a gate net's wire, come within 1 um of it on its layer, or enter an input
+pair's ring. Each pair net runs the same top-level length as its partner:
+116.8 um for ``gn_p`` and ``gn_n``, 3.0 um for ``gp_p`` and ``gp_n``,
+807.1 um for ``o1n`` and ``o1p`` and 736.0 um for ``outp`` and ``outn``
+(printed by ``make layouts``).
 
 Inside a matched record the straps of the two letters lie in a fixed order
 below and above each row, and every other row trades them, so each letter's
-straps sit next to the devices equally often. The wiring capacitance of the
+straps sit next to the devices equally often. The strap farthest from a row
+carries the shared source or body, because it faces the gate straps of the
+next row across the gap (design review record, case L1). The wiring capacitance of the
 pair nets after extraction is listed below, as printed by
 ``build/venv/bin/python blocks/lna/wiring.py
 build/signoff/lna/netlists/lna_ota.spice --pairs gn_p:gn_n gp_p:gp_n o1n:o1p
 outp:outn`` on the netlist of ``signoff run signoff/lna.toml``. The whole
-cell holds 4353 fF of wiring capacitance (``lna_ota.wiring_fF``). The
+cell holds 4260 fF of wiring capacitance (``lna_ota.wiring_fF``). The
 totals include the coupling between the two nets of a pair.
 
 ===================  ==========  ==========  ==============  =============
 pair                 first (fF)  second (fF) difference (%)  coupling (fF)
 ===================  ==========  ==========  ==============  =============
-``gn_p``, ``gn_n``   98.3        91.9        +6.7            20.9
-``gp_p``, ``gp_n``   99.5        97.0        +2.6            13.5
-``o1n``, ``o1p``     517.6       524.8       -1.4            34.2
-``outp``, ``outn``   723.6       728.8       -0.7            51.1
+``gn_p``, ``gn_n``   98.2        91.4        +7.2            20.9
+``gp_p``, ``gp_n``   99.1        98.2        +0.9            13.5
+``o1n``, ``o1p``     510.1       508.9       +0.2            34.4
+``outp``, ``outn``   736.9       728.2       +1.2            51.1
 ===================  ==========  ==========  ==============  =============
 
 The remaining differences come from inside the records, where the straps and
-spines of the two letters still have different neighbours (the gate straps
-of ``lna_in_n`` most of all). The top-level wiring adds the same capacitance
-to both nets of a pair.
+spines of the two letters still have different neighbours. Most of the
+``gn`` difference is ``gn_p`` to ``tail_n`` (12.7 fF against 3.6 fF), which
+moves with the input common mode, and the ``out`` difference is the
+``lna_load`` spines (design review record, case L2). No gate net differs
+from its partner by more than 0.5 fF in its coupling to a drain
+(``build/venv/bin/python blocks/lna/studies/ota_wiring/coupling.py
+build/signoff/lna/netlists/lna_ota.spice``). The top-level wiring adds the
+same capacitance to both nets of a pair.
+
+With the extracted OTA in the amplifier's ``cm`` deck and no mismatch, the
+CMRR at 50 Hz is 86.2 dB at tt, and 63.8 dB with the first layout, where a
+gate strap of ``lna_in_n`` faced the other letter's drain strap
+(``blocks/lna/studies/ota_wiring/cm_extracted.py`` on the schematic run of
+``signoff sim signoff/lna.toml cm --corner tt --schematic --samples 0``).
+The amplifier's rows are judged on its schematic until its layout exists.
 
 1.9 Figures after extraction
 ----------------------------
@@ -339,46 +356,47 @@ figure                   tt sch    tt ext    ss_hot_low sch  ss_hot_low ext  ff_
 ota_op.idd_ua            5.49      5.49      5.48            5.48            5.49              5.49
 ota_op.vds_tail_n_mv     155.8     156.3     169.4           169.9           149.8             150.3
 ota_op.vsd_tail_p_mv     159.5     159.8     184.4           184.7           149.3             149.6
-ota_op.vcm1_mv           691.8     692.1     681.2           681.5           665.3             665.5
+ota_op.vcm1_mv           691.8     692.1     681.2           681.5           665.3             665.6
 ota_op.vcm_mv            773.7     774.2     777.5           778.0           742.4             743.0
-ota_op.vbp_mv            435.5     435.2     329.6           329.2           579.2             578.9
+ota_op.vbp_mv            435.5     435.1     329.6           329.2           579.2             578.9
 ota_ac.gain_db           100.8     100.8     97.09           97.03           101.6             101.6
-ota_ac.ugf_hz            1.07e+07  5.48e+06  8.92e+06        4.62e+06        1.18e+07          5.99e+06
-ota_ac.fc_diff_hz        12718.0   12564.0   9770.7          9659.8          15405.0           15220.0
-ota_ac.ph_diff           -94.19    -94.70    -94.16          -94.63          -94.20            -94.76
-ota_ac.pm_diff_deg       85.81     85.30     85.84           85.37           85.80             85.24
-ota_ac.fc_cm1_hz         8.63e+05  4.61e+05  7.51e+05        3.98e+05        9.3e+05           4.99e+05
-ota_ac.ph_cm1            -105.1    -105.4    -105.0          -105.9          -105.6            -105.7
-ota_ac.pm_cm1_deg        74.92     74.61     75.03           74.11           74.43             74.34
-ota_ac.fc_cm2_hz         63722.0   58726.0   49302.0         45793.0         76720.0           69927.0
-ota_ac.ph_cm2            -80.34    -83.37    -78.22          -81.04          -82.94            -86.08
-ota_ac.pm_cm2_deg        99.66     96.63     101.8           98.96           97.06             93.92
+ota_ac.ugf_hz            1.07e+07  5.49e+06  8.92e+06        4.63e+06        1.18e+07          6e+06
+ota_ac.fc_diff_hz        12718.0   12514.0   9770.7          9619.6          15405.0           15156.0
+ota_ac.ph_diff           -94.19    -94.65    -94.16          -94.58          -94.20            -94.71
+ota_ac.pm_diff_deg       85.81     85.35     85.84           85.42           85.80             85.29
+ota_ac.fc_cm1_hz         8.63e+05  4.72e+05  7.51e+05        4.08e+05        9.3e+05           5.1e+05
+ota_ac.ph_cm1            -105.1    -105.5    -105.0          -105.9          -105.6            -105.7
+ota_ac.pm_cm1_deg        74.92     74.55     75.03           74.08           74.43             74.26
+ota_ac.fc_cm2_hz         63722.0   59152.0   49302.0         46073.0         76720.0           70484.0
+ota_ac.ph_cm2            -80.34    -82.87    -78.22          -80.57          -82.94            -85.56
+ota_ac.pm_cm2_deg        99.66     97.13     101.8           99.43           97.06             94.44
 cm_range.dcm1_more_mv    -59.93    -60.05    -69.47          -69.60          -55.71            -55.82
 cm_range.dcm1_less_mv    41.55     41.64     47.19           47.27           38.85             38.93
 cm_range.tail_n_more_mv  157.6     158.0     171.9           172.4           151.3             151.7
-cm_range.tail_n_less_mv  155.2     155.7     168.6           169.1           149.2             149.7
+cm_range.tail_n_less_mv  155.2     155.7     168.6           169.2           149.2             149.7
 cm_range.tail_p_more_mv  159.5     159.8     184.4           184.8           149.3             149.6
-cm_range.tail_p_less_mv  159.4     159.8     184.2           184.5           149.3             149.6
+cm_range.tail_p_less_mv  159.4     159.8     184.2           184.6           149.3             149.6
 cm_range.pin_less_mv     307.2     306.5     167.4           166.7           466.6             465.9
 cm_range.t2_more_mv      106.1     106.3     113.7           113.8           101.1             101.3
-offset.vos_3sigma_mv     1.62      1.47      -               -               -                 -
-offset.vos_sigma_mv      0.53      0.545     -               -               -                 -
+offset.vos_3sigma_mv     1.62      1.83      -               -               -                 -
+offset.vos_sigma_mv      0.53      0.632     -               -               -                 -
 =======================  ========  ========  ==============  ==============  ================  ================
 
 The DC figures move by less than 1 mV and the open-loop gain by less than
-0.1 dB. The differential loop of the amplifier crosses about 1 % lower and keeps
-85.2 degrees or more. The unity-gain frequency of the open-loop copy falls
+0.1 dB. The differential loop of the amplifier crosses about 1.6 % lower and
+keeps 85.3 degrees or more. The unity-gain frequency of the open-loop copy falls
 from 8.9 to 11.8 MHz to 4.6 to 6.0 MHz and the first-stage common-mode loop
 crosses at about half its schematic frequency, because the first-stage
-outputs and the outputs carry about 520 fF and 720 fF of wiring each
+outputs and the outputs carry about 510 fF and 730 fF of wiring each
 (section 1.8). Both loops keep their margins, the first-stage loop at 74.1
-degrees or more and the output loop at 93.9 degrees or more. Lumping those
-two capacitances to ground on the schematic at tt gives 5.07 MHz and
-496 kHz, against 5.48 MHz and 461 kHz from the extracted netlist
+degrees or more and the output loop at 94.4 degrees or more. Lumping 520 fF
+and 720 fF (the figures of the first layout) to ground on the schematic at
+tt gives 5.07 MHz and 496 kHz, against 5.49 MHz and 472 kHz from the
+extracted netlist
 (``build/venv/bin/python blocks/lna/studies/ota_wiring/study.py``), so the
 shift is the wiring capacitance and not a change of the circuit.
 
-The offset samples on the extracted netlist give 1.47 mV at 3 sigma against
+The offset samples on the extracted netlist give 1.83 mV at 3 sigma against
 1.62 mV on the schematic. The extracted netlist lists its devices in another
 order, so the fixed seeds fall on other devices. Both spreads lie above the
 row's 0.30 mV.
