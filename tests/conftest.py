@@ -102,3 +102,21 @@ def cut_out(layout, cell, tech, cut, names=("Activ", "Metal1", "Cont")):
         shapes = kdb.Region(cell.shapes(index))
         cell.shapes(index).clear()
         cell.shapes(index).insert(shapes - cut)
+
+
+# ---- the OTA's record cells ----------------------------------------------------
+
+@pytest.fixture(scope="session")
+def ota_cells(tech, tmp_path_factory):
+    """GDS folder of the OTA's record cells, built once."""
+    import sys
+    sys.path.insert(0, str(ROOT / "blocks" / "lna"))
+    from schematic import RECORDS
+    out = tmp_path_factory.mktemp("ota_cells")
+    build_all([p for p in BLOCK_RECORDS if p.stem in RECORDS], tech, out)
+    return out / "gds"
+
+
+def mirrored(shapes):
+    """(layer, box) shapes mirrored about the OTA's axis."""
+    return [(layer, b.transformed(kdb.Trans(kdb.Trans.M90))) for layer, b in shapes]

@@ -7,7 +7,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import BLOCK_RECORDS, ROOT, build_all
+from conftest import ROOT, mirrored
 
 sys.path.insert(0, str(ROOT / "blocks" / "lna"))
 
@@ -16,23 +16,12 @@ from schematic import DEVICES, PINS, RECORDS       # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def cells(tech, tmp_path_factory):
-    out = tmp_path_factory.mktemp("ota_cells")
-    build_all([p for p in BLOCK_RECORDS if p.stem in RECORDS], tech, out)
-    return out / "gds"
-
-
-@pytest.fixture(scope="module")
-def built(cells, tech):
-    return ota.build(cells, tech)
+def built(ota_cells, tech):
+    return ota.build(ota_cells, tech)
 
 
 def box(x1, y1, x2, y2):
     return kdb.Box(x1, y1, x2, y2)
-
-
-def mirrored(shapes):
-    return [(layer, b.transformed(kdb.Trans(kdb.Trans.M90))) for layer, b in shapes]
 
 
 # ---- the built OTA ---------------------------------------------------------------

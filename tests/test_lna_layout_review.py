@@ -7,36 +7,24 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import BLOCK_RECORDS, ROOT, build_all
+from conftest import ROOT, mirrored
 from licmatch.mos import matched_letters
 from licmatch.record import load
 
 sys.path.insert(0, str(ROOT / "blocks" / "lna"))
 
 import layout as ota                               # noqa: E402
-from schematic import RECORDS                      # noqa: E402
 
 FACING = 800       # strap centres this close face each other
-
-
-@pytest.fixture(scope="module")
-def cells(tech, tmp_path_factory):
-    out = tmp_path_factory.mktemp("review_cells")
-    build_all([p for p in BLOCK_RECORDS if p.stem in RECORDS], tech, out)
-    return out / "gds"
 
 
 def box(x1, y1, x2, y2):
     return kdb.Box(x1, y1, x2, y2)
 
 
-def mirrored(shapes):
-    return [(layer, b.transformed(kdb.Trans(kdb.Trans.M90))) for layer, b in shapes]
-
-
-def read_cell(cells, name):
+def read_cell(folder, name):
     layout = kdb.Layout()
-    layout.read(str(cells / f"{name}.gds"))
+    layout.read(str(folder / f"{name}.gds"))
     return layout, layout.cell(name)
 
 
@@ -121,8 +109,8 @@ def test_a_supply_beside_a_gate_net_is_a_fault():
 # ---- matched records as the OTA places them -----------------------------------------------
 
 @pytest.mark.parametrize("name", ["lna_in_n", "lna_in_p", "lna_drv"])
-def test_each_gate_strap_faces_the_mirror_drains(cells, tech, name):
-    layout, cell = read_cell(cells, name)
+def test_each_gate_strap_faces_the_mirror_drains(ota_cells, tech, name):
+    layout, cell = read_cell(ota_cells, name)
     found = straps(layout, cell, tech)
     record, pairs = letter_pairs(ROOT / "blocks" / "lna" / "records" / f"{name}.toml", tech)
     for first, second in pairs:
@@ -148,8 +136,8 @@ ODD_CENTRE = "two shared spines between the matched letters cannot be mirrored"
     pytest.param("lna_load", marks=pytest.mark.xfail(strict=True, reason=ODD_CENTRE)),
     pytest.param("lna_cm2_tail", marks=pytest.mark.xfail(strict=True, reason=ODD_CENTRE)),
 ])
-def test_spine_neighbours_of_matched_letters_are_mirrored(cells, tech, name):
-    layout, cell = read_cell(cells, name)
+def test_spine_neighbours_of_matched_letters_are_mirrored(ota_cells, tech, name):
+    layout, cell = read_cell(ota_cells, name)
     order = [net for net, _ in sorted(spines(layout, cell, tech).items(), key=lambda i: i[1])]
     record, pairs = letter_pairs(ROOT / "blocks" / "lna" / "records" / f"{name}.toml", tech)
     swap = {}

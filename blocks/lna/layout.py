@@ -381,7 +381,7 @@ def build(gds_dir, tech):
     # x placement, then pins on each row standing at y = 0
     rows = place_rows(cells)
     row_pins, heights, bottoms = [], [], []
-    for row in rows:
+    for plan, row in zip(ROWS, rows):
         boxes = [cells[name].bbox().transformed(transform(x, m, 0)) for name, m, x in row]
         bottom = min(b.bottom for b in boxes)
         pins = []
@@ -393,10 +393,9 @@ def build(gds_dir, tech):
                 pins += [pin for pin in found if pin.net != net]
                 pins += ring_corner_pins(tech, layout, cells[name], trans, net)
                 continue
-            if not row or name != row[0][0] or mirrored or len(row) % 2 == 0:
-                pins += found
-                continue
-            pins += found + mirrored_ring_pins(tech, layout, cells[name], trans, found)
+            pins += found
+            if name == plan["centre"]:
+                pins += mirrored_ring_pins(tech, layout, cells[name], trans, found)
         row_pins.append(pins)
         heights.append(max(b.top for b in boxes) - bottom)
         bottoms.append(bottom)
