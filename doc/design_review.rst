@@ -892,3 +892,99 @@ outputs at 1.19 V) and printed 16.7 dB. With the final layout the same deck
 finds the intended state without help and prints 86.2 dB. The amplifier's
 benches on the extracted OTA belong to the amplifier's layout and are not
 run here.
+
+9. Review of the amplifier on its schematic
+===========================================
+
+The amplifier on its schematic went to one review that had no part in it
+(Design review of the plan, section "Review of the amplifier on its
+schematic"). It ran short transients of the amplifier at tt and found what
+the benches could not see. The findings and their state are listed below.
+The figures of the fixes are in the amplifier datasheet, sections 2.3, 2.6
+and 2.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 30
+
+   * - case
+     - finding
+     - severity
+     - change
+     - runs and tests
+   * - A1
+     - A 100 mV differential step at the inputs drives the outputs to the
+       rails, and neither half of an element turns on under a large
+       voltage. After 100 s at tt the differential output is still
+       1.176 V.
+     - high
+     - While ``rst`` is high the outputs are shorted to each other by a
+       4/0.45 um thick-oxide transmission gate, an NMOS on ``rst`` and a
+       PMOS on ``rstb``, on the low-impedance outputs. A 5 ms pulse
+       recovers the step to 39.93 to 39.95 dB and an offset of 0.12 mV or
+       less at the three corners and the slow and cold crossings. The
+       decks stopped with "timestep too small" at the reset edges, because
+       a Newton update of the unlimited PSP models ran the element chains
+       to nan. The ``recovery`` deck places breakpoints after each edge,
+       and its comment gives the cause.
+     - ``recovery`` at the three corners in ``signoff run
+       signoff/lna.toml`` (rows ``recovery_diff_gain`` and
+       ``recovery_diff_offset``), and at ss_cold_low and ss_cold_high
+       with ``signoff/lna_crossings.toml``. Without the output short the
+       same deck ends at -1176 mV at tt. ``tests/test_lna_amp_benches.py``
+       holds the measurement on the behavioural reference, and
+       ``tests/test_lna_schematic.py`` holds the two switch kinds.
+   * - A2
+     - After the same step a 5 ms reset leaves -241 mV of output offset,
+       because a stage beside an output at 0.024 V has no gate drive.
+       Found while mending it: at ss 0 C and 1.08 V ``vbp`` is 0.24 V,
+       so the PMOS switch that ties each PMOS gate to ``vbp`` is off, and
+       with the output short alone the step still ended at the rails
+       (1058 mV).
+     - high
+     - The output short of A1 brings the outputs near their common mode,
+       where every element conducts in reset. A 1/0.45 um NMOS in an
+       isolated p-well on ``vbp`` ties each PMOS gate to ``vbp`` beside
+       the PMOS switch. Every diffusion on a gate node still sits in the
+       well that holds the node.
+     - As A1. The ``startup`` bench prints the output offset at its gain
+       window (row ``startup_offset``, 0.004 mV or less at tt and
+       ff_cold_high).
+   * - A3
+     - A common-mode step of 100 mV takes a tail below the 100 mV
+       headroom rows, and 200 mV takes the gain away.
+     - medium
+     - Not changed in the circuit. The datasheet states the step range:
+       +-100 mV holds the gain rows without a reset at the three corners
+       and at ss_cold_high, and +-200 mV is recovered by one 5 ms pulse.
+       At ss_cold_low a -100 mV step without a reset gives 38.91 dB, a
+       miss at a crossing, which is listed.
+     - ``recovery`` rows ``recovery_up100_gain``, ``recovery_down100_gain``,
+       ``recovery_up200_gain`` and ``recovery_down200_gain`` and their
+       offsets at the three corners; the crossing runs as for A1.
+   * - A4
+     - Each input pin carries about 15 pF, so an electrode of 2 MOhm at
+       1 kHz takes the gain below 39 dB.
+     - medium
+     - Not changed in the circuit. The datasheet gives the pin impedance
+       (10.7 MOhm at 1 kHz at tt) and the gain against the electrode
+       impedance. A 1 MOhm electrode leaves 39.09 to 39.25 dB at the three
+       corners.
+     - ``electrode`` (row ``electrode_gain``) at the three corners, and
+       with ``signoff/lna_crossings.toml`` at the five crossings.
+   * - A5
+     - The sign-off time leaves no room for the extracted amplifier
+       (``lfp`` at ss_hot_low 1078 s, ``ota_ac`` on the extracted OTA 310
+       to 718 s a corner).
+     - high
+     - Open. It is the amplifier's sign-off cost issue, taken next.
+     - None yet.
+
+The review's lesser remarks were taken up as follows. The kit's ``cap_cmim``
+has no leakage, which the datasheet states with the gate-shift figures.
+``spike`` was rerun at the reltol of 1e-5 that ``lfp`` uses at the three
+corners and agreed within 0.0004 dB, so it keeps the default (datasheet,
+section 2.4). The offset left after the start-up reset is now printed by
+``startup``. The output short, the NMOS on the PMOS gates and the
+``recovery`` and ``electrode`` benches came after the review and were not
+reviewed again.

@@ -422,11 +422,13 @@ The pins are listed below in the order of the symbol.
 pin        direction  function
 =========  =========  =====================================================
 ``inp``    input      electrode input, AC-coupled through 7.5 pF to each pair
+                      (10.7 MOhm at 1 kHz, section 2.7)
 ``inn``    input      electrode input, AC-coupled through 7.5 pF to each pair
 ``outp``   output     differential output, common mode near the NMOS gate
                       replica (0.68 to 0.84 V over the corners and crossings)
 ``outn``   output     differential output
 ``rst``    input      reset, active high; held high for 300 ms after power-up
+                      and for 5 ms after a stimulation artifact
 ``ibias``  input      reference current, 100 nA sunk from the block
 ``vdd``    supply     1.2 V +-10 %
 ``vss``    supply     ground
@@ -460,6 +462,11 @@ output common-mode loop's own offset). The shift under the swing is the
 pseudo-resistor study's (amplifier sizing, section 6). The test
 ``tests/test_lna_schematic.py`` holds the well rule on the netlist.
 
+The kit's ``cap_cmim`` model has no leakage, so dielectric leakage of the
+input arrays, which would flow straight into the gate nodes, does not enter
+the gate-shift figures. They hold for a leakage well under the femtoamperes
+that the elements carry.
+
 2.3 Reset
 ---------
 
@@ -467,18 +474,30 @@ While ``rst`` is high every element gate net (``gpo_p``, ``gpo_n``,
 ``gpg``, ``gpr``) is pulled to ``vss`` by a thick-oxide NMOS, so every stage
 conducts (about 5 MOhm), each element is tens of MOhm, and each gate node,
 with the elements' inner nodes, follows its output within a millisecond. The
-PMOS gates are tied to ``vbp`` by 20/0.5 um switches with their wells on
-``vbp``. In operation the output half's gates follow the output through a
-0.3/1 um PMOS pass switch, and ``gpg`` and ``gpr`` sit on ``vgn`` and
-``vbp``. No reset device has a diffusion on a gate node, and each NMOS
-pull-down leaks into the output, ``vgn`` or ``vbp`` through its pass switch.
-The elements stay well above the 1 to 10 MOhm in which the OTA, compensated
-for a feedback factor near 1/101, peaks by 6 to 30 dB in unity feedback
-(design review record, finding F1). The reset must be held 300 ms from the
-supply ramp; the ``startup`` bench then reads the 1 kHz gain within 0.01 dB
-of the ``ac`` gain at every corner and crossing (table 2.2). Without a reset
-the gate nodes charge through femtoamperes and the amplifier has no gain for
-hours (design review record, finding C3).
+PMOS gates are tied to ``vbp`` by a 20/0.5 um PMOS with its well on ``vbp``
+and a 1/0.45 um NMOS in an isolated p-well on ``vbp``. The NMOS is needed
+because ``vbp`` falls to 0.24 V at ss 0 C and 1.08 V, where the PMOS (and the
+PMOS-path elements) are off with their gates at ``vss``. The outputs are
+shorted to each other by a 4/0.45 um thick-oxide transmission gate (NMOS on
+``rst``, PMOS on ``rstb``). Both switch kinds are needed, because neither
+conducts well near the output common mode at the slow corners (a 2/0.45 um
+gate is 0.3 to 37 MOhm at 0.72 V, and a few kOhm near either rail).
+
+In operation the output half's gates follow the output through a 0.3/1 um
+PMOS pass switch, and ``gpg`` and ``gpr`` sit on ``vgn`` and ``vbp``. No
+reset device has a diffusion on a gate node outside the well that holds it,
+and each NMOS pull-down leaks into the output, ``vgn`` or ``vbp`` through its
+pass switch. The elements stay well above the 1 to 10 MOhm in which the OTA,
+compensated for a feedback factor near 1/101, peaks by 6 to 30 dB in unity
+feedback (design review record, finding F1). The output short also takes the
+differential loop's gain away during the reset.
+
+The reset must be held 300 ms from the supply ramp; the ``startup`` bench
+then reads the 1 kHz gain within 0.01 dB of the ``ac`` gain at every corner
+and crossing (table 2.2), and an output offset of 0.004 mV or less at tt and
+ff_cold_high. Without a reset the gate nodes charge through femtoamperes and
+the amplifier has no gain for hours (design review record, finding C3). After
+a stimulation artifact a pulse of 5 ms restores the amplifier (section 2.6).
 
 2.4 Operating point in the benches
 ----------------------------------
@@ -495,6 +514,37 @@ transient, which starts from 0 V. ``cm`` and ``psrr`` add 1e-17 S from every
 node to ground, because a few mismatch samples otherwise end on a nan
 operating point. ``lfp`` runs with a reltol of 1e-5: with the default the
 small tone read 1.7 dB low at the cold crossings.
+
+A transient at the default settings stopped with "timestep too small" at the
+reset edges and at the input steps of ``recovery``. The kit's PSP models have
+no voltage limiting, and ngspice stepped microseconds into an edge, so the
+first Newton update put the element gates volts beyond the rails, the
+elements' inner nodes ran to hundreds of volts and then to nan, and every
+smaller retry started from that nan. The node that ngspice names is only the
+first free node of the matrix (``ibias``). A 1 pF capacitor on ``ibias`` with
+a reltol of 1e-4, an abstol of 1e-15 or another switch resistance passed some
+edges and not others, because they only changed the step sequence. The deck
+was traced by logging each Newton iterate of the PSP devices through a
+pass-through library, outside the project. ``recovery`` therefore places
+breakpoints every 150 ns for 30 us after each edge and every 750 ns for the
+next 150 us, with a trtol of 0.5, and runs at every corner and crossing that
+it was tried at.
+
+``spike`` and ``recovery`` run at the default reltol. Both were compared
+with the reltol of 1e-5 that ``lfp`` uses, by running the decks with only
+that option changed, and the table below gives the largest differences.
+
+=============  ===============================  ======================================
+bench          corners                          largest difference at reltol 1e-5
+=============  ===============================  ======================================
+``spike``      tt, ss_hot_low, ff_cold_high     0.0004 dB (gain50_db, ff_cold_high)
+``recovery``   tt, ss_hot_low, ff_cold_high,    0.0001 dB in the gains, 0.07 mV in the
+               ss_cold_low                      offsets
+=============  ===============================  ======================================
+
+The default is kept for both, because the teraohm nodes do not drift
+measurably within their 1.5 ms and 40 ms, and a tighter tolerance would cost
+the extracted netlist more.
 
 2.5 Figures
 -----------
@@ -548,6 +598,99 @@ settings (trapezoidal, reltol 1e-3 to 1e-5), so its second digit is not a
 circuit figure. The ``lfp`` run at ss_hot_low takes about 15 minutes at a
 reltol of 1e-5, the longest of the sign-off.
 
+2.6 Recovery and common-mode steps
+-----------------------------------
+
+A stimulation artifact of 100 mV differential drives the outputs to the
+rails, and each element then holds its gate node with femtoamperes in either
+direction, so without a reset the amplifier has no gain for minutes to hours
+(design review record, finding A1). A common-mode step reaches the NMOS gates
+through the input arrays (about 94 mV per 100 mV) and returns only through
+the teraohm elements, so it moves both first-stage tails. The ``recovery``
+bench holds five amplifiers on one time axis: a 100 mV differential step and
+common-mode steps of +200 and -200 mV, each followed by a 5 ms reset pulse,
+and common-mode steps of +100 and -100 mV with no reset. The gain and the
+differential output offset are read 10 ms after the release.
+
+The figures are listed below at the three corners of the specification
+(``signoff run signoff/lna.toml``) and at the slow and cold crossings
+(``signoff sim signoff/lna_crossings.toml recovery --corner CROSSING
+--schematic``). The rows of the project hold every gain in 39 to 41 dB and
+every offset within 20 mV at the three corners.
+
+Table 2.6. Gain (dB) and output offset (mV) 10 ms after the release
+
+===================  ================  ================  ================  ================  ================
+case                 tt                ss_hot_low        ff_cold_high      ss_cold_low       ss_cold_high
+===================  ================  ================  ================  ================  ================
+100 mV differential  39.945 / -0.009   39.927 / -0.006   39.949 / 0.097    39.938 / -0.023   39.927 / -0.122
++100 mV common       39.942 / 0.001    39.930 / -0.478   39.946 / -0.000   39.849 / -0.008   39.944 / -0.149
+-100 mV common       39.943 / -0.131   39.627 / 0.006    39.949 / -0.010   38.913 / 0.100    39.947 / 0.158
++200 mV common       39.945 / 0.007    39.927 / -0.018   39.949 / 0.096    39.938 / 0.001    39.927 / -0.125
+-200 mV common       39.945 / 0.008    39.927 / -0.014   39.949 / 0.098    39.938 / -0.034   39.927 / -0.118
+===================  ================  ================  ================  ================  ================
+
+Every case recovers with one 5 ms pulse, so the recovery time is 15 ms from
+the start of the pulse to a gain within 0.02 dB of the ``ac`` gain and an
+offset under 0.2 mV. The common-mode step range without a reset is +-100 mV
+at the three corners and at ss_cold_high. At ss_cold_low (ss, 0 C, 1.08 V)
+a -100 mV step takes the NMOS tail's headroom and the gain to 38.91 dB, a
+miss of the gain row at a crossing; +100 mV holds there. A larger step, or
+-100 mV at the slow, cold and low corner, needs a reset pulse. Without the
+output short the 100 mV differential case ends with the outputs at the rails
+(-1176 mV at tt), and without the NMOS on the PMOS gates it ends there at
+ss_cold_low (1058 mV). The output short recovers every case at the two cold
+crossings at 0.3/0.45 um and 1/0.45 um as well, so the drawn 4/0.45 um keeps a
+margin for extraction and mismatch.
+
+2.7 Electrode load and input impedance
+--------------------------------------
+
+Each input pin drives an NMOS path and a PMOS path of 7.46 pF each, whose
+far ends the loop holds near AC ground. The impedance of each pin at 1 kHz
+under a differential drive is 10.7 MOhm at tt (14.9 pF), 9.76 MOhm at
+ss_hot_low and 11.9 MOhm at ff_cold_high. An electrode forms a divider with
+it. The ``electrode`` bench drives each input through 10 kOhm in series with
+160 pF and 1 GOhm in parallel (1 MOhm at 1 kHz), and a row of the project
+holds the gain in 39 to 41 dB at the three corners.
+
+The gain and the noise behind the electrode are listed below
+(``signoff sim signoff/lna_crossings.toml electrode --schematic``). The
+noise is referred to the electrode source and holds the electrodes' thermal
+noise.
+
+Table 2.7a. Amplifier behind a 1 MOhm electrode
+
+======================  ======  ==========  ============  ===========  ============  ==========  ==============  ================
+figure                  tt      ss_hot_low  ff_cold_high  ss_cold_low  ss_cold_high  ff_hot_low  ss_hot_low_bcs  ff_cold_high_wcs
+======================  ======  ==========  ============  ===========  ============  ==========  ==============  ================
+gain (dB)               39.17   39.09       39.25         39.10        39.10         39.24       39.23           39.10
+noise (uVrms)           6.56    7.45        6.19          6.27         6.27          8.05        7.57            6.15
+pin impedance (MOhm)    10.7    9.76        11.9          9.75         9.74          11.9        11.9            9.74
+======================  ======  ==========  ============  ===========  ============  ==========  ==============  ================
+
+The gain against the electrode impedance at 1 kHz is listed below at tt.
+
+Table 2.7b. Gain behind an electrode at tt
+
+==================  =========  ========
+electrode at 1 kHz  capacitor  gain
+==================  =========  ========
+0.5 MOhm            320 pF     39.55 dB
+1 MOhm              160 pF     39.17 dB
+2 MOhm              80 pF      38.47 dB
+4 MOhm              40 pF      37.20 dB
+==================  =========  ========
+
+An electrode of 2 MOhm or more at 1 kHz takes the gain out of the 39 dB row.
+The gain at 1 MOhm is 0.77 dB below the ``ac`` gain, which the divider of
+160 pF and 14.9 pF gives (0.915, -0.77 dB). The noise rows of the
+specification are held with an ideal source. Behind the electrode the noise
+is 6.56 uVrms at tt, of which about 5.4 uVrms (hand calculation, 4kT times
+the real part of each electrode's impedance over 1 Hz to 10 kHz) is the
+thermal noise of the two electrodes, which the 1 GOhm across 160 pF puts
+below a few hertz. At ss_hot_low the total is 7.45 uVrms.
+
 3. Amplifier benches
 ====================
 
@@ -568,25 +711,34 @@ each pseudo-resistor well net to ``vss``.
 
 The drive, the figures and the settling of each bench are listed below.
 
-===========  ==================================  ===================================  ===========================
-bench        drive                               figures                              settling and fit
-===========  ==================================  ===================================  ===========================
-``ac``       differential AC, 1 uHz to 10 MHz,   ``gain_db`` at 1 kHz, ``fhp_hz``,    none
-             50 points a decade                  ``flp_khz``
-``noise``    ``.noise`` at the differential      ``irn_uvrms`` (1 Hz to 10 kHz),      none
-             output, the input source as         ``nef``, ``pef``
-             input, and ``.op``
-``spike``    biphasic spikes of 50 and 500 uVpp  ``gain50_db``, ``gain500_db``        from the operating point,
-             (two halves of 0.5 ms, 10 us                                             0 to 1.5 ms, 2 us a step
-             edges)
-``lfp``      tones of 0.5 and 5 mVpp at 10 Hz    ``gain05_db``, ``gain5_db``,         1 s (10 cycles), then
-                                                 ``thd5_pct`` (harmonics 2 to 9)      5 cycles, 100 us a step
-``cm``       common-mode AC at 50 and 60 Hz      ``cmrr50_db``, ``cmrr60_db``         none
-``psrr``     AC on ``vdd`` at 50 Hz              ``psrr50_db``                        none
-``startup``  supply ramp of 100 us from 0 V      ``gain_db``, ``gain_error_db``       305 ms from the ramp, then
-             (uic), ``rst`` high to 300 ms, 1                                         5 cycles, 5 us a step
-             mVpp tone at 1 kHz from 302 ms
-===========  ==================================  ===================================  ===========================
+==============  ==================================  ===================================  ===========================
+bench           drive                               figures                              settling and fit
+==============  ==================================  ===================================  ===========================
+``ac``          differential AC, 1 uHz to 10 MHz,   ``gain_db`` at 1 kHz, ``fhp_hz``,    none
+                50 points a decade                  ``flp_khz``
+``noise``       ``.noise`` at the differential      ``irn_uvrms`` (1 Hz to 10 kHz),      none
+                output, the input source as         ``nef``, ``pef``
+                input, and ``.op``
+``spike``       biphasic spikes of 50 and 500 uVpp  ``gain50_db``, ``gain500_db``        from the operating point,
+                (two halves of 0.5 ms, 10 us                                             0 to 1.5 ms, 2 us a step
+                edges)
+``lfp``         tones of 0.5 and 5 mVpp at 10 Hz    ``gain05_db``, ``gain5_db``,         1 s (10 cycles), then
+                                                    ``thd5_pct`` (harmonics 2 to 9)      5 cycles, 100 us a step
+``cm``          common-mode AC at 50 and 60 Hz      ``cmrr50_db``, ``cmrr60_db``         none
+``psrr``        AC on ``vdd`` at 50 Hz              ``psrr50_db``                        none
+``startup``     supply ramp of 100 us from 0 V      ``gain_db``, ``gain_error_db``,      305 ms from the ramp, then
+                (uic), ``rst`` high to 300 ms, 1    ``offset_mv``                        5 cycles, 5 us a step
+                mVpp tone at 1 kHz from 302 ms
+``recovery``    five amplifiers: a 100 mV           ``TAG_gain_db``, ``TAG_offset_mv``   10 ms after the release,
+                differential step and +-200 mV      for ``diff``, ``up100``,             then 5 cycles, 10 us a
+                common-mode steps, each with a      ``down100``, ``up200``,              step, breakpoints after
+                5 ms ``rst`` pulse, and +-100 mV    ``down200``                          each edge
+                common-mode steps without
+``electrode``   differential AC at 1 kHz through    ``gain_db``, ``irn_uvrms``,          none
+                a 1 MOhm electrode on each input    ``zin_p_mohm``, ``zin_n_mohm``,
+                                                    ``gain_05meg_db`` to
+                                                    ``gain_4meg_db``
+==============  ==================================  ===================================  ===========================
 
 The corners of ``ac`` and ``noise`` are the -3 dB points against the peak of
 the sweep, the last rising and the first falling crossing. A corner outside
@@ -620,6 +772,17 @@ Every figure is printed within 1 % of the hand value that the test works out
 corner, a doubled noise, a reset of the wrong sense, a slow reset, a swapped
 edge in a measure and a garbled or missing ngspice output each show. A
 figure planted just past each limit of the specification fails its row and
-one just inside holds it. The file (119 tests) took 10.0 to 10.2 s in two runs
-under ``taskset -c 0 build/venv/bin/python -m pytest -q
-tests/test_lna_amp_benches.py``.
+one just inside holds it.
+
+For ``recovery`` the reference clears its high-pass node with a time
+constant of 0.7 ms while the reset is asserted, and a slow copy of the input
+common mode scales its gain by 0.5 per volt, so the offset after the release
+(7.22 mV for the 100 mV step) and the gains after the common-mode steps
+(39.54 and 40.34 dB at +-100 mV) are worked out in the test from the first-order
+decay. A doubled step, a step of the other sign, exchanged common-mode steps,
+a missing reset and a reset of the wrong sense each move the figures to their
+own hand values. For ``electrode`` the reference has 15 pF on each input, and
+the gain behind the electrode (39.18 dB) is the divider of the electrode and
+that capacitance at 1 kHz. The file (297 tests) took 216 s under
+``taskset -c 7 build/venv/bin/python -m pytest -q
+tests/test_lna_amp_benches.py``, most of it in the ``recovery`` runs.

@@ -29,6 +29,8 @@ KELVIN = 300.15
 BOLTZMANN = 1.380649e-23
 BIAS = 100e-9
 
+RECOVERY_TAGS = ("diff", "up100", "down100", "up200", "down200")
+
 FIGURES = {
     "op":      ("idd_ua", "vds_tail_n_mv", "vsd_tail_p_mv", "vcm_mv", "vgn_mv",
                 "gate_shift_mv"),
@@ -38,7 +40,11 @@ FIGURES = {
     "lfp":     ("gain05_db", "gain5_db", "thd5_pct"),
     "cm":      ("cmrr50_db", "cmrr60_db"),
     "psrr":    ("psrr50_db",),
-    "startup": ("gain_db", "gain_error_db"),
+    "startup": ("gain_db", "gain_error_db", "offset_mv"),
+    "recovery": tuple(f"{tag}_{figure}" for tag in RECOVERY_TAGS
+                      for figure in ("gain_db", "offset_mv")),
+    "electrode": ("gain_db", "zin_p_mohm", "zin_n_mohm", "irn_uvrms", "gain_05meg_db",
+                  "gain_2meg_db", "gain_4meg_db"),
 }
 
 SIGNAL_BENCHES = [bench for bench in FIGURES if bench != "op"]
@@ -46,6 +52,10 @@ SIGNAL_BENCHES = [bench for bench in FIGURES if bench != "op"]
 # 1 % of a gain is 0.086 dB, whatever the gain
 TOLERANCE = 0.01
 TOLERANCE_DB = 20 * math.log10(1 + TOLERANCE)
+
+# Output offsets near zero are held to an absolute bound instead. The
+# transient leaves about 3 uV on the reference with trap or gear.
+OFFSET_FLOOR_MV = 0.01
 
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -94,10 +104,57 @@ def deck_value(bench, pattern):
     return match[1]
 
 
+def deck_numbers(bench, pattern):
+    match = re.search(pattern, (BENCHES / f"{bench}.sp").read_text(), re.MULTILINE)
+    assert match, pattern
+    return [spice_number(group) for group in match.groups()]
+
+
 def spice_number(text):
-    scale = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-    match = re.fullmatch(r"([-+.\deE]+?)(meg|k|m|u|n|p)?", text.lower())
+    scale = {"g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    match = re.fullmatch(r"([-+.\deE]+?)(g|meg|k|m|u|n|p)?", text.lower())
     return float(match[1]) * scale.get(match[2], 1)
+
+
+def pwl(bench, source):
+    """Corner times and values of a source's PWL, {vdd} set."""
+    text = deck_value(bench, rf"^{source}\s.*\bpwl\(([^)]*)\)").replace("{vdd}", repr(VDD))
+    words = [spice_number(word) for word in text.split()]
+    return np.array(words[0::2]), np.array(words[1::2])
+
+
+def first_edge(bench, source):
+    """Middle of the first ramp of a source's PWL."""
+    times, values = pwl(bench, source)
+    i = np.flatnonzero(np.diff(values))[0]
+    return (times[i] + times[i + 1]) / 2
+
+
+def sine(bench, source):
+    """Amplitude, frequency and delay of a source's sin()."""
+    _, amplitude, frequency, delay = (spice_number(word) for word in
+                                      deck_value(bench, rf"^{source}\s.*\bsin\(([^)]*)\)").split())
+    return amplitude, frequency, delay
+
+
+def window(bench):
+    """Times and Hann weights of the deck's fit window."""
+    start = spice_number(deck_value(bench, r"^let start\s+= (\S+)$"))
+    length = spice_number(deck_value(bench, r"^let length = (\S+)$"))
+    t = np.linspace(start, start + length, 2001)
+    return t, 1 - np.cos(2 * np.pi * (t - start) / length)
+
+
+def recovery_cases():
+    """Differential step, common-mode step and reset of each instance of recovery.sp."""
+    text = (BENCHES / "recovery.sp").read_text()
+    cases = {}
+    for tag, reset in re.findall(r"^X(\w+)\s+(?:\S+\s+){4}(\S+)\s+(?:\S+\s+){3}lna$", text,
+                                 re.MULTILINE):
+        plus, = deck_numbers("recovery", rf"^Ep_{tag}\s+\S+\s+ap\s+step\s+0\s+(\S+)$")
+        minus, = deck_numbers("recovery", rf"^En_{tag}\s+\S+\s+an\s+step\s+0\s+(\S+)$")
+        cases[tag] = (plus - minus, (plus + minus) / 2, reset == "rst")
+    return cases
 
 
 SPIKE_PWL = [spice_number(word) for word in
@@ -107,10 +164,30 @@ SPIKE_PP = {"gain50_db": spice_number(deck_value("spike", r"^\.param pp_small = 
 LFP_AMPLITUDE = {"gain05_db": spice_number(deck_value("lfp", r"^\.param amp_small = (\S+)$")),
                  "gain5_db": spice_number(deck_value("lfp", r"^\.param amp_large = (\S+)$"))}
 
+STARTUP_WINDOW = window("startup")
+STARTUP_TONE = sine("startup", "Vid")
+SUPPLY_EDGE = first_edge("startup", "Vdd")
+
+RECOVERY = recovery_cases()
+RECOVERY_WINDOW = window("recovery")
+RECOVERY_TONE = sine("recovery", "Vtone")
+RECOVERY_STEP = first_edge("recovery", "Vstep")
+
+ELECTRODE_SERIES, = deck_numbers("electrode", r"^Rsp\s+sp\s+ep\s+(\S+)$")
+ELECTRODE_LEAK, = deck_numbers("electrode", r"^Rlp\s+ep\s+ip\s+(\S+)$")
+ELECTRODE_TABLE = dict(zip(
+    ("gain_db", "gain_05meg_db", "gain_2meg_db", "gain_4meg_db"),
+    deck_numbers("electrode", r"^\.param c_electrode = (\S+)$")
+    + [spice_number(value) for value in re.findall(r"^alterparam c_electrode = (\S+)$",
+                                                   (BENCHES / "electrode.sp").read_text(),
+                                                   re.MULTILINE)]))
+NOISE_BAND = deck_numbers("electrode", r"^noise v\(outp, outn\) vid dec \d+ (\S+) (\S+)$")
+
 
 # ---- hand calculation --------------------------------------------------------
 # Nominal reference (gain A 100, poles fh 0.5 Hz and fl 10 kHz, cubic k3 -0.32/V^2,
-# 100 kOhm of input noise, 5.7 uA, 300.15 K), from the formulas below:
+# 100 kOhm of input noise, 5.7 uA, 300.15 K, 15 pF on each input, tau_clear
+# 0.7 ms, cm_loss 0.5/V), from the formulas below:
 #
 #   response            H = A (jf/fh) / ((1 + jf/fh)(1 + jf/fl))
 #   ac gain at 1 kHz    100 / sqrt(1 + 0.01) / sqrt(1 + 0.5e-3^2)      39.9568 dB
@@ -130,9 +207,34 @@ LFP_AMPLITUDE = {"gain05_db": spice_number(deck_value("lfp", r"^\.param amp_smal
 #                                                                      0.5063 %
 #   cm                  1 / (0.01 |jf/1 kHz / (1 + jf/1 kHz)|)         66.031 dB, 64.453 dB
 #   psrr                1 / 1e-4                                       80.000 dB
-#   startup             ac gain times 1 + 3/4 k3 D^2 + 3 k3 o^2, with the
-#                       supply step through the high-pass as offset
-#                       o = A 1e-4 vdd exp(-307.45 ms / 0.318 s)       39.9514 dB, -0.0053 dB
+#   startup             ac gain times ready (1 + 3/4 k3 D^2 + 3 k3 o^2), with
+#                       o the start-up offset below                    39.9516 dB, -0.0052 dB
+#   tone tail           a sine a of 0.5 mV, switched on, leaves on hp
+#                       T = -a (w/tau) / (w^2 + 1/tau^2), tau 318.3 ms -0.25 uV
+#   startup offset      A times the supply step 1e-4 vdd through the high-pass,
+#                       cleared by exp(-300 ms / 0.7 ms) over the reset,
+#                       and T exp(-5.5 ms / tau)                       -0.0245 mV
+#   recovery            differential step S and common-mode step C at 10.005 ms,
+#                       decay e = exp(-27.5 ms / tau) = 0.91725 to 37.5 ms, and
+#                       r = exp(-5 ms / 0.7 ms) = 7.905e-4 with a reset, else 1
+#                       hp = (S - 0.01 C 159.2 us / (tau - 159.2 us)) e r
+#                       + T exp(-7.5 ms / tau)
+#                       g = 1 - 0.5 C e r, D = 50 mV g
+#                       gain |H(1 kHz)| g (1 + 3/4 k3 D^2 + 3 k3 o^2)
+#                       offset o = A g hp, then o (1 + k3 o^2 + 3/2 k3 D^2),
+#                       each a Hann mean over 35 to 40 ms
+#                       diff                                           39.9512 dB, 7.2177 mV
+#                       up100, down100                                 39.5443 dB, -0.0670 mV,
+#                                                                      40.3406 dB, 0.0224 mV
+#                       up200, down200                                 39.9510 dB, -0.0245 mV,
+#                                                                      39.9523 dB, -0.0243 mV
+#   electrode           Z = 10 kOhm + (1 GOhm || 160 pF), Zc = 1 / (jw 15 pF),
+#                       |H(1 kHz)| |Zc / (Z + Zc)|, 0.91429 at 1 kHz   39.1784 dB
+#                       with 320, 80 and 40 pF                         39.5589, 38.4641, 37.1908 dB
+#                       pin impedance 1 / (2 pi 1 kHz 15 pF)           10.6103 MOhm
+#                       noise 4kT (2 (10 kOhm + Re(1 GOhm || 160 pF))
+#                       + 100 kOhm / |Zc / (Z + Zc)|^2), 1 Hz to 10 kHz,
+#                       3.315 + 25.810 + 19.828 uV^2                   6.9966 uVrms
 #   op                  idd 5.6 uA + 100 nA, tails and vgn as planted  5.7 uA, 160 mV, 170 mV,
 #                       gate shift max(|outp - vgn|, |outn - vgn|)     720 mV, 710 mV, 10 mV
 
@@ -188,17 +290,79 @@ def tone(p, amplitude, f):
     return fundamental / amplitude, abs(p["cubic"]) * level ** 3 / 4 / abs(fundamental)
 
 
+def hann_mean(values, weights):
+    return float(np.sum(values * weights) / np.sum(weights))
+
+
+def held(bench, p):
+    """Integral of the reference's hold over the deck's rst PWL, exact within 0 to v_rst."""
+    times, values = pwl(bench, "Vrst")
+    return float(np.trapezoid(np.clip(values / p["v_rst"], 0, 1), times))
+
+
+def tone_tail(p, wave, t):
+    """Slow tail that a sine switched on at its delay leaves on a high-pass node."""
+    amplitude, frequency, delay = wave
+    tau = 1 / (2 * math.pi * p["f_hp"])
+    w = 2 * math.pi * frequency
+    return -amplitude * w / tau / (w ** 2 + tau ** -2) * np.exp(-(t - delay) / tau)
+
+
+def through_cubic(p, offset, level):
+    """Fundamental factor and mean output of an offset plus a tone of peak level."""
+    k3 = p["cubic"]
+    return (1 + 0.75 * k3 * level ** 2 + 3 * k3 * offset ** 2,
+            offset * (1 + k3 * offset ** 2 + 1.5 * k3 * level ** 2))
+
+
 def startup(p):
-    # 1 mVpp at 1 kHz, Hann window centred at 307.5 ms, ramp of 100 us,
-    # reset asserted for 300 ms in all (half of each edge included)
-    centre, held = 307.5e-3, 300.0e-3
-    level = 0.5e-3 * abs(response(1e3, p))
-    offset = p["gain"] * p["supply_gain"] * VDD * math.exp(
-        -(centre - 50e-6) * 2 * math.pi * p["f_hp"])
-    ready = 1 - math.exp(-held / p["tau_reset"] - centre / p["tau_idle"])
-    factor = ready * (1 + 0.75 * p["cubic"] * level ** 2 + 3 * p["cubic"] * offset ** 2)
-    error = 20 * math.log10(factor)
-    return 20 * math.log10(abs(response(1e3, p))) + error, error
+    t, weights = STARTUP_WINDOW
+    amplitude, frequency, _ = STARTUP_TONE
+    tau = 1 / (2 * math.pi * p["f_hp"])
+    reset = held("startup", p)
+    ready = 1 - math.exp(-reset / p["tau_reset"] - t.mean() / p["tau_idle"])
+    band = abs(response(frequency, p))
+
+    # supply step through the high-pass, cleared while the reset is asserted
+    node = (p["supply_gain"] * VDD * np.exp(-(t - SUPPLY_EDGE) / tau - reset / p["tau_clear"])
+            + tone_tail(p, STARTUP_TONE, t))
+    factor, offset = through_cubic(p, ready * p["gain"] * hann_mean(node, weights),
+                                   ready * amplitude * band)
+    error = 20 * math.log10(ready * factor)
+    return 20 * math.log10(band) + error, error, 1e3 * (offset + p["v_offset"])
+
+
+def recovery(p, cases=RECOVERY):
+    t, weights = RECOVERY_WINDOW
+    amplitude, frequency, _ = RECOVERY_TONE
+    tau = 1 / (2 * math.pi * p["f_hp"])
+    tau_cm = 1 / (2 * math.pi * p["f_cm"])
+    decay = np.exp(-(t - RECOVERY_STEP) / tau)
+    cleared = math.exp(-held("recovery", p) / p["tau_clear"])
+    band = abs(response(frequency, p))
+
+    values = {}
+    for tag, (differential, common, reset) in cases.items():
+        kept = decay * (cleared if reset else 1)
+        # A common-mode step reaches hp as a 1 kHz high-passed spike through
+        # cm_gain, which leaves a tail of -cm_gain C tau_cm / (tau - tau_cm) there.
+        node = ((differential - p["cm_gain"] * common * tau_cm / (tau - tau_cm)) * kept
+                + tone_tail(p, RECOVERY_TONE, t))
+        share = 1 - p["cm_loss"] * common * kept
+        scale = hann_mean(share, weights)
+        factor, offset = through_cubic(p, p["gain"] * hann_mean(share * node, weights),
+                                       amplitude * band * scale)
+        values[f"{tag}_gain_db"] = 20 * math.log10(band * scale * factor)
+        values[f"{tag}_offset_mv"] = 1e3 * (offset + p["v_offset"])
+    return values
+
+
+def electrode_divider(p, f, capacitance):
+    """Pin over source voltage of one electrode into c_in, and the electrode's RC impedance."""
+    w = 2 * np.pi * f
+    parallel = 1 / (1 / ELECTRODE_LEAK + 1j * w * capacitance)
+    pin = 1 / (1j * w * p["c_in"])
+    return pin / (ELECTRODE_SERIES + parallel + pin), parallel
 
 
 def hand_op(p):
@@ -252,12 +416,29 @@ def hand_psrr(p):
 
 
 def hand_startup(p):
-    gain, error = startup(p)
-    return {"gain_db": gain, "gain_error_db": error}
+    gain, error, offset = startup(p)
+    return {"gain_db": gain, "gain_error_db": error, "offset_mv": offset}
+
+
+def hand_electrode(p, kelvin=KELVIN):
+    values = {name: 20 * math.log10(abs(electrode_divider(p, 1e3, capacitance)[0]
+                                        * response(1e3, p)))
+              for name, capacitance in ELECTRODE_TABLE.items()}
+    values["zin_p_mohm"] = values["zin_n_mohm"] = 1 / (2 * math.pi * 1e3 * p["c_in"]) / 1e6
+
+    # The share of each electrode's noise that cm_gain passes as common mode is
+    # below 3e-5 of it and left out.
+    f = np.geomspace(*NOISE_BAND, 20001)
+    divider, parallel = electrode_divider(p, f, ELECTRODE_TABLE["gain_db"])
+    density = 4 * BOLTZMANN * kelvin * (2 * (ELECTRODE_SERIES + parallel.real)
+                                        + p["r_noise"] / np.abs(divider) ** 2)
+    values["irn_uvrms"] = math.sqrt(np.trapezoid(density, f)) * 1e6
+    return values
 
 
 HAND = {"op": hand_op, "ac": hand_ac, "noise": hand_noise, "spike": hand_spike,
-        "lfp": hand_lfp, "cm": hand_cm, "psrr": hand_psrr, "startup": hand_startup}
+        "lfp": hand_lfp, "cm": hand_cm, "psrr": hand_psrr, "startup": hand_startup,
+        "recovery": recovery, "electrode": hand_electrode}
 
 
 def hand(bench, p=NOMINAL, **changes):
@@ -267,6 +448,8 @@ def hand(bench, p=NOMINAL, **changes):
 def close(name, value, expected):
     if name.endswith("_db"):
         return abs(value - expected) <= TOLERANCE_DB
+    if name.endswith("offset_mv"):
+        return abs(value - expected) <= max(TOLERANCE * abs(expected), OFFSET_FLOOR_MV)
     return abs(value - expected) <= TOLERANCE * abs(expected)
 
 
@@ -278,7 +461,19 @@ def test_hand_figures_of_the_nominal_reference():
               ("spike", "gain50_db"): 40.0023, ("spike", "gain500_db"): 40.0006,
               ("lfp", "thd5_pct"): 0.5063, ("cm", "cmrr50_db"): 66.031,
               ("cm", "cmrr60_db"): 64.453, ("psrr", "psrr50_db"): 80.000,
-              ("startup", "gain_db"): 39.9514, ("startup", "gain_error_db"): -0.0053,
+              ("startup", "gain_db"): 39.9516, ("startup", "gain_error_db"): -0.0052,
+              ("startup", "offset_mv"): -0.0245,
+              ("recovery", "diff_gain_db"): 39.9512, ("recovery", "diff_offset_mv"): 7.2177,
+              ("recovery", "up100_gain_db"): 39.5443, ("recovery", "up100_offset_mv"): -0.0670,
+              ("recovery", "down100_gain_db"): 40.3406,
+              ("recovery", "down100_offset_mv"): 0.0224,
+              ("recovery", "up200_gain_db"): 39.9510, ("recovery", "up200_offset_mv"): -0.0245,
+              ("recovery", "down200_gain_db"): 39.9523,
+              ("recovery", "down200_offset_mv"): -0.0243,
+              ("electrode", "gain_db"): 39.1784, ("electrode", "gain_05meg_db"): 39.5589,
+              ("electrode", "gain_2meg_db"): 38.4641, ("electrode", "gain_4meg_db"): 37.1908,
+              ("electrode", "zin_p_mohm"): 10.6103, ("electrode", "zin_n_mohm"): 10.6103,
+              ("electrode", "irn_uvrms"): 6.9966,
               ("op", "idd_ua"): 5.7, ("op", "vds_tail_n_mv"): 160, ("op", "vsd_tail_p_mv"): 170,
               ("op", "vcm_mv"): 720, ("op", "vgn_mv"): 710, ("op", "gate_shift_mv"): 10}
     for (bench, name), value in quoted.items():
@@ -305,13 +500,46 @@ def test_band_integral_matches_a_numerical_sum():
     assert np.trapezoid(gain, f) == pytest.approx(band_integral(NOMINAL, 1e-6, 10e6), rel=1e-5)
 
 
+def high_pass(t, u, rate):
+    """First-order high-pass of u sampled at t, with its pole rate (1/s) at each sample."""
+    decay = np.concatenate(([0], np.cumsum(np.diff(t) * (rate[1:] + rate[:-1]) / 2)))
+    middle = np.concatenate(([0], (decay[1:] + decay[:-1]) / 2))
+    return np.exp(-decay) * np.cumsum(np.diff(u, prepend=u[0]) * np.exp(middle))
+
+
+def test_recovery_offsets_match_a_numerical_high_pass():
+    # the reference's nodes on a 1 us grid, the cubic term left out
+    p = dict(NOMINAL, cubic=0)
+    t = np.arange(9e-3, 40e-3, 1e-6)
+    amplitude, frequency, delay = RECOVERY_TONE
+    step = np.interp(t, *pwl("recovery", "Vstep"))
+    hold = np.clip(np.interp(t, *pwl("recovery", "Vrst")) / p["v_rst"], 0, 1)
+    wave = amplitude * np.sin(2 * np.pi * frequency * (t - delay)) * (t > delay)
+    slow = np.full_like(t, 2 * np.pi * p["f_hp"])
+    times, weights = RECOVERY_WINDOW
+
+    for tag, (differential, common, reset) in RECOVERY.items():
+        rate = slow + (hold / p["tau_clear"] if reset else 0)
+        spike = high_pass(t, common * step, np.full_like(t, 2 * np.pi * p["f_cm"]))
+        node = high_pass(t, differential * step + p["cm_gain"] * spike + wave, rate)
+        share = 1 - p["cm_loss"] * high_pass(t, common * step, rate)
+        output = np.interp(times, t, p["gain"] * share * node)
+        offset = 1e3 * hann_mean(output, weights)
+        assert offset == pytest.approx(recovery(p)[f"{tag}_offset_mv"], rel=1e-3, abs=1e-4), tag
+
+
 # ---- planted values ----------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def nominal(ngspice, tmp_path_factory):
+def nominal_logs(ngspice, tmp_path_factory):
     netlist = REFERENCE.read_text()
-    return {bench: measure(ngspice, bench, netlist, tmp_path_factory.mktemp(bench))
+    return {bench: run(ngspice, bench, netlist, tmp_path_factory.mktemp(bench))
             for bench in FIGURES}
+
+
+@pytest.fixture(scope="module")
+def nominal(nominal_logs):
+    return {bench: figures(log, FIGURES[bench]) for bench, log in nominal_logs.items()}
 
 
 @pytest.mark.parametrize("bench, name", [(bench, name) for bench, names in FIGURES.items()
@@ -335,12 +563,16 @@ FAULTS = {
     "gain_doubled":       ({"gain": 200}, {"ac": ("gain_db",),
                                            "spike": ("gain50_db", "gain500_db"),
                                            "lfp": ("gain05_db", "gain5_db", "thd5_pct"),
-                                           "startup": ("gain_db",)}),
+                                           "startup": ("gain_db", "offset_mv"),
+                                           "recovery": FIGURES["recovery"],
+                                           "electrode": ("gain_db", "gain_05meg_db",
+                                                         "gain_2meg_db", "gain_4meg_db")}),
     "poles_exchanged":    ({"f_hp": 10e3, "f_lp": 0.5}, {"ac": ("gain_db",),
                                                          "lfp": ("gain05_db",)}),
     "high_pass_doubled":  ({"f_hp": 1.0}, {"ac": ("fhp_hz",)}),
     "low_pass_halved":    ({"f_lp": 5e3}, {"ac": ("flp_khz",)}),
-    "noise_doubled":      ({"r_noise": 400e3}, {"noise": ("irn_uvrms", "nef", "pef")}),
+    "noise_doubled":      ({"r_noise": 400e3}, {"noise": ("irn_uvrms", "nef", "pef"),
+                                                "electrode": ("irn_uvrms",)}),
     "current_doubled":    ({"supply": 11.3e-6}, {"noise": ("nef", "pef"), "op": ("idd_ua",)}),
     "cubic_doubled":      ({"cubic": -0.64}, {"lfp": ("gain5_db", "thd5_pct")}),
     "cubic_sign":         ({"cubic": 0.32}, {"lfp": ("gain5_db",)}),
@@ -349,6 +581,11 @@ FAULTS = {
     "supply_doubled":     ({"supply_gain": 2e-4}, {"psrr": ("psrr50_db",)}),
     "reset_slow":         ({"tau_reset": SLOW_RESET}, {"startup": ("gain_db",
                                                                "gain_error_db")}),
+    "clear_doubled":      ({"tau_clear": 1.4e-3}, {"recovery": ("diff_gain_db",
+                                                               "diff_offset_mv")}),
+    "cm_loss_doubled":    ({"cm_loss": 1.0}, {"recovery": ("up100_gain_db",
+                                                          "down100_gain_db")}),
+    "input_cap_doubled":  ({"c_in": 30e-12}, {"electrode": FIGURES["electrode"]}),
     "output_low":         ({"v_out": 0.6}, {"op": ("vcm_mv", "gate_shift_mv")}),
     "gate_bias_low":      ({"v_gn": 0.69}, {"op": ("vgn_mv", "gate_shift_mv")}),
     "tail_n_low":         ({"v_tail_n": 0.08}, {"op": ("vds_tail_n_mv",)}),
@@ -394,7 +631,7 @@ def test_reset_of_the_wrong_sense_mutes_the_gain(ngspice, tmp_path, bench):
     # active low, so every bench but startup holds the amplifier in reset
     values = measure(ngspice, bench, variant(rst_high=0), tmp_path)
     gains = {"ac": "gain_db", "spike": "gain50_db", "lfp": "gain05_db",
-             "startup": "gain_db"}
+             "startup": "gain_db", "recovery": "diff_gain_db", "electrode": "gain_db"}
     if bench in gains:
         name = gains[bench]
         assert not close(name, values[name], hand(bench)[name]), \
@@ -452,6 +689,13 @@ DECK_FAULTS = {
                          "vsd_tail_p_mv"),
     "op_vgn_node":      ("op", ("vgn_mv        = v(xdut.vgn)", "vgn_mv        = v(xdut.vbp)"),
                          "vgn_mv"),
+    "recovery_weights": ("recovery", ("1e3*mean(vo_diff*window)/mean(window)",
+                                      "1e3*mean(vo_diff*window)"), "diff_offset_mv"),
+    "electrode_side":   ("electrode", ("mag(v(inp)/i(vip))", "mag(v(ep)/i(vip))"),
+                         "zin_p_mohm"),
+    "electrode_band":   ("electrode", ("vid dec 50 1 10k", "vid dec 50 1 100k"), "irn_uvrms"),
+    "electrode_table":  ("electrode", ("alterparam c_electrode = 80p",
+                                       "alterparam c_electrode = 40p"), "gain_2meg_db"),
 }
 
 
@@ -460,6 +704,86 @@ def test_deck_fault_misses_the_hand_value(ngspice, tmp_path, fault):
     bench, edit, name = DECK_FAULTS[fault]
     value = measure(ngspice, bench, REFERENCE.read_text(), tmp_path, edits=[edit])[name]
     assert not close(name, value, hand(bench)[name]), f"{name} = {value}"
+
+
+# ---- recovery and electrode --------------------------------------------------
+
+def recovery_with(p=NOMINAL, **cases):
+    return recovery(p, dict(RECOVERY, **cases))
+
+
+def step_edits(tag, plus, minus):
+    """Deck edits that set the gains of the instance's two step sources."""
+    edits = []
+    for source, node, gain in (("Ep", "ap", plus), ("En", "an", minus)):
+        line = re.search(rf"^{source}_{tag}\s+\S+\s+{node}\s+step\s+0\s+\S+$",
+                         (BENCHES / "recovery.sp").read_text(), re.MULTILINE)[0]
+        edits.append((line + "\n", line.rsplit(" ", 1)[0] + f" {gain}\n"))
+    return edits
+
+
+@pytest.mark.parametrize("plus, minus", [(0.1, -0.1), (-0.05, 0.05)])
+def test_artifact_offset_follows_the_step(ngspice, tmp_path, plus, minus):
+    values = measure(ngspice, "recovery", REFERENCE.read_text(), tmp_path,
+                     edits=step_edits("diff", plus, minus))
+    value = values["diff_offset_mv"]
+    expected = recovery_with(diff=(plus - minus, 0, True))["diff_offset_mv"]
+    assert close("diff_offset_mv", value, expected), f"diff_offset_mv = {value}"
+    assert not close("diff_offset_mv", value, hand("recovery")["diff_offset_mv"])
+    assert math.copysign(1, value) == math.copysign(1, plus)
+
+
+def test_common_mode_steps_of_either_sign_exchange_the_figures(ngspice, tmp_path):
+    edits = step_edits("up100", -0.1, -0.1) + step_edits("down100", 0.1, 0.1)
+    values = measure(ngspice, "recovery", REFERENCE.read_text(), tmp_path, edits=edits)
+    nominal = hand("recovery")
+    for tag, other in (("up100", "down100"), ("down100", "up100")):
+        for figure in ("gain_db", "offset_mv"):
+            name = f"{tag}_{figure}"
+            assert close(name, values[name], nominal[f"{other}_{figure}"]), \
+                f"{name} = {values[name]}"
+            assert not close(name, values[name], nominal[name]), f"{name} = {values[name]}"
+
+
+# a reset pulse below ground leaves hold at 0, as no pulse does
+RESET_EDITS = {
+    "missing":      ("pwl(0 0 20m 0 20.01m {vdd} 25m {vdd} 25.01m 0)", "pwl(0 0 40m 0)"),
+    "below_ground": ("20.01m {vdd} 25m {vdd}", "20.01m -{vdd} 25m -{vdd}"),
+}
+
+
+@pytest.mark.parametrize("fault", RESET_EDITS)
+def test_recovery_without_a_reset_misses_the_offset_row(ngspice, tmp_path, fault):
+    # The uncleared artifact leaves 9 V on the output, where the cubic term of
+    # the reference means nothing, so these runs take it out.
+    linear = dict(NOMINAL, cubic=0)
+    values = measure(ngspice, "recovery", variant(cubic=0), tmp_path, edits=[RESET_EDITS[fault]])
+    expected = recovery_with(linear, **{tag: (differential, common, False) for tag, (
+        differential, common, _) in RECOVERY.items()})
+    for name in FIGURES["recovery"]:
+        assert close(name, values[name], expected[name]), f"{name} = {values[name]}"
+    assert not holds(ROWS["recovery_diff_offset"], values["diff_offset_mv"])
+    for name in ("diff_offset_mv", "up200_gain_db", "down200_gain_db"):
+        assert not close(name, values[name], recovery(linear)[name]), f"{name} = {values[name]}"
+
+
+def test_recovery_deck_has_the_five_cases():
+    assert tuple(RECOVERY) == RECOVERY_TAGS
+    assert RECOVERY == {"diff": (0.1, 0, True), "up100": (0, 0.1, False),
+                        "down100": (0, -0.1, False), "up200": (0, 0.2, True),
+                        "down200": (0, -0.2, True)}
+    assert held("recovery", NOMINAL) == pytest.approx(5e-3, rel=1e-9)
+
+
+def test_each_pin_reads_its_own_impedance(ngspice, tmp_path):
+    line = "cinn     inn     vss      {c_in}"
+    netlist = REFERENCE.read_text()
+    assert netlist.count(line) == 1
+    values = measure(ngspice, "electrode", netlist.replace(line, line.replace("c_in", "2*c_in")),
+                     tmp_path)
+    assert close("zin_p_mohm", values["zin_p_mohm"], hand("electrode")["zin_p_mohm"])
+    assert close("zin_n_mohm", values["zin_n_mohm"],
+                 hand("electrode", c_in=2 * NOMINAL["c_in"])["zin_n_mohm"])
 
 
 # ---- gate shift --------------------------------------------------------------
@@ -551,7 +875,16 @@ LEVERS = {
     "cmrr_50":         ("cm_gain", 1e-5, 1),
     "cmrr_60":         ("cm_gain", 1e-5, 1),
     "psrr_50":         ("supply_gain", 1e-6, 0.1),
+    "startup_offset":  {"min": ("v_offset", -1e-3, -1), "max": ("v_offset", 1e-3, 1)},
+    "electrode_gain":  {"min": ("c_in", 1e-13, 1e-10), "max": ("gain", 10, 300)},
+    # tau_clear moves the artifact's offset, which is positive, so v_offset
+    # plants it below the row. The common-mode steps leave next to nothing on hp
+    # for the reset to clear, so v_offset plants their offsets too.
+    "recovery_diff_offset": {"min": ("v_offset", -1e-3, -1), "max": ("tau_clear", 1e-4, 1e-3)},
 }
+LEVERS.update({f"recovery_{tag}_gain": ("gain", 10, 300) for tag in RECOVERY_TAGS})
+LEVERS.update({f"recovery_{tag}_offset": LEVERS["startup_offset"]
+               for tag in RECOVERY_TAGS if tag != "diff"})
 
 # how far past or inside a limit the planted figure sits
 MARGIN = 0.002
@@ -620,14 +953,7 @@ def test_figure_near_a_limit_is_judged_by_its_row(ngspice, tmp_path, row_name, b
 
 # ---- garbled output ----------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def nominal_logs(ngspice, tmp_path_factory):
-    netlist = REFERENCE.read_text()
-    return {bench: run(ngspice, bench, netlist, tmp_path_factory.mktemp(f"{bench}_log"))
-            for bench in ("op", "noise", "lfp")}
-
-
-@pytest.mark.parametrize("bench", ["op", "noise", "lfp"])
+@pytest.mark.parametrize("bench", ["op", "noise", "lfp", "startup", "recovery", "electrode"])
 def test_truncated_output_fails(nominal_logs, bench):
     log = nominal_logs[bench]
     last = FIGURES[bench][-1]
@@ -639,7 +965,11 @@ def test_truncated_output_fails(nominal_logs, bench):
 
 
 @pytest.mark.parametrize("bench, name", [("op", "idd_ua"), ("op", "gate_shift_mv"),
-                                         ("noise", "irn_uvrms"), ("lfp", "gain5_db")])
+                                         ("noise", "irn_uvrms"), ("lfp", "gain5_db"),
+                                         ("startup", "offset_mv"),
+                                         ("recovery", "up200_offset_mv"),
+                                         ("recovery", "diff_gain_db"),
+                                         ("electrode", "irn_uvrms")])
 def test_missing_figure_fails(nominal_logs, bench, name):
     log = re.sub(rf"^{name} = .*\n", "", nominal_logs[bench], flags=re.MULTILINE)
     assert log != nominal_logs[bench]
@@ -647,7 +977,9 @@ def test_missing_figure_fails(nominal_logs, bench, name):
         figures(log, FIGURES[bench])
 
 
-@pytest.mark.parametrize("bench, name", [("lfp", "thd5_pct"), ("op", "gate_shift_mv")])
+@pytest.mark.parametrize("bench, name", [("lfp", "thd5_pct"), ("op", "gate_shift_mv"),
+                                         ("recovery", "diff_offset_mv"),
+                                         ("electrode", "zin_n_mohm")])
 @pytest.mark.parametrize("text", ["5.06e-O1", "nan", "inf", "*"])
 def test_unreadable_value_fails(nominal_logs, bench, name, text):
     garbled, count = re.subn(rf"^{name} = .*$", f"{name} = {text}", nominal_logs[bench],
@@ -657,13 +989,15 @@ def test_unreadable_value_fails(nominal_logs, bench, name, text):
         figures(garbled, FIGURES[bench])
 
 
-def test_figure_printed_twice_fails(nominal_logs):
-    line = re.search(r"^gate_shift_mv = .*$", nominal_logs["op"], re.MULTILINE)[0]
-    with pytest.raises(BenchError, match="gate_shift_mv is printed twice"):
-        figures(nominal_logs["op"] + line + "\n", FIGURES["op"])
+@pytest.mark.parametrize("bench, name", [("op", "gate_shift_mv"), ("recovery", "down100_gain_db"),
+                                         ("electrode", "gain_2meg_db")])
+def test_figure_printed_twice_fails(nominal_logs, bench, name):
+    line = re.search(rf"^{name} = .*$", nominal_logs[bench], re.MULTILINE)[0]
+    with pytest.raises(BenchError, match=f"{name} is printed twice"):
+        figures(nominal_logs[bench] + line + "\n", FIGURES[bench])
 
 
-@pytest.mark.parametrize("bench", ["ac", "op"])
+@pytest.mark.parametrize("bench", ["ac", "op", "recovery", "electrode"])
 def test_missing_amplifier_cell_fails(ngspice, tmp_path, bench):
     with pytest.raises(BenchError):
         measure(ngspice, bench, "", tmp_path)
@@ -672,7 +1006,8 @@ def test_missing_amplifier_cell_fails(ngspice, tmp_path, bench):
 # ---- deck form ---------------------------------------------------------------
 
 OPTIONS = {"cm": "gmin=1e-15 rshunt=1e17", "psrr": "gmin=1e-15 rshunt=1e17",
-           "startup": "gmin=1e-15 method=gear", "lfp": "gmin=1e-15 reltol=1e-5"}
+           "startup": "gmin=1e-15 method=gear", "lfp": "gmin=1e-15 reltol=1e-5",
+           "recovery": "gmin=1e-15 trtol=0.5"}
 
 # stages of each pseudo-resistor from its gate end; out_p and out_n are the
 # instance's own outputs
@@ -684,7 +1019,7 @@ CHAINS = [
     ("gp_p", "x_pr_p.na1", "vbp"),
     ("gp_n", "x_pr_p.nb1", "vbp"),
 ]
-SWITCHED = ("spike", "lfp")
+SWITCHED = ("spike", "lfp", "recovery")
 OP_NODES = ("xdut.vgn", "xdut.x_ota.tail_n", "xdut.x_ota.tail_p")
 
 
@@ -774,12 +1109,15 @@ def resolves(cells, path):
     return node in internal_nets(lines, ports)
 
 
-def test_reference_carries_every_net_the_decks_name():
+@pytest.mark.parametrize("bench", FIGURES)
+def test_reference_carries_every_net_the_deck_names(bench):
     cells = subcircuits(REFERENCE.read_text())
-    text = (BENCHES / "op.sp").read_text()
+    text = (BENCHES / f"{bench}.sp").read_text()
+    instances = re.findall(r"^(X\w+)(?:\s+\S+){8}\s+lna$", text, re.MULTILINE)
     named = {node for pair in expected_shorts(text) for node in pair if "." in node}
-    assert len(named) == 21
-    for path in sorted(named) + list(OP_NODES):
+    assert len(named) == 21 * len(instances)
+    assert {node.split(".")[0] for node in named} == {name.lower() for name in instances}
+    for path in sorted(named) + list(OP_NODES if bench == "op" else ()):
         assert re.search(rf"\b{re.escape(path)}\b", text), path
         assert resolves(cells, path), path
 

@@ -20,7 +20,8 @@ spec = importlib.util.spec_from_file_location("lna_schematic", LNA / "schematic.
 schematic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(schematic)
 
-# a diffusion on a gate node must sit in a well on the net that holds the node
+# A diffusion on a gate node must sit in a well on the net that holds the node:
+# an n-well for a PMOS, an isolated p-well for an NMOS.
 GATE_WELLS = {"gn_p": "vgn", "gn_n": "vgn", "gp_p": "vbp", "gp_n": "vbp"}
 
 
@@ -92,7 +93,7 @@ def test_every_diffusion_on_a_gate_node_sits_in_its_holding_well(netlist, cells)
     for device, net, bulk, model in diffusions(netlist, cells):
         if net in GATE_WELLS:
             seen.add(net)
-            assert model.endswith("pmos") and bulk == GATE_WELLS[net], (device, net, bulk)
+            assert bulk == GATE_WELLS[net], (device, net, bulk)
     assert seen == set(GATE_WELLS)
 
 
@@ -101,3 +102,17 @@ def test_the_gate_node_rule_catches_a_well_on_the_output(netlist, cells):
     assert moved != netlist
     with pytest.raises(AssertionError):
         test_every_diffusion_on_a_gate_node_sits_in_its_holding_well(moved, cells)
+
+
+def test_the_gate_node_rule_catches_an_nmos_switch_on_the_substrate(netlist, cells):
+    moved = netlist.replace("XMSNP gp_p rst vbp vbp", "XMSNP gp_p rst vbp vss")
+    assert moved != netlist
+    with pytest.raises(AssertionError):
+        test_every_diffusion_on_a_gate_node_sits_in_its_holding_well(moved, cells)
+
+
+def test_reset_shorts_the_outputs_through_both_switch_kinds(netlist):
+    shorts = [line.split() for line in netlist.splitlines()
+              if line.startswith("XM") and {line.split()[1], line.split()[3]} == {"outp", "outn"}]
+    kinds = {(words[2], words[5]) for words in shorts}
+    assert kinds == {("rst", "sg13_hv_nmos"), ("rstb", "sg13_hv_pmos")}

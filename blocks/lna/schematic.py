@@ -62,22 +62,32 @@ AMP_RECORDS = [
 # conducts (about 5 MOhm) and the element, its inner nodes and the gate node follow
 # the output within a millisecond. Eight stages keep the OTA, which is compensated
 # for the amplifier's feedback factor, out of the low-ohmic unity feedback in which
-# it peaks. The PMOS gates are tied to vbp. No switch has a diffusion on a gate
-# node: the NMOS pull-downs leak into the output, vgn or vbp through the pass switch.
+# it peaks. The PMOS gates are tied to vbp, through a PMOS and an NMOS in an
+# isolated p-well on vbp, because vbp falls to 0.24 V at ss 0 C, where the PMOS
+# alone is off. The outputs are shorted to each other, so a reset pulls the
+# amplifier out of any output state (a stimulation artifact leaves them at the
+# rails, where no element stage beside the low output has gate drive). No
+# switch has a diffusion on a gate node outside the well that holds it: the
+# NMOS pull-downs leak into the output, vgn or vbp through the pass switch.
 AMP_DEVICES = [
-    ("MOP",  "sg13_hv_pmos", 0.3, 1,   1, "gpo_p", "rst",  "outn",  "outn"),
-    ("MOR",  "sg13_hv_nmos", 0.3, 1,   1, "gpo_p", "rst",  "vss",   "vss"),
-    ("MON",  "sg13_hv_pmos", 0.3, 1,   1, "gpo_n", "rst",  "outp",  "outp"),
-    ("MORN", "sg13_hv_nmos", 0.3, 1,   1, "gpo_n", "rst",  "vss",   "vss"),
-    ("MGP",  "sg13_hv_pmos", 0.3, 1,   1, "gpg",   "rst",  "vgn",   "vgn"),
-    ("MGR",  "sg13_hv_nmos", 0.3, 1,   1, "gpg",   "rst",  "vss",   "vss"),
-    ("MSPP", "sg13_hv_pmos", 20,  0.5, 4, "gp_p",  "rstb", "vbp",   "vbp"),
-    ("MSPN", "sg13_hv_pmos", 20,  0.5, 4, "gp_n",  "rstb", "vbp",   "vbp"),
-    ("MPR",  "sg13_hv_nmos", 0.3, 1,   1, "gpr",   "rstb", "vbp",   "vss"),
-    ("MPRR", "sg13_hv_nmos", 0.3, 1,   1, "gpr",   "rst",  "vss",   "vss"),
+    ("MOP",  "sg13_hv_pmos", 0.3, 1,    1, "gpo_p", "rst",  "outn",  "outn"),
+    ("MOR",  "sg13_hv_nmos", 0.3, 1,    1, "gpo_p", "rst",  "vss",   "vss"),
+    ("MON",  "sg13_hv_pmos", 0.3, 1,    1, "gpo_n", "rst",  "outp",  "outp"),
+    ("MORN", "sg13_hv_nmos", 0.3, 1,    1, "gpo_n", "rst",  "vss",   "vss"),
+    ("MGP",  "sg13_hv_pmos", 0.3, 1,    1, "gpg",   "rst",  "vgn",   "vgn"),
+    ("MGR",  "sg13_hv_nmos", 0.3, 1,    1, "gpg",   "rst",  "vss",   "vss"),
+    ("MSPP", "sg13_hv_pmos", 20,  0.5,  4, "gp_p",  "rstb", "vbp",   "vbp"),
+    ("MSPN", "sg13_hv_pmos", 20,  0.5,  4, "gp_n",  "rstb", "vbp",   "vbp"),
+    ("MSNP", "sg13_hv_nmos", 1,   0.45, 1, "gp_p",  "rst",  "vbp",   "vbp"),
+    ("MSNN", "sg13_hv_nmos", 1,   0.45, 1, "gp_n",  "rst",  "vbp",   "vbp"),
+    ("MPR",  "sg13_hv_nmos", 0.3, 1,    1, "gpr",   "rstb", "vbp",   "vss"),
+    ("MPRR", "sg13_hv_nmos", 0.3, 1,    1, "gpr",   "rst",  "vss",   "vss"),
+    # output short
+    ("MSO",  "sg13_hv_nmos", 4,   0.45, 1, "outp",  "rst",  "outn",  "vss"),
+    ("MSOP", "sg13_hv_pmos", 4,   0.45, 1, "outp",  "rstb", "outn",  "vdd"),
     # inverted reset
-    ("MIP",  "sg13_hv_pmos", 1,   0.5, 1, "rstb",  "rst",  "vdd",   "vdd"),
-    ("MIN",  "sg13_hv_nmos", 1,   0.5, 1, "rstb",  "rst",  "vss",   "vss"),
+    ("MIP",  "sg13_hv_pmos", 1,   0.5,  1, "rstb",  "rst",  "vdd",   "vdd"),
+    ("MIN",  "sg13_hv_nmos", 1,   0.5,  1, "rstb",  "rst",  "vss",   "vss"),
 ]
 
 SPACING_X = 400

@@ -6,8 +6,10 @@
 * at 1 kHz starts at 302 ms. The gain is fitted over the five cycles from
 * 305 ms to 310 ms with a Hann window, so the settling time is 305 ms from
 * the start of the ramp. gain_error_db is that gain less the .ac gain at
-* 1 kHz, which runs first from the DC values of the sources. The transient
-* takes at most 5 us a step, 62000 steps or more.
+* 1 kHz, which runs first from the DC values of the sources. offset_mv is
+* the differential output over the same window, its mean under the Hann
+* window, which takes out the tone. The transient takes at most 5 us a step,
+* 62000 steps or more.
 
 * The gate nodes of lna have only teraohm DC paths.
 .option gmin=1e-15 method=gear
@@ -110,6 +112,7 @@ let co = mean(vo*cos(phase)*window)
 let so = mean(vo*sin(phase)*window)
 let gain_db = db(sqrt(co^2 + so^2)/sqrt(ci^2 + si^2))
 let gain_error_db = gain_db - ac1.gain_ac_db
-print gain_db gain_error_db
+let offset_mv = 1e3*mean(vo*window)/mean(window)
+print gain_db gain_error_db offset_mv
 .endc
 .end

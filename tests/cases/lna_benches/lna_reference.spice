@@ -23,6 +23,8 @@
 .param cm_gain     = 0.01
 .param f_cm        = 1e3
 .param supply_gain = 1e-4
+.param cm_loss     = 0.5
+.param c_in        = 15e-12
 
 * ---- supply and reset ------------------------------------------------------------
 
@@ -33,6 +35,7 @@
 .param reset_loss  = 1e-3
 .param tau_reset   = 50e-6
 .param tau_idle    = 10
+.param tau_clear   = 0.7e-3
 .param r_unit      = 1e6
 
 * ---- operating point -------------------------------------------------------------
@@ -80,6 +83,8 @@ isupply  vdd     vss      {supply}
 rbias    vdd     ibias    1e6       noisy=0
 
 * input, common-mode conversion and supply coupling
+cinp     inp     vss      {c_in}
+cinn     inn     vss      {c_in}
 ediff    vd      vss      inp      inn      1
 rnoise   vd      vdn      {r_noise}
 bcm      cmi     vss      v = (v(inp, vss) + v(inn, vss))/2
@@ -87,10 +92,17 @@ ccm      cmi     cmh      {1/(6.283185307179586*f_cm*r_unit)}
 rcm      cmh     vss      {r_unit}  noisy=0
 bsum     sum     vss      v = v(vdn, vss) + cm_gain*v(cmh, vss) + supply_gain*v(vdd, vss)
 
-* band-pass
+* band-pass, cleared with tau_clear while the reset is asserted
 chp      sum     hp       {1/(6.283185307179586*f_hp*r_unit)}
 rhp      hp      vss      {r_unit}  noisy=0
-bamp     amp     vss      v = gain*v(hp, vss)*v(ready, vss)*(1 - (1 - reset_loss)*v(hold, vss))
+bclr     hp      vss      i = v(hold, vss)*v(hp, vss)/(tau_clear*6.283185307179586*f_hp*r_unit)
+bamp     amp     vss      v = gain*v(hp, vss)*v(ready, vss)*(1 - (1 - reset_loss)*v(hold, vss))*(1 - cm_loss*v(cms, vss))
+
+* Input common mode held on the gates: through the same high-pass as the
+* signal and cleared by the reset, it scales the gain by 1 - cm_loss v(cms).
+ccms     cmi     cms      {1/(6.283185307179586*f_hp*r_unit)}
+rcms     cms     vss      {r_unit}  noisy=0
+bclrcm   cms     vss      i = v(hold, vss)*v(cms, vss)/(tau_clear*6.283185307179586*f_hp*r_unit)
 rlp      amp     lp       {r_unit}  noisy=0
 clp      lp      vss      {1/(6.283185307179586*f_lp*r_unit)}
 

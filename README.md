@@ -2,7 +2,7 @@
 
 licmatch draws matched analog devices for the IHP SG13G2 process once, in one place, for the analog platform group and the implant programmes it supports. A primitive (a differential pair, a mirror, a MIM array, a pseudo-resistor pair or a guard ring) is described by one parameter record. licmatch reads the record and draws the cell with klayout.db from its own device primitives, with dummies and a guard ring, and writes a SPICE subcircuit and an xschem symbol with identical pins. The neural recording front end (an AC-coupled amplifier, a gm-C spike-band shaper and the blocks of the next release) is built from these primitives.
 
-Pairs and mirrors of thin- and thick-oxide MOS devices, rppd resistor pairs, MIM capacitor ratio arrays and pseudo-resistor pairs are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. The amplifier (`lna`) and its OTA are transistor schematics of these primitives, with a power-on reset. The OTA is laid out from the cells of its records (`make layouts`) and signed off on its extracted netlist, and the amplifier is signed off on its schematic. The `ring` kind (a guard ring on its own), the amplifier's layout and the other blocks are not built yet. What is not built yet is listed in `signoff/pending`, which CI prints.
+Pairs and mirrors of thin- and thick-oxide MOS devices, rppd resistor pairs, MIM capacitor ratio arrays and pseudo-resistor pairs are drawn so far, in single rows or 2-D common-centroid maps, with substrate, n-well or isolated rings. The amplifier (`lna`) and its OTA are transistor schematics of these primitives, with a reset that also recovers the amplifier after a stimulation artifact. The OTA is laid out from the cells of its records (`make layouts`) and signed off on its extracted netlist, and the amplifier is signed off on its schematic. The `ring` kind (a guard ring on its own), the amplifier's layout and the other blocks are not built yet. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## 1. Set-up and use
 
@@ -74,7 +74,7 @@ Units share their source diffusions. A dummy's diffusion next to the row keeps t
 
 ## 4. Sign-off and CI
 
-`signoff/primitives.toml` lists every record in `tests/cases/` and `blocks/lna/records/` as a cell and includes the locked `signoff/primitives.limits.toml`. `signoff/lna.toml` includes the locked `signoff/lna.limits.toml`, lists `lna_ota` with its layout and R/C extraction and `lna` with no layout yet, and holds the OTA's and the amplifier's benches, the two circuit faults, three layout faults on the OTA and the project's own rows (tail headroom, open-loop gain, the phase margin of each loop, the first-stage loop's range, the spread of the offset samples, the gate shift at DC and under the swing, and the start-up gain). Until a layout exists each row is judged on the schematic as `ROW/schematic`, and the row itself stays open in `signoff/pending`. `signoff/lna_crossings.toml` adds the crossings of the specified ranges and is run outside CI with `signoff sim`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
+`signoff/primitives.toml` lists every record in `tests/cases/` and `blocks/lna/records/` as a cell and includes the locked `signoff/primitives.limits.toml`. `signoff/lna.toml` includes the locked `signoff/lna.limits.toml`, lists `lna_ota` with its layout and R/C extraction and `lna` with no layout yet, and holds the OTA's and the amplifier's benches, the two circuit faults, three layout faults on the OTA and the project's own rows (tail headroom, open-loop gain, the phase margin of each loop, the first-stage loop's range, the spread of the offset samples, the gate shift at DC and under the swing, the start-up gain and offset, the gain and output offset after an artifact and after common-mode steps, and the gain behind a 1 MOhm electrode). Until a layout exists each row is judged on the schematic as `ROW/schematic`, and the row itself stays open in `signoff/pending`. `signoff/lna_crossings.toml` adds the crossings of the specified ranges and is run outside CI with `signoff sim`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
 
 The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (commit b60c344) under `taskset -c 0,1`, with the OTA on its extracted layout and the amplifier on its schematic. The run passed 1521 tests with three listed misses (strict xfails of the gate-shift study and of two record cells' spine order, named in their tests) and none skipped, ended in SIGNOFF PASS for the primitives configuration (62 cells, 14 specification rows, 3 faults) and in SIGNOFF OPEN for `lna`, whose open rows are all on `signoff/pending`. The 8-core column is from an earlier run with the OTA alone on its schematic and was not repeated. The `lna` sign-off is 132 s over its budget of 30 minutes on two cores. Most of the `lna` time is the `lfp` bench at ss_hot_low, which runs about 15 minutes at the reltol of 1e-5 that the cold crossings need, and the OTA benches on the extracted netlist of about 9,000 resistors.
 

@@ -38,4 +38,4 @@ The nearest well junction in the kit, the isolation box's NWell-to-substrate dio
 
 ## 6. Reset
 
-The OTA is compensated for the amplifier's feedback factor of about 1/101 and peaks by 6 to 30 dB with 1 to 10 MOhm from its outputs to its NMOS gates (design review record, finding F1). While `rst` is high every pseudo-resistor gate net is pulled to vss, so each stage conducts at about 5 MOhm and each element stays at tens of MOhm, and the PMOS gates are tied to vbp by 20/0.5 um switches. Each gate node and the elements' inner nodes then follow their outputs within a millisecond. The reset must be held 300 ms from the supply ramp. No reset device has a diffusion on a gate node.
+The OTA is compensated for the amplifier's feedback factor of about 1/101 and peaks by 6 to 30 dB with 1 to 10 MOhm from its outputs to its NMOS gates (design review record, finding F1). While `rst` is high every pseudo-resistor gate net is pulled to vss, so each stage conducts (about 5 MOhm) and each element stays at tens of MOhm, the PMOS gates are tied to vbp, and the outputs are shorted to each other. The PMOS gates need a 20/0.5 um PMOS and a 1/0.45 um NMOS in an isolated p-well on vbp, because vbp falls to 0.24 V at ss 0 C and the PMOS alone is then off. The output short is a 4/0.45 um thick-oxide transmission gate. Without it a stimulation artifact leaves the outputs at the rails, where no element stage beside the low output has gate drive, and a reset cannot pull the amplifier back (design review record, findings A1 and A2). Each gate node and the elements' inner nodes then follow their outputs within a millisecond, and a 5 ms pulse recovers the amplifier from any output state. The reset must be held 300 ms from the supply ramp. No reset device has a diffusion on a gate node outside the well that holds that node.
