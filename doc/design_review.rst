@@ -795,7 +795,7 @@ the table below.
        shorts, was numerical noise: those currents lie below ngspice's
        current tolerance and changed sign with gmin.
      - medium
-     - ``gate_shift_mv`` is now the bound |out - vgn|, which holds because
+     - ``gate_shift_mv`` is now the bound ``|out - vgn|``, which holds because
        every DC current at a gate node flows to the output or into ``vgn``.
      - ``op`` at the three corners and five crossings.
    * - P4
@@ -985,6 +985,63 @@ has no leakage, which the datasheet states with the gate-shift figures.
 ``spike`` was rerun at the reltol of 1e-5 that ``lfp`` uses at the three
 corners and agreed within 0.0004 dB, so it keeps the default (datasheet,
 section 2.4). The offset left after the start-up reset is now printed by
-``startup``. The output short, the NMOS on the PMOS gates and the
-``recovery`` and ``electrode`` benches came after the review and were not
-reviewed again.
+``startup``.
+
+9.1 Review of the changed reset
+-------------------------------
+
+The output short and the NMOS on the PMOS gates went to one more review that
+had no part in them, given the requirements, the plan, the datasheet and the
+``recovery`` bench. It ran single-amplifier transients with the breakpoints
+of ``recovery`` and the project's ``ac``, ``op`` and ``startup`` benches on
+copies of the amplifier netlist. Its decks stayed outside the project. The
+findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 40 30
+
+   * - case
+     - finding
+     - severity
+     - change
+     - runs and tests
+   * - B1
+     - A reset released during a 5 mVpp LFP at 10 Hz stores the input at the
+       release: -232 mV of output offset at tt and -224 mV at ss_hot_low
+       against -0.13 mV without a reset, decaying with the high-pass time
+       constant. The ``recovery`` bench releases on DC inputs and cannot
+       see it.
+     - medium
+     - Not changed in the circuit. The datasheet (section 2.6) states that
+       the reset stores the input at the release and that the reading
+       system must release it on a quiet input. A release that sweeps the
+       corner down gradually is left for the stretch attempts.
+     - None in the project; the review's runs at tt and ss_hot_low.
+   * - B2
+     - The shortest pulse that recovers the 100 mV step lies between 0.5 and
+       1 ms, and nothing stated it. At 0.5 ms the outputs read only 16 to
+       20 mV apart at the release, yet the amplifier drifts back off.
+     - low
+     - The datasheet states a minimum of 1 ms and an on-chip delay of 5 ms
+       at its fast corner.
+     - None in the project; the review's runs at tt, ss_hot_low,
+       ss_cold_low and ff_hot_low.
+   * - B3
+     - A deck with 2 ms ``rst`` edges and breakpoints only at their start
+       stopped with "timestep too small" partway up the edge.
+     - low
+     - The comment of ``recovery.sp`` says that a slower edge needs
+       breakpoints along its whole ramp.
+     - None in the project.
+
+Cases that held: a -100 mV and a +500 mV differential step, 100 mV
+differential with +-200 mV common mode, the output common mode and both
+tails at the end of every reset (146 to 184 mV), charge injection at
+ff_hot_low (-0.03 to -0.08 mV after the release), a planted 1.62 mV offset on
+the NMOS pair, which the reset stores with or without the output short, the
+``ac`` and ``op`` figures at ff_hot_low and ss_hot_low with and without the
+new switches (equal to four digits, so their off leakage does not move the
+high-pass corner), ``startup`` at ss_cold_low and ff_hot_low, and a single
+5 ms pulse after a start-up without reset. A long transient of the PMOS gate
+level with the switches off was not run.

@@ -457,7 +457,7 @@ Every diffusion on a gate node sits in a well on the net that holds the node
 thick-oxide gates draw no current in the kit's models. Every DC current at a
 gate node therefore flows through its element or through a junction into
 that well, and the gate settles between the output and ``vgn``. The ``op``
-bench prints this bound, the larger of |out - vgn| on the two sides (the
+bench prints this bound, the larger of ``|out - vgn|`` on the two sides (the
 output common-mode loop's own offset). The shift under the swing is the
 pseudo-resistor study's (amplifier sizing, section 6). The test
 ``tests/test_lna_schematic.py`` holds the well rule on the netlist.
@@ -642,6 +642,23 @@ output short the 100 mV differential case ends with the outputs at the rails
 ss_cold_low (1058 mV). The output short recovers every case at the two cold
 crossings at 0.3/0.45 um and 1/0.45 um as well, so the drawn 4/0.45 um keeps a
 margin for extraction and mismatch.
+
+The pulse must be 1 ms or longer. After the 100 mV step a 0.5 ms pulse left
+-50 mV at tt and 763 to 861 mV at the slow corners, a 1 ms pulse 2.5 mV or
+less and a 2 ms pulse 0.03 mV or less (review runs at tt, ss_hot_low,
+ss_cold_low and ff_hot_low). The outputs look settled long before the gate
+nodes are, because the short holds them together, so a delay that releases
+the reset on the outputs' difference would release it too early. An
+on-chip delay should give 5 ms at its fast corner.
+
+The reset stores the differential input present at the release. A 5 mVpp
+LFP at 10 Hz released at its peak left -232 mV of output offset at tt and
+-224 mV at ss_hot_low, about 93 times the input at the release, against
+-0.13 mV without a reset. The offset decays with the high-pass time
+constant (35 s at tt, hours at the cold corners), while the gain and THD
+hold (39.96 dB, 0.14 %). The reading system must therefore release the reset
+when the input is quiet, or accept that offset. The ``recovery`` bench
+releases it on DC inputs.
 
 2.7 Electrode load and input impedance
 --------------------------------------

@@ -32,7 +32,9 @@ Vaid  aidctl 0 pwl(0 1 1n 0)
 * nan, and every smaller retry starts from that nan and ends in "timestep too
 * small" (reported at whichever free node comes first, ibias in this deck).
 * A 1 pF on ibias, reltol 1e-4, abstol or roff only changed the step sequence
-* and passed some edges by chance.
+* and passed some edges by chance. A slower rst edge needs breakpoints along
+* its whole ramp: with 2 ms edges and these sources only at their start, the
+* run stopped the same way partway up the edge.
 Vtick10 tick10 0 pulse(0 1 10m 50n 50n 50n 150n 200)
 Vtick11 tick11 0 pulse(0 1 10.03m 250n 250n 250n 750n 200)
 Vtick20 tick20 0 pulse(0 1 20m 50n 50n 50n 150n 200)
