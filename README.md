@@ -76,18 +76,18 @@ Units share their source diffusions. A dummy's diffusion next to the row keeps t
 
 `signoff/primitives.toml` lists every record in `tests/cases/` and `blocks/lna/records/` as a cell and includes the locked `signoff/primitives.limits.toml`. `signoff/lna.toml` includes the locked `signoff/lna.limits.toml`, lists `lna_ota` with its layout and R/C extraction and `lna` with no layout yet, and holds the OTA's and the amplifier's benches, the two circuit faults, three layout faults on the OTA and the project's own rows (tail headroom, open-loop gain, the phase margin of each loop, the first-stage loop's range, the spread of the offset samples, the gate shift at DC and under the swing, the start-up gain and offset, the gain and output offset after an artifact and after common-mode steps, and the gain behind a 1 MOhm electrode). Until a layout exists each row is judged on the schematic as `ROW/schematic`, and the row itself stays open in `signoff/pending`. `signoff/lna_crossings.toml` adds the crossings of the specified ranges and is run outside CI with `signoff sim`. The limits files in `signoff/` are equal copies of the locked ones, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares them. `.ci/run` creates `$HOME/.xschem`, runs `make test`, builds the views, runs `signoff run` whole on every configuration, fails when any of these fails, and prints `signoff/pending`.
 
-The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (commit b60c344) under `taskset -c 0,1`, with the OTA on its extracted layout and the amplifier on its schematic. The run passed 1521 tests with three listed misses (strict xfails of the gate-shift study and of two record cells' spine order, named in their tests) and none skipped, ended in SIGNOFF PASS for the primitives configuration (62 cells, 14 specification rows, 3 faults) and in SIGNOFF OPEN for `lna`, whose open rows are all on `signoff/pending`. The 8-core column is from an earlier run with the OTA alone on its schematic and was not repeated. The `lna` sign-off is 132 s over its budget of 30 minutes on two cores. Most of the `lna` time is the `lfp` bench at ss_hot_low, which runs about 15 minutes at the reltol of 1e-5 that the cold crossings need, and the OTA benches on the extracted netlist of about 9,000 resistors.
+The measured times of each CI step are given below. They were taken with `HOME=$(mktemp -d) CI=true bash .ci/run` on fresh clones, under `taskset -c 6,7` (commit 8318c9f) and `taskset -c 0-5` (commit 65cb95e, which differs only in documents and a deck comment), with the OTA on its extracted layout and the amplifier on its schematic. Each run passed 1641 tests with three listed misses (strict xfails of the gate-shift study and of two record cells' spine order, named in their tests) and none skipped, ended in SIGNOFF PASS for the primitives configuration (62 cells, 14 specification rows, 3 faults) and in SIGNOFF OPEN for `lna`, whose open rows are all on `signoff/pending`. The `lna` sign-off is 254 s over its budget of 30 minutes on two cores. Most of the `lna` time is the `lfp` bench at ss_hot_low (915 s in the two-core run, at the reltol of 1e-5 that the cold crossings need), the OTA benches on the extracted netlist of about 9,000 resistors, and the `recovery` bench (111 s at tt in the same run). The bench tests of `recovery` take most of the growth of `make test`.
 
-| step | 8 cores | 2 cores (`taskset -c 0,1`) | budget on 2 cores |
+| step | 6 cores (`taskset -c 0-5`) | 2 cores (`taskset -c 6,7`) | budget on 2 cores |
 |---|---|---|---|
-| `make test`, environment set-up and the PCell study included | 90 s | 179 s | 8 min |
+| `make test`, environment set-up and the PCell study included | 294 s | 296 s | 8 min |
 | build of every view | 1 s | 1 s | 4 min |
-| `make schematics` | 1 s | 1 s | |
-| `make layouts` | | 2 s | |
-| `make check` | 13 s | 24 s | |
-| `signoff run signoff/primitives.toml` | 39 s | 82 s | 10 min |
-| `signoff run signoff/lna.toml`, the OTA extracted and the amplifier on its schematic, with 40 mismatch samples, both circuit faults and three layout faults | 7 s (OTA schematic only) | 1932 s | 30 min |
-| whole `.ci/run` | 151 s (OTA schematic only) | 2221 s | 60 min |
+| `make schematics` | 2 s | 1 s | |
+| `make layouts` | 1 s | 2 s | |
+| `make check` | 15 s | 15 s | |
+| `signoff run signoff/primitives.toml` | 45 s | 66 s | 10 min |
+| `signoff run signoff/lna.toml`, the OTA extracted and the amplifier on its schematic, with 40 mismatch samples, both circuit faults and three layout faults | 1036 s | 2054 s | 30 min |
+| whole `.ci/run` | 1394 s | 2435 s | 60 min |
 
 The largest MIM array, `cap_1to100` (169 units with its dummy ring), was also extracted alone with `parasitics = "rc"` under `signoff run --only pex`, in 1.5 s on 8 cores and 1.4 s on 2 cores. The amplifier's MIM count is about 1014 units with dummies (the amplifier sizing document, section 4), so its extraction is expected to take seconds, not the minutes the plan allowed for.
 
