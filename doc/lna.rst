@@ -413,6 +413,13 @@ symbols of the OTA and of the records, with the reset devices drawn from the
 kit's thick-oxide symbols, and holds no ideal element. It is written by
 ``blocks/lna/schematic.py`` and netlisted with ``make schematics``.
 
+The rows of this section hold on the schematic only. With the drawn
+pseudo-resistor cells (``lna_pr_no``, ``lna_pr_ng``, ``lna_pr_p``) taken from
+Magic's R/C extraction, the amplifier drifts off after its reset and loses its
+gain within a second at tt: the unequal wiring capacitance of ``lna_pr_ng``
+and ``lna_pr_p`` leaves unequal charge on the gate nodes at the release. The
+layout of these cells is mended with the amplifier's layout.
+
 2.1 Pins
 --------
 
@@ -470,18 +477,22 @@ that the elements carry.
 2.3 Reset
 ---------
 
-While ``rst`` is high every element gate net (``gpo_p``, ``gpo_n``,
-``gpg``, ``gpr``) is pulled to ``vss`` by a thick-oxide NMOS, so every stage
-conducts (about 5 MOhm), each element is tens of MOhm, and each gate node,
-with the elements' inner nodes, follows its output within a millisecond. The
-PMOS gates are tied to ``vbp`` by a 20/0.5 um PMOS with its well on ``vbp``
-and a 1/0.45 um NMOS in an isolated p-well on ``vbp``. The NMOS is needed
-because ``vbp`` falls to 0.24 V at ss 0 C and 1.08 V, where the PMOS (and the
-PMOS-path elements) are off with their gates at ``vss``. The outputs are
-shorted to each other by a 4/0.45 um thick-oxide transmission gate (NMOS on
-``rst``, PMOS on ``rstb``). Both switch kinds are needed, because neither
-conducts well near the output common mode at the slow corners (a 2/0.45 um
-gate is 0.3 to 37 MOhm at 0.72 V, and a few kOhm near either rail).
+While ``rst`` is high every element gate net (``gpo_p``, ``gpo_n``, ``gpg``,
+``gpr``) is pulled to ``vss`` by a thick-oxide NMOS, so every stage conducts
+(about 5 MOhm) and each element is tens of MOhm. After the artifacts and
+common-mode steps of section 2.6 each gate node is back near its output within
+a millisecond and a 5 ms pulse recovers the amplifier. From gate nodes near
+``vss``, as after a start without the power-on reset, they charge at a limited
+rate, so a 1 ms pulse leaves the amplifier without gain at tt and a 5 ms pulse
+fails at fs, 1.08 V, 0 C. The PMOS gates are tied to ``vbp`` by a 20/0.5 um
+PMOS with its well on ``vbp`` and a 1/0.45 um NMOS in an isolated p-well on
+``vbp``. The NMOS is needed because ``vbp`` falls to 0.24 V at ss 0 C and
+1.08 V, where the PMOS (and the PMOS-path elements) are off with their gates
+at ``vss``. The outputs are shorted to each other by a 4/0.45 um thick-oxide
+transmission gate (NMOS on ``rst``, PMOS on ``rstb``). Both switch kinds are
+needed, because neither conducts well near the output common mode at the slow
+corners (a 2/0.45 um gate is 0.3 to 37 MOhm at 0.72 V, and a few kOhm near
+either rail).
 
 In operation the output half's gates follow the output through a 0.3/1 um
 PMOS pass switch, and ``gpg`` and ``gpr`` sit on ``vgn`` and ``vbp``. No
@@ -584,15 +595,17 @@ PMOS tail (mV)            159       184         149           146          150  
 start-up error (dB)       0.002     -           0.002         -0.009       0.002         0.005       0.003           0.002
 ========================  ========  ==========  ============  ===========  ============  ==========  ==============  ================
 
-Every binding row holds at every corner and crossing. The NEF stretch row is
-missed everywhere (4.8 to 6.2 at the corners and the hot crossings). At the
-slow and cold crossings the high-pass corner falls to 7 uHz, and the output
-noise from there up, which the definition integrates, carries the teraohm
-paths' low-frequency noise, so NEF reads 22.9. The NMOS gates follow the
-output common mode, which the output common-mode loop moves by 2.6 to
-8.5 mV under the full swing (design review record, finding F2). With the
-element's own term of table 2.2 the gate then sits at most about 14 mV from
-``vgn`` under the swing, inside the 20 mV budget. THD at the fast and hot
+Every binding row holds at every corner and crossing on the schematic only;
+with the drawn pseudo-resistor cells extracted the amplifier drifts off after
+its reset and loses its gain within a second at tt (section 2). The NEF
+stretch row is missed everywhere (4.8 to 6.2 at the corners and the hot
+crossings). At the slow and cold crossings the high-pass corner falls to
+7 uHz, and the output noise from there up, which the definition integrates,
+carries the teraohm paths' low-frequency noise, so NEF reads 22.9. The NMOS
+gates follow the output common mode, which the output common-mode loop moves
+by 2.6 to 8.5 mV under the full swing (design review record, finding F2). With
+the element's own term of table 2.2 the gate then sits at most about 14 mV
+from ``vgn`` under the swing, inside the 20 mV budget. THD at the fast and hot
 crossing (0.69 %) moved between 0.16 % and 0.69 % with the integration
 settings (trapezoidal, reltol 1e-3 to 1e-5), so its second digit is not a
 circuit figure. The ``lfp`` run at ss_hot_low takes about 15 minutes at a

@@ -59,15 +59,16 @@ AMP_RECORDS = [
 # and the gate half's gates gpg sit on vgn, the replica of the gate node's level,
 # so the element's current stays odd in its voltage under the swing. The PMOS-path
 # gates gpr sit on vbp. In reset every element gate is pulled to vss, so each stage
-# conducts (about 5 MOhm) and the element, its inner nodes and the gate node follow
-# the output within a millisecond. Eight stages keep the OTA, which is compensated
-# for the amplifier's feedback factor, out of the low-ohmic unity feedback in which
-# it peaks. The PMOS gates are tied to vbp, through a PMOS and an NMOS in an
-# isolated p-well on vbp, because vbp falls to 0.24 V at ss 0 C, where the PMOS
-# alone is off. The outputs are shorted to each other, so a reset pulls the
-# amplifier out of any output state (a stimulation artifact leaves them at the
-# rails, where no element stage beside the low output has gate drive). No
-# switch has a diffusion on a gate node outside the well that holds it: the
+# conducts (about 5 MOhm). The gate nodes then charge at a limited rate; the
+# amplifier datasheet, section 2.3, gives the pulses that recover them. Eight
+# stages keep the OTA, which is compensated for the amplifier's feedback factor,
+# out of the low-ohmic unity feedback in which it peaks. The PMOS gates are tied
+# to vbp, through a PMOS and an NMOS in an isolated p-well on vbp, because vbp
+# falls to 0.24 V at ss 0 C, where the PMOS alone is off. The outputs are shorted
+# to each other, so a reset pulls the outputs back from the rails, where a
+# stimulation artifact leaves them and no element stage beside the low output has
+# gate drive.
+# No switch has a diffusion on a gate node outside the well that holds it: the
 # NMOS pull-downs leak into the output, vgn or vbp through the pass switch.
 AMP_DEVICES = [
     ("MOP",  "sg13_hv_pmos", 0.3, 1,    1, "gpo_p", "rst",  "outn",  "outn"),

@@ -4,7 +4,7 @@
 
 The amplifier is a fully differential capacitive-feedback stage at 1.2 V with a midband gain of 100, set by the ratio of input to feedback MIM units of one size. A plain symmetric pseudo-resistor of eight series sg13_hv_pmos stages forms the DC path across each NMOS-path feedback capacitor, in two halves each referred to its own outer end (the output, and vgn, the replica of the gate level), and plain elements of two stages hold the PMOS gates at vbp. The plan's replica-current gate bias is not used, because the plain stack holds the high-pass row at every corner and crossing (0.37 Hz at the fast and hot crossing) and stays symmetric under the output swing (design review record, findings C2 and P1). The plan names sg13_lv_pmos devices here, but no thin-oxide element holds the pseudo-resistance budget at 85 C (design review record, finding D2). The OTA has a current-reuse first stage with thick-oxide NMOS and PMOS input pairs, a Miller-compensated second stage of two drivers on a shared tail, and common-mode feedback on both stages. Every bias current is mirrored from the reference at `ibias`. The NMOS gate level and the output common mode follow a replica of the input NMOS over a self-cascode drop, and the PMOS gate level `vbp` a replica of the input PMOS below vdd, so both first-stage tails keep about 150 mV (0.67 to 0.84 V at the NMOS gates, 0.24 to 0.58 V at the PMOS gates over the corners and crossings).
 
-The OTA (`lna_ota.sch`) and the amplifier (`lna.sch`) are transistor schematics written by `schematic.py` and described in the amplifier datasheet. `layout.py` lays the OTA out from the GDS cells of its records and draws its lone devices as one-letter records (`make layouts`), and the OTA is signed off on its extracted netlist with `signoff/lna.toml`. The amplifier's layout is not drawn yet, so it is signed off on its schematic. The limits are the locked `lna` specification.
+The OTA (`lna_ota.sch`) and the amplifier (`lna.sch`) are transistor schematics written by `schematic.py` and described in the amplifier datasheet. `layout.py` lays the OTA out from the GDS cells of its records and draws its lone devices as one-letter records (`make layouts`), and the OTA is signed off on its extracted netlist with `signoff/lna.toml`. The amplifier's layout is not drawn yet, so it is signed off on its schematic. The limits are the locked `lna` specification. The amplifier's rows hold on the schematic only: with the drawn pseudo-resistor cells (`lna_pr_no`, `lna_pr_ng`, `lna_pr_p`) taken from Magic's R/C extraction, the amplifier drifts off after its reset and loses its gain within a second at tt, because the unequal wiring capacitance of `lna_pr_ng` and `lna_pr_p` leaves unequal charge on the gate nodes at the release. The layout of these cells is mended with the amplifier's layout.
 
 ## 2. Pins
 
@@ -38,4 +38,4 @@ The nearest well junction in the kit, the isolation box's NWell-to-substrate dio
 
 ## 6. Reset
 
-The OTA is compensated for the amplifier's feedback factor of about 1/101 and peaks by 6 to 30 dB with 1 to 10 MOhm from its outputs to its NMOS gates (design review record, finding F1). While `rst` is high every pseudo-resistor gate net is pulled to vss, so each stage conducts (about 5 MOhm) and each element stays at tens of MOhm, the PMOS gates are tied to vbp, and the outputs are shorted to each other. The PMOS gates need a 20/0.5 um PMOS and a 1/0.45 um NMOS in an isolated p-well on vbp, because vbp falls to 0.24 V at ss 0 C and the PMOS alone is then off. The output short is a 4/0.45 um thick-oxide transmission gate. Without it a stimulation artifact leaves the outputs at the rails, where no element stage beside the low output has gate drive, and a reset cannot pull the amplifier back (design review record, findings A1 and A2). Each gate node and the elements' inner nodes then follow their outputs within a millisecond, and a 5 ms pulse recovers the amplifier from any output state. The reset must be held 300 ms from the supply ramp. No reset device has a diffusion on a gate node outside the well that holds that node.
+The OTA is compensated for the amplifier's feedback factor of about 1/101 and peaks by 6 to 30 dB with 1 to 10 MOhm from its outputs to its NMOS gates (design review record, finding F1). While `rst` is high every pseudo-resistor gate net is pulled to vss, so each stage conducts (about 5 MOhm) and each element stays at tens of MOhm, the PMOS gates are tied to vbp, and the outputs are shorted to each other. The PMOS gates need a 20/0.5 um PMOS and a 1/0.45 um NMOS in an isolated p-well on vbp, because vbp falls to 0.24 V at ss 0 C and the PMOS alone is then off. The output short is a 4/0.45 um thick-oxide transmission gate. Without it a stimulation artifact leaves the outputs at the rails, where no element stage beside the low output has gate drive, and a reset cannot pull the amplifier back (design review record, findings A1 and A2). After the artifacts and common-mode steps of the amplifier datasheet, section 2.6, each gate node is back near its output within a millisecond and a 5 ms pulse recovers the amplifier. From gate nodes near vss, as after a start without the power-on reset, they charge at a limited rate, so a 1 ms pulse leaves the amplifier without gain at tt and a 5 ms pulse fails at fs, 1.08 V, 0 C. The reset must be held 300 ms from the supply ramp. No reset device has a diffusion on a gate node outside the well that holds that node.
