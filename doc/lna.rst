@@ -596,20 +596,19 @@ start-up error (dB)       0.002     -           0.002         -0.009       0.002
 ========================  ========  ==========  ============  ===========  ============  ==========  ==============  ================
 
 Every binding row holds at every corner and crossing on the schematic only;
-with the drawn pseudo-resistor cells extracted the amplifier drifts off after
-its reset and loses its gain within a second at tt (section 2). The NEF
-stretch row is missed everywhere (4.8 to 6.2 at the corners and the hot
-crossings). At the slow and cold crossings the high-pass corner falls to
-7 uHz, and the output noise from there up, which the definition integrates,
-carries the teraohm paths' low-frequency noise, so NEF reads 22.9. The NMOS
-gates follow the output common mode, which the output common-mode loop moves
-by 2.6 to 8.5 mV under the full swing (design review record, finding F2). With
-the element's own term of table 2.2 the gate then sits at most about 14 mV
-from ``vgn`` under the swing, inside the 20 mV budget. THD at the fast and hot
-crossing (0.69 %) moved between 0.16 % and 0.69 % with the integration
-settings (trapezoidal, reltol 1e-3 to 1e-5), so its second digit is not a
-circuit figure. The ``lfp`` run at ss_hot_low takes about 15 minutes at a
-reltol of 1e-5, the longest of the sign-off.
+with the drawn pseudo-resistor cells extracted the gain is lost after a reset
+(section 2). The NEF stretch row is missed everywhere (4.8 to 6.2 at the
+corners and the hot crossings). At the slow and cold crossings the high-pass
+corner falls to 7 uHz, and the output noise from there up, which the
+definition integrates, carries the teraohm paths' low-frequency noise, so NEF
+reads 22.9. The NMOS gates follow the output common mode, which the output
+common-mode loop moves by 2.6 to 8.5 mV under the full swing (design review
+record, finding F2). With the element's own term of table 2.2 the gate then
+sits at most about 14 mV from ``vgn`` under the swing, inside the 20 mV
+budget. THD at the fast and hot crossing (0.69 %) moved between 0.16 % and
+0.69 % with the integration settings (trapezoidal, reltol 1e-3 to 1e-5), so
+its second digit is not a circuit figure. The ``lfp`` run at ss_hot_low takes
+about 15 minutes at a reltol of 1e-5, the longest of the sign-off.
 
 2.6 Recovery and common-mode steps
 -----------------------------------
